@@ -1,0 +1,119 @@
+// TEMVIS sequencer, always-on part (supply VDD).
+//
+// Holds what must survive the calibration: the reset synchroniser, the
+// corner code, the error flag and DONE (six flip-flops). After DONE it
+// stops its own clock, cuts the timer's supply (SLEEP drives the PMOS
+// header of VDDT) and holds every timer output at its safe value.
+//
+// Clocking between the two modules: every signal that crosses between
+// temvis_aon and temvis_timer is launched on the FALLING clock edge and
+// captured on the rising edge. The two modules are placed and routed
+// apart and their clock trees differ; launching on the falling edge gives
+// half a clock period (5 us at 100 kHz) of hold margin against that skew,
+// and as much setup margin. Here that means: the synchronised reset
+// rst_sync_n is launched by falling-edge flops, and the timer's results
+// (t_code, t_err, t_done) arrive launched on the falling edge and are
+// captured on the rising edge by code_q, err_q and done_q.
+//
+// Clock gate: gclk = clk | done_q, latch-free. done_q rises only just
+// after a rising clock edge, while clk is high, so gclk is already high
+// and simply stays high: no glitch, no shortened pulse. The same gclk
+// clocks the timer, so the whole sequencer's clock stops after DONE.
+//
+// Isolation: while SLEEP = 1 the timer's outputs float with its cut
+// supply. Each one enters this module only through a 2-input AND with
+// awake = ~done_q, both inputs in the NMOS series stack of the kit's and2
+// (sg13g2_and2_1): with awake = 0 the stack is open and a floating input
+// cannot draw crowbar current. The flip-flops' D pins (a static NAND with
+// RESET_B inside sg13g2_dfrbp) see only isolated signals for the same
+// reason. In synthesis the isolation gates are the kit cell, instantiated
+// by name so that no mapping can move the floating input into an inverter;
+// in simulation they are the same AND written behaviourally.
+`timescale 1ns/1ps
+`default_nettype none
+
+module temvis_aon (
+    input  wire       clk,        // 100 kHz bench clock, free running
+    input  wire       rst_n,      // asynchronous reset, active low
+    output wire       gclk,       // gated clock: own flops and the timer
+    output wire       rst_sync_n, // reset for the timer, released on a falling edge
+    // from the timer (launched on the falling edge of gclk)
+    input  wire [1:0] t_code,     // voted code {hi, lo}; 01 until the vote
+    input  wire       t_err,      // thermometer error or missing VREF
+    input  wire       t_done,     // request to finish
+    input  wire       t_en,       // sensor enable
+    input  wire       t_rls,      // sense-node release
+    input  wire       t_wr,       // replica array write
+    input  wire       t_stb,      // comparator strobe
+    // block outputs
+    output wire       en,
+    output wire       rls,
+    output wire       wr,
+    output wire       stb,
+    output wire [1:0] code,       // {hi, lo}: slow 00, typical 01, fast 11
+    output wire       err,
+    output wire       done,
+    output wire       sleep       // 1: timer supply VDDT cut, outputs held
+);
+
+    // Reset synchroniser, two stages on the falling edge: RST_N asserts
+    // everything at once and is released half a period before a rising
+    // edge of the timer and of code_q/err_q/done_q.
+    reg sync1_q, sync2_q;
+    always @(negedge gclk or negedge rst_n)
+        if (!rst_n) {sync2_q, sync1_q} <= 2'b00;
+        else        {sync2_q, sync1_q} <= {sync1_q, 1'b1};
+    assign rst_sync_n = sync2_q;
+
+    reg [1:0] code_q;
+    reg       err_q, done_q;
+    wire      awake = ~done_q;
+
+    // Isolation of the timer's outputs (see the header).
+    wire [1:0] i_code;
+    wire       i_err, i_done;
+`ifdef SYNTHESIS
+    sg13g2_and2_1 u_iso_en   (.X(en),        .A(t_en),      .B(awake));
+    sg13g2_and2_1 u_iso_rls  (.X(rls),       .A(t_rls),     .B(awake));
+    sg13g2_and2_1 u_iso_wr   (.X(wr),        .A(t_wr),      .B(awake));
+    sg13g2_and2_1 u_iso_stb  (.X(stb),       .A(t_stb),     .B(awake));
+    sg13g2_and2_1 u_iso_c1   (.X(i_code[1]), .A(t_code[1]), .B(awake));
+    sg13g2_and2_1 u_iso_c0   (.X(i_code[0]), .A(t_code[0]), .B(awake));
+    sg13g2_and2_1 u_iso_err  (.X(i_err),     .A(t_err),     .B(awake));
+    sg13g2_and2_1 u_iso_done (.X(i_done),    .A(t_done),    .B(awake));
+`else
+    assign en     = t_en   & awake;
+    assign rls    = t_rls  & awake;
+    assign wr     = t_wr   & awake;
+    assign stb    = t_stb  & awake;
+    assign i_code = t_code & {2{awake}};
+    assign i_err  = t_err  & awake;
+    assign i_done = t_done & awake;
+`endif
+
+    // Result registers. No enable is needed: after DONE the clock stops
+    // (gclk stays high). Before the vote the timer presents 01 and no
+    // error, so code_q is 01 until the rising edge after the vote; DONE
+    // follows one cycle later and holds itself until reset.
+    always @(posedge gclk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            code_q <= 2'b01;
+            err_q  <= 1'b0;
+            done_q <= 1'b0;
+        end else begin
+            code_q <= i_code;
+            err_q  <= i_err;
+            done_q <= i_done | done_q;
+        end
+
+    assign gclk  = clk | done_q;
+
+    // CODE reads 01 and ERR 0 until DONE.
+    assign code  = done_q ? code_q : 2'b01;
+    assign err   = done_q & err_q;
+    assign done  = done_q;
+    assign sleep = done_q;
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,99 @@
+* TEMVIS sequencer on transistors: the mapped kit-cell netlist
+* build/rtl/temvis_seq_cells.spice (make build/rtl/temvis_seq_cells.spice) with the
+* kit's stdcell SPICE, tt models, 27 C. Run from build/rtl with the kit's
+* .spiceinit (make seq-cells-tran does both).
+*
+* Supplies: VDD (always-on cells) and VDDT (timer cells) from two 1.2 V
+* sources, so that each current is read apart. In the macro a PMOS header
+* driven by SLEEP cuts VDDT after DONE; here VDDT stays on, and its current
+* after DONE is the timer leakage that the header removes.
+* Inputs: 100 kHz clock through 1 kOhm with 5 ns edges; RST_N low until
+* 20.1 us, then released with a 5 ns edge through 1 kOhm; comparators held
+* at lo = 1, hi = 0 (typical), VREF_OK = 1, each through 1 kOhm.
+* Loads: each output drives a kit inverter (the next stage's input) on a
+* supply of its own, outside the measured currents.
+* Reset is held over the first two clock cycles, so every flip-flop gets its
+* state from the transient, not from the operating point.
+*
+* Prints t_done_ms (RST_N to DONE), code, err, the average supply currents
+* from RST_N to DONE (i_vdd_run_ua, i_vddt_run_ua, i_run_ua) and after DONE
+* with the clock running, 0.1 ms after DONE to the end (i_vdd_sleep_na,
+* i_vddt_sleep_na, i_sleep_na), and cpu_s.
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include temvis_seq_cells.spice
+
+.param vdd = 1.2
+.temp 27
+.options method = gear reltol = 1e-4
+
+Vvdd  vdd  0 {vdd}
+Vvddt vddt 0 {vdd}
+Vld   vld  0 {vdd}
+
+* bench sources through 1 kOhm
+Vclk  clk_s   0 PULSE(0 {vdd} 0 5n 5n 4.995u 10u)
+Rclk  clk_s   clk 1k
+Vrst  rst_s   0 PWL(0 0 20.1u 0 20.105u {vdd})
+Rrst  rst_s   rst_n 1k
+Vlo   lo_s    0 {vdd}
+Rlo   lo_s    cmp_lo 1k
+Vhi   hi_s    0 0
+Rhi   hi_s    cmp_hi 1k
+Vref  vref_s  0 {vdd}
+Rref  vref_s  vref_ok 1k
+
+Xseq clk rst_n cmp_lo cmp_hi vref_ok en rls wr stb code1 code0 err done sleep
++    vdd vddt 0 temvis_seq_cells
+
+* next stages
+XLen   en_b   en    vld 0 sg13g2_inv_1
+XLrls  rls_b  rls   vld 0 sg13g2_inv_1
+XLwr   wr_b   wr    vld 0 sg13g2_inv_1
+XLstb  stb_b  stb   vld 0 sg13g2_inv_1
+XLc1   c1_b   code1 vld 0 sg13g2_inv_1
+XLc0   c0_b   code0 vld 0 sg13g2_inv_1
+XLerr  err_b  err   vld 0 sg13g2_inv_1
+XLdone done_b done  vld 0 sg13g2_inv_1
+XLslp  slp_b  sleep vld 0 sg13g2_inv_1
+
+.tran 20n 2.3m
+
+.control
+rusage cputime
+run
+rusage cputime
+meas tran t_rst  when v(rst_n) = 0.6 rise = 1
+meas tran t_en   when v(en)    = 0.6 rise = 1
+meas tran t_stb1 when v(stb)   = 0.6 rise = 1
+meas tran t_done when v(done)  = 0.6 rise = 1
+let t_sl = t_done + 100u
+meas tran v_c1  find v(code1) at = 2.25m
+meas tran v_c0  find v(code0) at = 2.25m
+meas tran v_err find v(err)   at = 2.25m
+meas tran iavg_vdd_run   avg i(vvdd)  from = $&t_rst to = $&t_done
+meas tran iavg_vddt_run  avg i(vvddt) from = $&t_rst to = $&t_done
+meas tran iavg_vdd_sleep  avg i(vvdd)  from = $&t_sl to = 2.3m
+meas tran iavg_vddt_sleep avg i(vvddt) from = $&t_sl to = 2.3m
+let t_done_ms = (t_done - t_rst) * 1e3
+let code = 2 * (v_c1 gt 0.6) + (v_c0 gt 0.6)
+let err  = v_err gt 0.6
+let i_vdd_run_ua   = -iavg_vdd_run * 1e6
+let i_vddt_run_ua  = -iavg_vddt_run * 1e6
+let i_run_ua       = i_vdd_run_ua + i_vddt_run_ua
+let i_vdd_sleep_na  = -iavg_vdd_sleep * 1e9
+let i_vddt_sleep_na = -iavg_vddt_sleep * 1e9
+let i_sleep_na      = i_vdd_sleep_na + i_vddt_sleep_na
+print t_done_ms
+print code
+print err
+print i_vdd_run_ua
+print i_vddt_run_ua
+print i_run_ua
+print i_vdd_sleep_na
+print i_vddt_sleep_na
+print i_sleep_na
+.endc
+
+.end

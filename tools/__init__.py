@@ -1,0 +1,1 @@
+"""Post scripts of the benches: ngspice raw files in, sign-off figures out."""
