@@ -28,6 +28,14 @@ C {lab_pin.sym} 520 -110 0 1 {name=l9 lab=SNS_HI}
 C {lab_pin.sym} 480 -80 0 0 {name=l10 lab=RLSB}
 C {lab_pin.sym} 520 -50 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 -80 0 1 {name=l12 lab=VSS}
+T {MNVS: pulls VS to VSS while gated, so the gated sensor has no floating supply: the array starts each
+calibration from 0 V and the operating point is defined. It hangs on VS, not VDDC, so its off-leakage
+(enabled) is not sensed. 0.3/0.13.} 640 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=MNVS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -110 0 1 {name=l13 lab=VS}
+C {lab_pin.sym} 680 -80 0 0 {name=l14 lab=ENB}
+C {lab_pin.sym} 720 -50 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 720 -80 0 1 {name=l16 lab=VSS}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VREF}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=VS}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=ENB}

@@ -1,0 +1,92 @@
+* TEMVIS calib bench: the whole circuit from reset to 20 us after DONE, sequencer in d_cosim
+*
+* temvis_core on transistors (sensor, comparators, kit cells on every digital pin) with the sequencer's RTL
+* (rtl/temvis_seq.sv, built into build/rtl/temvis_seq.vvp by the Makefile) in ngspice's d_cosim through Icarus.
+* Chip pins: CLK (100 kHz) and RST_N come from bench sources through 1 kOhm with 5 ns edges into kit buffers;
+* CODE[1:0], ERR and DONE leave through kit buffers loaded by a kit inverter (the next stage) and 20 fF of wire.
+* Between the RTL and the kit cells, XSPICE bridges (adc_bridge at VDD/2, dac_bridge with 1 ns edges) only translate
+* logic levels; every analog node is driven by transistors.
+* Figures (tools/timing.py, from calib.raw): code_ok (1 only if DONE = 1, ERR = 0 and CODE = corner_code at the end),
+* pattern_ok (every replica cell holds its written checkerboard value at the first strobe), t_done_ms (RST_N to DONE),
+* and beside them ln_r = ln(I_A / I_L) and settle_excess of I_A at the first strobe.
+* Corner parameters: vdd, vref, corner_code (defaults below are tt's; the sign-off command sets its own).
+.param vdd=1.2 vref=1.0 corner_code=1
+.include ../spice/temvis_core.spice
+.include ../spice/temvis_sensor.spice
+.include ../spice/replica_array.spice
+.include ../build/xschem/sram6t.spice
+.include ../build/xschem/blcond.spice
+.include ../build/xschem/header.spice
+.include ../build/xschem/mirror.spice
+.include ../build/xschem/trackload.spice
+.include ../build/xschem/iref.spice
+.include ../build/xschem/strongarm.spice
+
+* Supplies: VDD through 1 Ohm of pin and grid; VREF from the bench through 100 Ohm, with its net's wire load
+vvdd vdds 0 {vdd}
+rvdd vdds vdd 1
+vvref vrefs 0 {vref}
+rvref vrefs vref 100
+cvref vref 0 200f
+
+* Clock and reset pins: 100 kHz, 5 ns edges, through 1 kOhm; RST_N released at 15 us (between clock edges)
+vclk clks 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
+rclk clks clk_pin 1k
+rrst rsts rst_pin 1k
+xbclk clk_i clk_pin vdd 0 sg13g2_buf_1
+xbrst rst_i rst_pin vdd 0 sg13g2_buf_1
+
+* The sequencer (RTL) in d_cosim: din = {vref_ok, cmp_hi, cmp_lo, rst_n, clk}, dout = {sleep, done, err, code1, code0, stb, wr, rls, en}
+aadc [clk_i rst_i cmp_lo cmp_hi vref_ok] [d_clk d_rst d_lo d_hi d_vok] a2d
+.model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2})
+aseq [d_vok d_hi d_lo d_rst d_clk] [d_sleep d_done d_err d_code1 d_code0 d_stb d_wr d_rls d_en] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/temvis_seq.vvp"]
+adac [d_en d_rls d_wr d_stb d_sleep d_code1 d_code0 d_err d_done] [en rls wr stb sleep c1_i c0_i err_i done_i] d2a
+.model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* The macro below its sequencer
+xcore vdd vref 0 en rls wr stb sleep cmp_lo cmp_hi vref_ok vddt temvis_core
+
+* Output pins: kit buffers, each loaded by a kit inverter and 20 fF of wire
+xbc1 code1 c1_i vdd 0 sg13g2_buf_1
+xbc0 code0 c0_i vdd 0 sg13g2_buf_1
+xber err err_i vdd 0 sg13g2_buf_1
+xbdn done done_i vdd 0 sg13g2_buf_1
+xlc1 n_c1 code1 vdd 0 sg13g2_inv_1
+xlc0 n_c0 code0 vdd 0 sg13g2_inv_1
+xler n_er err vdd 0 sg13g2_inv_1
+xldn n_dn done vdd 0 sg13g2_inv_1
+cwc1 code1 0 20f
+cwc0 code0 0 20f
+cwer err 0 20f
+cwdn done 0 20f
+
+* Saved: pins, strobe, the sensor's currents (I_A: the mirror's diode units; I_L: the down-mirror's output) and each cell's Q
+.save v(rst_pin) v(done) v(err) v(code1) v(code0) v(xcore.stb_i) v(xcore.sns_lo) v(xcore.sns_hi) v(xcore.xsens.vddc)
+.save @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
+.save @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
+.save v(xcore.xsens.xarr.xr0.xc0.q) v(xcore.xsens.xarr.xr0.xc1.q) v(xcore.xsens.xarr.xr0.xc2.q) v(xcore.xsens.xarr.xr0.xc3.q) v(xcore.xsens.xarr.xr0.xc4.q) v(xcore.xsens.xarr.xr0.xc5.q) v(xcore.xsens.xarr.xr0.xc6.q) v(xcore.xsens.xarr.xr0.xc7.q) v(xcore.xsens.xarr.xr0.xc8.q) v(xcore.xsens.xarr.xr0.xc9.q) v(xcore.xsens.xarr.xr0.xc10.q) v(xcore.xsens.xarr.xr0.xc11.q) v(xcore.xsens.xarr.xr0.xc12.q) v(xcore.xsens.xarr.xr0.xc13.q) v(xcore.xsens.xarr.xr0.xc14.q) v(xcore.xsens.xarr.xr0.xc15.q)
+.save v(xcore.xsens.xarr.xr1.xc0.q) v(xcore.xsens.xarr.xr1.xc1.q) v(xcore.xsens.xarr.xr1.xc2.q) v(xcore.xsens.xarr.xr1.xc3.q) v(xcore.xsens.xarr.xr1.xc4.q) v(xcore.xsens.xarr.xr1.xc5.q) v(xcore.xsens.xarr.xr1.xc6.q) v(xcore.xsens.xarr.xr1.xc7.q) v(xcore.xsens.xarr.xr1.xc8.q) v(xcore.xsens.xarr.xr1.xc9.q) v(xcore.xsens.xarr.xr1.xc10.q) v(xcore.xsens.xarr.xr1.xc11.q) v(xcore.xsens.xarr.xr1.xc12.q) v(xcore.xsens.xarr.xr1.xc13.q) v(xcore.xsens.xarr.xr1.xc14.q) v(xcore.xsens.xarr.xr1.xc15.q)
+.save v(xcore.xsens.xarr.xr2.xc0.q) v(xcore.xsens.xarr.xr2.xc1.q) v(xcore.xsens.xarr.xr2.xc2.q) v(xcore.xsens.xarr.xr2.xc3.q) v(xcore.xsens.xarr.xr2.xc4.q) v(xcore.xsens.xarr.xr2.xc5.q) v(xcore.xsens.xarr.xr2.xc6.q) v(xcore.xsens.xarr.xr2.xc7.q) v(xcore.xsens.xarr.xr2.xc8.q) v(xcore.xsens.xarr.xr2.xc9.q) v(xcore.xsens.xarr.xr2.xc10.q) v(xcore.xsens.xarr.xr2.xc11.q) v(xcore.xsens.xarr.xr2.xc12.q) v(xcore.xsens.xarr.xr2.xc13.q) v(xcore.xsens.xarr.xr2.xc14.q) v(xcore.xsens.xarr.xr2.xc15.q)
+.save v(xcore.xsens.xarr.xr3.xc0.q) v(xcore.xsens.xarr.xr3.xc1.q) v(xcore.xsens.xarr.xr3.xc2.q) v(xcore.xsens.xarr.xr3.xc3.q) v(xcore.xsens.xarr.xr3.xc4.q) v(xcore.xsens.xarr.xr3.xc5.q) v(xcore.xsens.xarr.xr3.xc6.q) v(xcore.xsens.xarr.xr3.xc7.q) v(xcore.xsens.xarr.xr3.xc8.q) v(xcore.xsens.xarr.xr3.xc9.q) v(xcore.xsens.xarr.xr3.xc10.q) v(xcore.xsens.xarr.xr3.xc11.q) v(xcore.xsens.xarr.xr3.xc12.q) v(xcore.xsens.xarr.xr3.xc13.q) v(xcore.xsens.xarr.xr3.xc14.q) v(xcore.xsens.xarr.xr3.xc15.q)
+.save v(xcore.xsens.xarr.xr4.xc0.q) v(xcore.xsens.xarr.xr4.xc1.q) v(xcore.xsens.xarr.xr4.xc2.q) v(xcore.xsens.xarr.xr4.xc3.q) v(xcore.xsens.xarr.xr4.xc4.q) v(xcore.xsens.xarr.xr4.xc5.q) v(xcore.xsens.xarr.xr4.xc6.q) v(xcore.xsens.xarr.xr4.xc7.q) v(xcore.xsens.xarr.xr4.xc8.q) v(xcore.xsens.xarr.xr4.xc9.q) v(xcore.xsens.xarr.xr4.xc10.q) v(xcore.xsens.xarr.xr4.xc11.q) v(xcore.xsens.xarr.xr4.xc12.q) v(xcore.xsens.xarr.xr4.xc13.q) v(xcore.xsens.xarr.xr4.xc14.q) v(xcore.xsens.xarr.xr4.xc15.q)
+.save v(xcore.xsens.xarr.xr5.xc0.q) v(xcore.xsens.xarr.xr5.xc1.q) v(xcore.xsens.xarr.xr5.xc2.q) v(xcore.xsens.xarr.xr5.xc3.q) v(xcore.xsens.xarr.xr5.xc4.q) v(xcore.xsens.xarr.xr5.xc5.q) v(xcore.xsens.xarr.xr5.xc6.q) v(xcore.xsens.xarr.xr5.xc7.q) v(xcore.xsens.xarr.xr5.xc8.q) v(xcore.xsens.xarr.xr5.xc9.q) v(xcore.xsens.xarr.xr5.xc10.q) v(xcore.xsens.xarr.xr5.xc11.q) v(xcore.xsens.xarr.xr5.xc12.q) v(xcore.xsens.xarr.xr5.xc13.q) v(xcore.xsens.xarr.xr5.xc14.q) v(xcore.xsens.xarr.xr5.xc15.q)
+.save v(xcore.xsens.xarr.xr6.xc0.q) v(xcore.xsens.xarr.xr6.xc1.q) v(xcore.xsens.xarr.xr6.xc2.q) v(xcore.xsens.xarr.xr6.xc3.q) v(xcore.xsens.xarr.xr6.xc4.q) v(xcore.xsens.xarr.xr6.xc5.q) v(xcore.xsens.xarr.xr6.xc6.q) v(xcore.xsens.xarr.xr6.xc7.q) v(xcore.xsens.xarr.xr6.xc8.q) v(xcore.xsens.xarr.xr6.xc9.q) v(xcore.xsens.xarr.xr6.xc10.q) v(xcore.xsens.xarr.xr6.xc11.q) v(xcore.xsens.xarr.xr6.xc12.q) v(xcore.xsens.xarr.xr6.xc13.q) v(xcore.xsens.xarr.xr6.xc14.q) v(xcore.xsens.xarr.xr6.xc15.q)
+.save v(xcore.xsens.xarr.xr7.xc0.q) v(xcore.xsens.xarr.xr7.xc1.q) v(xcore.xsens.xarr.xr7.xc2.q) v(xcore.xsens.xarr.xr7.xc3.q) v(xcore.xsens.xarr.xr7.xc4.q) v(xcore.xsens.xarr.xr7.xc5.q) v(xcore.xsens.xarr.xr7.xc6.q) v(xcore.xsens.xarr.xr7.xc7.q) v(xcore.xsens.xarr.xr7.xc8.q) v(xcore.xsens.xarr.xr7.xc9.q) v(xcore.xsens.xarr.xr7.xc10.q) v(xcore.xsens.xarr.xr7.xc11.q) v(xcore.xsens.xarr.xr7.xc12.q) v(xcore.xsens.xarr.xr7.xc13.q) v(xcore.xsens.xarr.xr7.xc14.q) v(xcore.xsens.xarr.xr7.xc15.q)
+.save v(xcore.xsens.xarr.xr8.xc0.q) v(xcore.xsens.xarr.xr8.xc1.q) v(xcore.xsens.xarr.xr8.xc2.q) v(xcore.xsens.xarr.xr8.xc3.q) v(xcore.xsens.xarr.xr8.xc4.q) v(xcore.xsens.xarr.xr8.xc5.q) v(xcore.xsens.xarr.xr8.xc6.q) v(xcore.xsens.xarr.xr8.xc7.q) v(xcore.xsens.xarr.xr8.xc8.q) v(xcore.xsens.xarr.xr8.xc9.q) v(xcore.xsens.xarr.xr8.xc10.q) v(xcore.xsens.xarr.xr8.xc11.q) v(xcore.xsens.xarr.xr8.xc12.q) v(xcore.xsens.xarr.xr8.xc13.q) v(xcore.xsens.xarr.xr8.xc14.q) v(xcore.xsens.xarr.xr8.xc15.q)
+.save v(xcore.xsens.xarr.xr9.xc0.q) v(xcore.xsens.xarr.xr9.xc1.q) v(xcore.xsens.xarr.xr9.xc2.q) v(xcore.xsens.xarr.xr9.xc3.q) v(xcore.xsens.xarr.xr9.xc4.q) v(xcore.xsens.xarr.xr9.xc5.q) v(xcore.xsens.xarr.xr9.xc6.q) v(xcore.xsens.xarr.xr9.xc7.q) v(xcore.xsens.xarr.xr9.xc8.q) v(xcore.xsens.xarr.xr9.xc9.q) v(xcore.xsens.xarr.xr9.xc10.q) v(xcore.xsens.xarr.xr9.xc11.q) v(xcore.xsens.xarr.xr9.xc12.q) v(xcore.xsens.xarr.xr9.xc13.q) v(xcore.xsens.xarr.xr9.xc14.q) v(xcore.xsens.xarr.xr9.xc15.q)
+.save v(xcore.xsens.xarr.xr10.xc0.q) v(xcore.xsens.xarr.xr10.xc1.q) v(xcore.xsens.xarr.xr10.xc2.q) v(xcore.xsens.xarr.xr10.xc3.q) v(xcore.xsens.xarr.xr10.xc4.q) v(xcore.xsens.xarr.xr10.xc5.q) v(xcore.xsens.xarr.xr10.xc6.q) v(xcore.xsens.xarr.xr10.xc7.q) v(xcore.xsens.xarr.xr10.xc8.q) v(xcore.xsens.xarr.xr10.xc9.q) v(xcore.xsens.xarr.xr10.xc10.q) v(xcore.xsens.xarr.xr10.xc11.q) v(xcore.xsens.xarr.xr10.xc12.q) v(xcore.xsens.xarr.xr10.xc13.q) v(xcore.xsens.xarr.xr10.xc14.q) v(xcore.xsens.xarr.xr10.xc15.q)
+.save v(xcore.xsens.xarr.xr11.xc0.q) v(xcore.xsens.xarr.xr11.xc1.q) v(xcore.xsens.xarr.xr11.xc2.q) v(xcore.xsens.xarr.xr11.xc3.q) v(xcore.xsens.xarr.xr11.xc4.q) v(xcore.xsens.xarr.xr11.xc5.q) v(xcore.xsens.xarr.xr11.xc6.q) v(xcore.xsens.xarr.xr11.xc7.q) v(xcore.xsens.xarr.xr11.xc8.q) v(xcore.xsens.xarr.xr11.xc9.q) v(xcore.xsens.xarr.xr11.xc10.q) v(xcore.xsens.xarr.xr11.xc11.q) v(xcore.xsens.xarr.xr11.xc12.q) v(xcore.xsens.xarr.xr11.xc13.q) v(xcore.xsens.xarr.xr11.xc14.q) v(xcore.xsens.xarr.xr11.xc15.q)
+.save v(xcore.xsens.xarr.xr12.xc0.q) v(xcore.xsens.xarr.xr12.xc1.q) v(xcore.xsens.xarr.xr12.xc2.q) v(xcore.xsens.xarr.xr12.xc3.q) v(xcore.xsens.xarr.xr12.xc4.q) v(xcore.xsens.xarr.xr12.xc5.q) v(xcore.xsens.xarr.xr12.xc6.q) v(xcore.xsens.xarr.xr12.xc7.q) v(xcore.xsens.xarr.xr12.xc8.q) v(xcore.xsens.xarr.xr12.xc9.q) v(xcore.xsens.xarr.xr12.xc10.q) v(xcore.xsens.xarr.xr12.xc11.q) v(xcore.xsens.xarr.xr12.xc12.q) v(xcore.xsens.xarr.xr12.xc13.q) v(xcore.xsens.xarr.xr12.xc14.q) v(xcore.xsens.xarr.xr12.xc15.q)
+.save v(xcore.xsens.xarr.xr13.xc0.q) v(xcore.xsens.xarr.xr13.xc1.q) v(xcore.xsens.xarr.xr13.xc2.q) v(xcore.xsens.xarr.xr13.xc3.q) v(xcore.xsens.xarr.xr13.xc4.q) v(xcore.xsens.xarr.xr13.xc5.q) v(xcore.xsens.xarr.xr13.xc6.q) v(xcore.xsens.xarr.xr13.xc7.q) v(xcore.xsens.xarr.xr13.xc8.q) v(xcore.xsens.xarr.xr13.xc9.q) v(xcore.xsens.xarr.xr13.xc10.q) v(xcore.xsens.xarr.xr13.xc11.q) v(xcore.xsens.xarr.xr13.xc12.q) v(xcore.xsens.xarr.xr13.xc13.q) v(xcore.xsens.xarr.xr13.xc14.q) v(xcore.xsens.xarr.xr13.xc15.q)
+.save v(xcore.xsens.xarr.xr14.xc0.q) v(xcore.xsens.xarr.xr14.xc1.q) v(xcore.xsens.xarr.xr14.xc2.q) v(xcore.xsens.xarr.xr14.xc3.q) v(xcore.xsens.xarr.xr14.xc4.q) v(xcore.xsens.xarr.xr14.xc5.q) v(xcore.xsens.xarr.xr14.xc6.q) v(xcore.xsens.xarr.xr14.xc7.q) v(xcore.xsens.xarr.xr14.xc8.q) v(xcore.xsens.xarr.xr14.xc9.q) v(xcore.xsens.xarr.xr14.xc10.q) v(xcore.xsens.xarr.xr14.xc11.q) v(xcore.xsens.xarr.xr14.xc12.q) v(xcore.xsens.xarr.xr14.xc13.q) v(xcore.xsens.xarr.xr14.xc14.q) v(xcore.xsens.xarr.xr14.xc15.q)
+.save v(xcore.xsens.xarr.xr15.xc0.q) v(xcore.xsens.xarr.xr15.xc1.q) v(xcore.xsens.xarr.xr15.xc2.q) v(xcore.xsens.xarr.xr15.xc3.q) v(xcore.xsens.xarr.xr15.xc4.q) v(xcore.xsens.xarr.xr15.xc5.q) v(xcore.xsens.xarr.xr15.xc6.q) v(xcore.xsens.xarr.xr15.xc7.q) v(xcore.xsens.xarr.xr15.xc8.q) v(xcore.xsens.xarr.xr15.xc9.q) v(xcore.xsens.xarr.xr15.xc10.q) v(xcore.xsens.xarr.xr15.xc11.q) v(xcore.xsens.xarr.xr15.xc12.q) v(xcore.xsens.xarr.xr15.xc13.q) v(xcore.xsens.xarr.xr15.xc14.q) v(xcore.xsens.xarr.xr15.xc15.q)
+
+.control
+tran 0.5u 1.84m 0 1u
+let ia = -(@n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] + @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids])
+let il = -@n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
+write calib.raw all
+.endc
+.end
