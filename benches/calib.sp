@@ -2,8 +2,12 @@
 *
 * temvis_core on transistors (sensor, comparators, kit cells on every digital pin) with the sequencer's RTL
 * (rtl/temvis_seq.sv, built into build/rtl/temvis_seq.vvp by the Makefile) in ngspice's d_cosim through Icarus.
-* Chip pins: CLK (100 kHz) and RST_N come from bench sources through 1 kOhm with 5 ns edges into kit buffers;
-* CODE[1:0], ERR and DONE leave through kit buffers loaded by a kit inverter (the next stage) and 20 fF of wire.
+* Chip pins: RST_N comes from a bench source through 1 kOhm with a 5 ns edge into a kit buffer; CODE[1:0], ERR and DONE
+* leave through kit buffers loaded by a kit inverter (the next stage) and 20 fF of wire.
+* CLK (100 kHz) reaches only the sequencer, which this bench runs as RTL: it is an XSPICE digital clock (d_osc, 1 ns
+* edges), not an analog source. An analog clock edge costs the whole 1,800-transistor circuit about 28 solver points
+* (the step recovers from each breakpoint by doubling), which made one run 16 CPU-minutes; with the digital clock it is
+* about 3. The power bench drives the same pin through 1 kOhm with 5 ns edges into the transistor-level sequencer.
 * Between the RTL and the kit cells, XSPICE bridges (adc_bridge at VDD/2, dac_bridge with 1 ns edges) only translate
 * logic levels; every analog node is driven by transistors.
 * Figures (tools/timing.py, from calib.raw): code_ok (1 only if DONE = 1, ERR = 0 and CODE = corner_code at the end),
@@ -29,19 +33,20 @@ vvref vrefs 0 {vref}
 rvref vrefs vref 100
 cvref vref 0 200f
 
-* Clock and reset pins: 100 kHz, 5 ns edges, through 1 kOhm; RST_N released at 15 us (between clock edges)
-vclk clks 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* Clock: 100 kHz digital clock, rising edges at 5 us + k x 10 us (on the 1 us grid of the d_cosim image, mk/cosim.mk). Reset pin: released at 15 us (between clock edges),
+* 5 ns edge through 1 kOhm into a kit buffer
+vctl ctl 0 1
+aclk ctl d_clk clkosc
+.model clkosc d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
 vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
-rclk clks clk_pin 1k
 rrst rsts rst_pin 1k
-xbclk clk_i clk_pin vdd 0 sg13g2_buf_1
 xbrst rst_i rst_pin vdd 0 sg13g2_buf_1
 
 * The sequencer (RTL) in d_cosim: din = {vref_ok, cmp_hi, cmp_lo, rst_n, clk}, dout = {sleep, done, err, code1, code0, stb, wr, rls, en}
-aadc [clk_i rst_i cmp_lo cmp_hi vref_ok] [d_clk d_rst d_lo d_hi d_vok] a2d
+aadc [rst_i cmp_lo cmp_hi vref_ok] [d_rst d_lo d_hi d_vok] a2d
 .model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2})
 aseq [d_vok d_hi d_lo d_rst d_clk] [d_sleep d_done d_err d_code1 d_code0 d_stb d_wr d_rls d_en] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/temvis_seq.vvp"]
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim/temvis_seq.vvp"]
 adac [d_en d_rls d_wr d_stb d_sleep d_code1 d_code0 d_err d_done] [en rls wr stb sleep c1_i c0_i err_i done_i] d2a
 .model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
@@ -62,7 +67,8 @@ cwc0 code0 0 20f
 cwer err 0 20f
 cwdn done 0 20f
 
-* Saved: pins, strobe, the sensor's currents (I_A: the mirror's diode units; I_L: the down-mirror's output) and each cell's Q
+* Saved: pins, strobe, the sensor's currents (I_A: the mirror's diode units; I_L: the down-mirror's output; PSP gives a PMOS's
+* ids positive from source to drain) and each cell's Q
 .save v(rst_pin) v(done) v(err) v(code1) v(code0) v(xcore.stb_i) v(xcore.sns_lo) v(xcore.sns_hi) v(xcore.xsens.vddc)
 .save @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
 .save @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
@@ -85,8 +91,8 @@ cwdn done 0 20f
 
 .control
 tran 0.5u 1.84m 0 1u
-let ia = -(@n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] + @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids])
-let il = -@n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
+let arr_cur = @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] + @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
+let ref_cur = @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
 write calib.raw all
 .endc
 .end

@@ -11,6 +11,7 @@
 * to OUT at half supply), kickback_mv (largest step of INP at a CLK edge), i_idle_na (CLK low, CLR low),
 * i_clear_na (CLR high), e_strobe_fj (supply energy of one strobe cycle).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/xschem/strongarm.spice
 .param vdd=1.2
@@ -24,8 +25,10 @@ Vid3 vdd vdd3 0
 * strobe: high 5-15, 25-35, 45-55, 65-75, 85-95 us; clear: high until 20 us
 Vclk clks 0 PULSE(0 {vdd} 5u 5n 5n 9.995u 20u)
 Rclk clks clk 1k
+Cclk clk 0 10f
 Vclr clrs 0 PWL(0 {vdd} 20u {vdd} 20.005u 0)
 Rclr clrs clr 1k
+Cclr clr 0 10f
 
 * threshold dividers, one per comparator
 Vcmp vcmp 0 0.5
@@ -57,7 +60,7 @@ Cy1 y1 0 2f
 Cy2 y2 0 2f
 Cy3 y3 0 2f
 
-.tran 2n 100u
+.tran 10n 100u
 
 .control
 run
@@ -76,13 +79,12 @@ meas tran o_lo    find v(out2) at=34.9u
 meas tran o_hi    find v(out3) at=34.9u
 let hi = 0.8*vsup
 let lo = 0.2*vsup
-let decide_ok = (o_clr < lo) & (o_s1 > hi) & (o_h1 > hi) & (o_s2 < lo) & (o_h2 < lo) & (o_s3 > hi) & (o_h3 > hi) & (o_s4 < lo) & (o_h4 < lo) & (o_lo < lo) & (o_hi > hi)
-* decision time: CLK at the pin to OUT, each strobe (the first strobe, at 5 us, is blocked by CLR)
-meas tran t_p51 trig v(clk) val=0.6 rise=2 targ v(out1) val=0.6 rise=1
-meas tran t_p49 trig v(clk) val=0.6 rise=3 targ v(out1) val=0.6 fall=1
-meas tran t_p100 trig v(clk) val=0.6 rise=4 targ v(out1) val=0.6 rise=2
-meas tran t_p0 trig v(clk) val=0.6 rise=5 targ v(out1) val=0.6 fall=2
-let t_decide_ns = 1e9*(t_p51 > t_p49 ? t_p51 : t_p49)
+let decide_ok = (o_clr lt lo) & (o_s1 gt hi) & (o_h1 gt hi) & (o_s2 lt lo) & (o_h2 lt lo) & (o_s3 gt hi) & (o_h3 gt hi) & (o_s4 lt lo) & (o_h4 lt lo) & (o_lo lt lo) & (o_hi gt hi)
+* decision time of the 10 mV cases: CLK at the pin to OUT, both at half supply (the strobe at 5 us is blocked by CLR)
+let vhalf = vsup/2
+meas tran t_p51 trig v(clk) val=$&vhalf rise=2 targ v(out1) val=$&vhalf rise=1
+meas tran t_p49 trig v(clk) val=$&vhalf rise=3 targ v(out1) val=$&vhalf fall=1
+let t_decide_ns = 1e9*(t_p51 gt t_p49 ? t_p51 : t_p49)
 * kickback: INP of x2 and x3 (1 GOhm, 75 fF) just before and 0.5 us after the CLK edges of the 25 us strobe
 meas tran k2a find v(inp2) at=24.95u
 meas tran k2b find v(inp2) at=25.5u
@@ -103,12 +105,12 @@ let kickback_mv = 1000*vecmax(abs(kv))
 * largest excursion of INP of x2 within 100 ns of the CLK rise
 meas tran k2max max v(inp2) from=24.99u to=25.1u
 meas tran k2min min v(inp2) from=24.99u to=25.1u
-let kick_peak_mv = 1000*((k2max - k2a) > (k2a - k2min) ? (k2max - k2a) : (k2a - k2min))
+let kick_peak_mv = 1000*((k2max - k2a) gt (k2a - k2min) ? (k2max - k2a) : (k2a - k2min))
 * INN of x2 (1 pF, 300 kOhm) at the CLK rise
 meas tran n2a find v(inn2) at=24.95u
 meas tran n2max max v(inn2) from=24.99u to=25.1u
 meas tran n2min min v(inn2) from=24.99u to=25.1u
-let kick_inn_mv = 1000*((n2max - n2a) > (n2a - n2min) ? (n2max - n2a) : (n2a - n2min))
+let kick_inn_mv = 1000*((n2max - n2a) gt (n2a - n2min) ? (n2max - n2a) : (n2a - n2min))
 * supply current of x1: idle with CLK and CLR low, and while clearing
 meas tran i_idle avg i(Vid1) from=38u to=44u
 meas tran i_clear avg i(Vid1) from=1u to=4u
@@ -116,9 +118,8 @@ meas tran q_cyc integ i(Vid1) from=24.9u to=44.9u
 let i_idle_na = 1e9*i_idle
 let i_clear_na = 1e9*i_clear
 let e_strobe_fj = 1e15*q_cyc*vsup
-print decide_ok t_decide_ns kickback_mv kick_rise_mv kick_fall_mv kick_peak_mv kick_inn_mv i_idle_na i_clear_na e_strobe_fj
-let t_p0_ns = 1e9*t_p0
-let t_p100_ns = 1e9*t_p100
-print t_p0_ns t_p100_ns
+* leakage drawn from the held INP of x2 (0.45 V through 1 GOhm), from its offset before the first active strobe
+let i_inp_pa = 1e12*(0.45 - k2a)/1e9
+print decide_ok t_decide_ns kickback_mv kick_rise_mv kick_fall_mv kick_peak_mv kick_inn_mv i_idle_na i_clear_na e_strobe_fj i_inp_pa
 .endc
 .end

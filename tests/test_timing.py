@@ -102,7 +102,8 @@ def test_typical_run_known_answer(tmp_path, capsys, binary):
     path = calib_file(tmp_path / "c.raw", binary=binary)
     rc, fig, err = run(capsys, path, *CURRENTS)
     assert rc == 0, err
-    assert list(fig) == ["code_ok", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
+    assert list(fig) == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
+    assert (fig["done_end"], fig["err_end"], fig["code_end"]) == (1, 0, 1)
     assert fig["code_ok"] == 1
     assert fig["t_done_ms"] == pytest.approx(1.2, abs=1e-6)   # 110 us -> 1310 us, both at vdd/2
     assert fig["pattern_ok"] == 1
@@ -128,6 +129,17 @@ def test_err_with_typical_code_is_not_ok(tmp_path, capsys):
     assert fig["code_ok"] == 0
     assert fig["t_done_ms"] == pytest.approx(1.2, abs=1e-6)
     assert "ERR 1" in err
+
+
+@pytest.mark.parametrize("bits, err_level", [((0, 1), 1), ((1, 0), 1), ((1, 1), 0)])
+def test_end_state_figures(tmp_path, capsys, bits, err_level):
+    """The end-state figures read each bit at its own place: CODE1 is worth 2, CODE0 1."""
+    path = calib_file(tmp_path / "c.raw", code=bits, err=err_level)
+    rc, fig, _ = run(capsys, path)
+    assert rc == 0
+    assert fig["err_end"] == err_level
+    assert fig["code_end"] == 2 * bits[0] + bits[1]
+    assert fig["done_end"] == 1
 
 
 def test_run_without_done(tmp_path, capsys):
@@ -227,6 +239,13 @@ def test_settle_not_geometric_is_not_printed(tmp_path, capsys):
     assert "not estimated" in err
 
 
+def test_settled_current_gives_zero_excess(tmp_path, capsys):
+    # flat to 1e-8 of I_A, with steps of opposite sign (solver noise): settled, excess 0
+    path = calib_file(tmp_path / "c.raw", ia=lambda t: I_INF * (1 + 1e-8 * np.cos(2 * np.pi * (t - T_S) / (200 * US))))
+    rc, fig, err = run(capsys, path, *CURRENTS)
+    assert rc == 0 and fig["settle_excess"] == 0
+
+
 def test_current_sign_and_pairing(tmp_path, capsys):
     path = calib_file(tmp_path / "c.raw")
     rc, fig, err = run(capsys, path, "--ia", "i(vsens)", "--il", "i(vlref)")
@@ -283,7 +302,7 @@ def test_command_line(tmp_path):
     run = cli(tmp_path, "calib.raw")
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["code_ok", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
+    assert names == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
 
 
 @pytest.mark.parametrize("damage", ["truncated", "garbled"])

@@ -14,6 +14,10 @@ closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
   code_ok     1 when, at the last point of the run, DONE = 1, ERR = 0 and {CODE1, CODE0} equals
               the corner's code (--code, else $SIGNOFF_CORNER_CODE: slow 0, typical 1, fast 3);
               else 0, also for a run in which DONE never rises.
+  done_end, err_end, code_end
+              DONE, ERR and the code 2 CODE1 + CODE0 (0 to 3) read at the last point of the run, as
+              0/1 levels: the figures of a run that must end in an error (VREF missing: ERR = 1,
+              CODE = 01).
   pattern_ok  at the strobe, the first rising crossing of STB after reset release: 1 when every
               replica cell holds the written column checkerboard, Q high in even columns and low
               in odd ones, else 0. The cells are the vectors whose whole name matches REGEX (two
@@ -24,7 +28,8 @@ closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
               strobe.
   settle_excess  I_A(t_s) / I_A(final) - 1, I_A(final) extrapolated from three samples before the
               strobe, I_A(t_s - 2d), I_A(t_s - d), I_A(t_s), d = --settle-step, by Aitken's
-              delta-squared rule. It is an estimate, exact only for a single-exponential approach;
+              delta-squared rule; 0 when both steps are below 1e-6 of I_A (settled to the
+              solver's resolution). It is an estimate, exact only for a single-exponential approach;
               when the three samples do not approach a limit geometrically (steps of opposite
               sign, or not shrinking) it is not printed, and stderr says why.
 
@@ -53,6 +58,7 @@ RawFileError = rawfile.RawFileError
 PROG = "timing.py"
 VECTOR_OPTIONS = {"--rst", "--done", "--err", "--code1", "--code0", "--stb", "--ia", "--il"}
 UNDECIDED = 0.1  # a final digital level within this fraction of vdd from vdd/2 is no level
+SETTLED = 1e-6   # I_A steps below this fraction of I_A (under ngspice's reltol) count as settled
 
 
 def note(message: str) -> None:
@@ -112,7 +118,8 @@ def settle_estimate(tran: rawfile.Transient, ia: str, t_s: float, step: float) -
     tran.require_time(t_s - 2 * step, "first settling sample (strobe - 2 * --settle-step)")
     x0, x1, x2 = (tran.value_at(ia, t, "settling sample") for t in (t_s - 2 * step, t_s - step, t_s))
     d1, d2 = x1 - x0, x2 - x1
-    if d1 == 0.0 and d2 == 0.0:
+    if max(abs(d1), abs(d2)) <= SETTLED * abs(x2):
+        # I_A moves by less than the solver's own resolution over the last 2 d: settled
         return 0.0
     if d1 == 0.0 or not (0.0 < d2 / d1 < 1.0):
         note(f"settle_excess not estimated: I_A {x0:.6g}, {x1:.6g}, {x2:.6g} A at strobe - {2 * step:.3g},"
@@ -162,6 +169,7 @@ def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: 
     if bits["done"] != 1 or bits["err"] != 0 or (bits["code1"], bits["code0"]) != (hi, lo):
         code_ok = 0
     figures.append(("code_ok", code_ok))
+    figures += [("done_end", bits["done"]), ("err_end", bits["err"]), ("code_end", 2 * bits["code1"] + bits["code0"])]
     if t_done is not None:
         figures.append(("t_done_ms", (t_done - t_rst) * 1e3))
 

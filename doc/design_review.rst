@@ -1,0 +1,102 @@
+TEMVIS design review
+====================
+
+The plan (architecture, blocks, budgets) was reviewed before any design work by reviewers who had no part in it, each
+hunting one kind of failure by reading and hand calculation: ordinary operation; limits, errors and mode changes;
+budgets. A second review of the plan added cases R1-R3. Each row keeps the failing case, its severity, the fix as
+built in this design (or the reason for none), and the test or run that covers it. A run named "pending" is not
+built yet; its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - D1
+     - fatal
+     - Gated (EN = 0, also before cycle 0): a divider switched only at its foot lets VREF drive the npn's base through
+       R1; the collector saturates and the down-mirror conducts uA, so standby fails by 10x-1000x.
+     - ``iref``: PMOS top switch MPS (4/0.13) above the divider; VB and NG clamped to VSS by MNCB, MNCG (gate ENB);
+       the down-mirror gate pulled to VREF by MPCG (gate EN); no switch in the emitter. ``header``: MNVS also pulls
+       VS to VSS while gated.
+     - Own row ``iref_gated_current`` (iref bench, every corner; 0.004-0.16 nA on the schematic); the planted fault
+       ``tests/faults/divider_switch_at_foot.patch`` moves the switch to the foot and must fail that row;
+       ``standby_current`` (power bench: pending).
+   * - D2
+     - serious
+     - At 85 C a fixed Vt shift gives a smaller leakage ratio (x5 at 27 C is x3.85 at 85 C); with the HBT corner
+       (+0.30 at ss/wcs, -0.23 at ff/bcs) the plan's margin was 1.07 (ss) and 1.15 (ff).
+     - Cell devices at minimum size 0.15/0.13 (widest Vt spread); V_B = 16/25 VREF (0.64 V) chosen to match the
+       npn's temperature slope to the mean of the ss and ff leakage slopes; thresholds unchanged. Measured array
+       ratios (schematic): ff/tt and tt/ss far above the 4.9 and 5.3 the plan needs (README).
+     - ``decision_margin`` (margin bench at every corner, 0 and 85 C, 1.08 and 1.32 V): met on the schematic
+       (worst 1.83 at tt, 0 C); with the extracted core: pending (no layout yet).
+   * - D3
+     - serious
+     - ss (wcs IS x0.74, IBEI x1.33, rhigh 1700 Ohm/sq), 85 C: the npn's base current through the divider's
+       Thevenin resistance sags V_B and ln I_L towards typical; a two-temperature model fit extrapolates it badly.
+     - R_th = 0.26 MOhm (equal rhigh units); the collector current at the V_BE that tracks is 0.38 uA at tt, 27 C,
+       above the plan's 0.1 uA, so the sag is 0.12 in ln I_L at ss, 85 C (budget 0.05): open, doc/failures.md F4.
+     - Own row ``iref_base_sag`` (iref bench at ss, 85 C): unmet, in ``signoff/pending``; ``decision_margin`` at
+       ss, 85 C includes the sag (5.8 on the schematic); ``model_agreement`` at 85 C: pending (no model yet).
+   * - D4
+     - serious
+     - Gated at tt, 27 C with the clock running, 21-23 flip-flops and 40-60 gates leak 13-18 nA against a 6 nA
+       budget; standby 17-24 nA against 20 nA.
+     - The sequencer in two modules: ``temvis_aon`` (always on) and ``temvis_timer`` behind a sg13_lv PMOS header
+       (``temvis_core``: MPT, VDD to VDDT, off while SLEEP); the timer's outputs are held at their safe values by
+       always-on gates while it sleeps.
+     - ``standby_current`` with the clock running (power bench: pending); the logic bench checks outputs held while
+       the timer sleeps (pending as a signoff row).
+   * - D5
+     - serious
+     - ss, 0 C: I_A of 0.05-0.2 nA charges VDDC slowly, so the copies still carry excess current at the first strobe;
+       sense nodes pumped up at enable would fall back on tens of pA.
+     - Write at cycles 3-4; sense nodes held at VSS by ``header`` (MNR_LO, MNR_HI) until RLS at cycle 120; strobes
+       at 170, 172, 174.
+     - calib at ss, 0 C (``function_corners``, ``time_to_code``) prints ``settle_excess`` beside the code;
+       calib at tt and ff, 0 C (``code_matches_corner``).
+   * - D6
+     - moderate
+     - CI: about 49 calib runs at 4-10 CPU-min each.
+     - calib ends 20 us after DONE; explicit maximum step; KLU solver (a 256-cell array on shared nets filled the
+       default sparse matrix tenfold: doc/failures.md F3).
+     - CPU per bench and the wall time of ``.ci/run`` in README.
+   * - D7
+     - moderate
+     - VREF missing (0 V) with VDD up: both comparators see 0 V against 0 V, and about a quarter of dies would read
+       fast with ERR = 0.
+     - ``temvis_core``: VREF read by a kit NAND2 with EN (xnvr) and an inverter into VREF_OK; the sequencer samples
+       it at cycle 2 and finishes with ERR = 1, CODE = 01.
+     - Own row ``vref_missing_err`` (calib with VREF = 0 V, tt): ERR = 1 and CODE = 01; logic-bench vector.
+   * - D8
+     - moderate
+     - tt, t = 0 operating point: an SR output latch with equal inputs sits at its metastable point and draws
+       crowbar current, so calibration_current passes or fails by numerical noise.
+     - ``strongarm``: output latch cleared while CLR (= ENB: sensor off or in reset); no .ic in any bench.
+     - ``calibration_current`` (power bench: pending).
+   * - R1
+     - serious
+     - A typical MOS die with a wcs or bcs HBT (the corners pair them only for ss and ff): I_L x0.74 gives +0.30 in
+       ln r, x1.26 gives -0.23; on the plan's budget a typical die read fast.
+     - The tt point was centred between both HBT cases (down-mirror 172:1), and the temperature residual kept small
+       (V_B choice, cascoded load): on the schematic ln r at tt spans -0.15 to +0.09 over 0-85 C with the typical
+       HBT.
+     - Own configuration ``signoff/temvis_hbt.toml``: margin at tt with hbt = wcs and with hbt = bcs, 0 and 85 C.
+   * - R2
+     - serious
+     - code_ok compared only the code; every error also gives CODE = 01, so at tt a failed sensor passed.
+     - ``tools/timing.py``: code_ok = 1 only when DONE = 1, ERR = 0 and CODE = corner_code, all read at the end.
+     - ``tests/test_timing.py``: ERR = 1 with CODE = 01 at a typical corner gives code_ok = 0; a run without DONE
+       gives code_ok = 0.
+   * - R3
+     - serious
+     - Hold between the two separately routed sequencer modules (their clock trees differ) was never checked: a late
+       always-on clock misses a one-cycle load pulse.
+     - Every signal between ``temvis_aon`` and ``temvis_timer`` is launched on the falling clock edge and captured on
+       the rising one: half a clock period of hold margin.
+     - The flow bench (both modules routed, timed together with reset removal): pending.
