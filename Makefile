@@ -9,8 +9,19 @@ export TMPDIR := /tmp
 CELLS := sram6t blcond header mirror trackload iref strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test
-all: netlist
+.PHONY: all netlist test signoff
+all: netlist rtl cosim
+
+# The project's tests, then the sign-off of every configuration in signoff/ (only SIGNOFF PASS is signed off),
+# then the list of what is still open. A configuration that fails makes this target fail.
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+test: all
+	python3 -m pytest
+	$(MAKE) --no-print-directory signoff
+signoff: all
+	@status=0; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 
 # xschem writes each leaf cell as a .subckt (top_is_subckt in xschem/xschemrc).
 # With an empty HOME, xschem needs ~/.xschem to exist before it netlists.

@@ -94,5 +94,6 @@ tran 0.5u 1.84m 0 1u
 let arr_cur = @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] + @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
 let ref_cur = @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
 write calib.raw all
+rusage time
 .endc
 .end

@@ -6,10 +6,16 @@
 *       the strobe at 5 us falls while CLR is high, so OUT must stay 0
 *   x2  INP held by 1 GOhm at 0.45 V on 75 fF: kickback on a high-impedance node, and OUT = 0
 *   x3  INP held by 1 GOhm at 0.55 V on 75 fF: kickback, and OUT = 1
-* INN: 0.5 V through 300 kOhm with 1 pF at the pin (the threshold divider). CLK and CLR through 1 kOhm, 5 ns edges.
+* INN: 0.5 V through 300 kOhm with 1 pF at the pin (the threshold divider). CLK and CLR through 1 kOhm, 5 ns edges,
+* with 50 fF of wire on each (with gate load alone behind 1 kOhm, ngspice stopped at some CLK edges with
+* 'timestep too small' on clk).
 * Figures: decide_ok (1 = every OUT sample right), t_decide_ns (worst of the 10 mV cases, CLK at the pin
-* to OUT at half supply), kickback_mv (largest step of INP at a CLK edge), i_idle_na (CLK low, CLR low),
-* i_clear_na (CLR high), e_strobe_fj (supply energy of one strobe cycle).
+* to OUT, both at half supply), kickback_mv (largest step of INP of x2 or x3 across a CLK edge, 50 ns before
+* to 0.5 us after), kick_rise_mv and kick_fall_mv (mean step at each edge), kick_peak_mv (largest excursion
+* of INP of x2 within 100 ns of the rising CLK), kick_inn_mv (the same on INN), i_idle_na (supply current,
+* CLK and CLR low), i_clear_na (CLR high), e_strobe_fj (supply energy of one 20 us strobe cycle, leakage
+* included), i_inp_pa (current drawn from INP of x2 while tracking, from its drop across 1 GOhm).
+* Mismatch and the other corners are not in this deck: the sign-off tool runs it at its corners and samples.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -25,10 +31,10 @@ Vid3 vdd vdd3 0
 * strobe: high 5-15, 25-35, 45-55, 65-75, 85-95 us; clear: high until 20 us
 Vclk clks 0 PULSE(0 {vdd} 5u 5n 5n 9.995u 20u)
 Rclk clks clk 1k
-Cclk clk 0 10f
+Cclk clk 0 50f
 Vclr clrs 0 PWL(0 {vdd} 20u {vdd} 20.005u 0)
 Rclr clrs clr 1k
-Cclr clr 0 10f
+Cclr clr 0 50f
 
 * threshold dividers, one per comparator
 Vcmp vcmp 0 0.5

@@ -5,13 +5,24 @@
 #   make logic-bench                       RTL and mapped netlist benches in Icarus
 #   make cosim-smoke                       tb/cosim_smoke.sp: d_cosim run, t_done_ms
 #   make seq-cells-tran                    tb/seq_cells_tran.sp: the mapped netlist on
-#                                          transistors (tt, 27 C, 1.2 V; minutes of CPU)
+#                                          transistors (tt, 27 C, 1.2 V; about an hour of CPU)
+#   make seq-cells-igate                   gate current left out of seq-cells-tran
 #
-# Synthesis: Yosys, typical Liberty (1.20 V, 25 C), dfflibmap and abc, both
-# modules kept apart (no flattening before mapping). The cell modules are
-# read as blackboxes written from the kit's SPICE (port order of the SPICE
-# subcircuits, less VDD and VSS), so that write_spice lists each cell's pins
-# in the kit's order. Cells of u_timer get VDDT, all others VDD.
+# Synthesis: Yosys (read_verilog, which defines SYNTHESIS: the always-on part's
+# isolation gates are then kit cells), typical Liberty (1.20 V, 25 C),
+# dfflibmap and abc, both modules kept apart (no flattening before mapping).
+# The cell modules are read as blackboxes written from the kit's SPICE (port
+# order of the SPICE subcircuits, less VDD and VSS), so that write_spice lists
+# each cell's pins in the kit's order. Cells of u_timer get VDDT, all others VDD.
+#
+# What the benches cover: logic-bench runs the same two benches on the RTL and
+# on the mapped netlist with the kit's Verilog models at zero delay (no timing:
+# that is the flow's STA). seq-cells-tran is one transistor-level run at tt,
+# 27 C, 1.2 V; no other corner is run here. With VDDT behind a PMOS header
+# (sg13_lv_pmos 2/0.13, gate = sleep) ngspice stopped at a clock edge with
+# "timestep too small" on VDDT (also with swigate = 0 and 1 pF on VDDT), so
+# the header is not simulated: VDDT is a source of its own, and its current
+# after DONE is what the header removes.
 
 RTL_DIR    := build/rtl
 RTL_SRC    := rtl/temvis_aon.sv rtl/temvis_timer.sv rtl/temvis_seq.sv
@@ -21,7 +32,7 @@ SC_SPICE   := $(SC_DIR)/spice/sg13g2_stdcell.spice
 SC_VLOG    := $(SC_DIR)/verilog/sg13g2_stdcell.v
 SC_UDP     := $(SC_DIR)/verilog/sg13g2_udp.v
 
-.PHONY: rtl logic-bench cosim-smoke seq-cells-tran
+.PHONY: rtl logic-bench cosim-smoke seq-cells-tran seq-cells-igate
 rtl: $(RTL_DIR)/temvis_seq.vvp $(RTL_DIR)/temvis_seq_cells.spice
 
 # ---- d_cosim image: the RTL, with the behavioural isolation gates ----
@@ -135,13 +146,13 @@ RTL_RST_TB := tb/temvis_seq_reset_tb.sv
 GL_SRC     := $(RTL_DIR)/temvis_seq_cells.v $(RTL_DIR)/sg13g2_stdcell_sim.v
 
 $(RTL_DIR)/tb_rtl.vvp: $(RTL_TB) $(RTL_SRC)
-	@iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_rtl_reset.vvp: $(RTL_RST_TB) $(RTL_SRC)
-	@iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_gl.vvp: $(RTL_TB) $(GL_SRC)
-	@iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_gl_reset.vvp: $(RTL_RST_TB) $(GL_SRC)
-	@iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 
 # Prints exactly "failures = N" and "unknown_outputs = N", each summed over the
 # RTL and the mapped netlist; the runs' details are in build/rtl/*.out.
@@ -163,14 +174,49 @@ $(RTL_DIR)/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 	@mkdir -p $(RTL_DIR)
 	@{ cat $<; echo "set num_threads=1"; } >$@
 
+# The kit's sg13_lv MOS models with the PSP gate-tunnelling current switched
+# off (swigate = 0), for the long transient runs of the cell netlist only.
+# With swigate = 1, ngspice stops such runs at a clock edge with "timestep
+# too small" (Newton fails at any step; the node named is one that only gates
+# load, such as clk, or VDDT behind the header); tolerances, integration
+# method, solver, itl4, rshunt and gmin did not help, swigate = 0 did. The
+# gate current this leaves out is measured apart (make seq-cells-igate).
+MOS_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+$(RTL_DIR)/models/cornerMOSlv.lib: $(MOS_DIR)/cornerMOSlv.lib $(MOS_DIR)/sg13g2_moslv_mod.lib $(MOS_DIR)/sg13g2_moslv_parm.lib
+	@mkdir -p $(RTL_DIR)/models
+	@m=$$(cd $(RTL_DIR)/models && pwd); \
+	sed 's/\(swigate *= *\)1\.0/\10.0/' $(MOS_DIR)/sg13g2_moslv_parm.lib >$$m/sg13g2_moslv_parm.lib; \
+	grep -q 'swigate *= *0\.0' $$m/sg13g2_moslv_parm.lib || { echo "swigate not found in the kit's parameters"; exit 1; }; \
+	! grep -q 'swigate *= *1' $$m/sg13g2_moslv_parm.lib || { echo "swigate = 1 left"; exit 1; }; \
+	sed "s|^\( *\.include *\)sg13g2_moslv_parm.lib|\1$$m/sg13g2_moslv_parm.lib|" $(MOS_DIR)/sg13g2_moslv_mod.lib >$$m/sg13g2_moslv_mod.lib; \
+	sed -e "s|^\( *\.include *\)sg13g2_moslv_mod.lib|\1$$m/sg13g2_moslv_mod.lib|" \
+	    -e "s|^\( *\.include *\)\(sg13g2_moslv_[a-z_]*\.lib\)|\1$(MOS_DIR)/\2|" $(MOS_DIR)/cornerMOSlv.lib >$@
+
 cosim-smoke: $(RTL_DIR)/temvis_seq.vvp $(RTL_DIR)/.spiceinit tb/cosim_smoke.sp
 	@cd $(RTL_DIR) && ngspice -b ../../tb/cosim_smoke.sp >cosim_smoke.log 2>&1 \
 	  || { tail -20 cosim_smoke.log; exit 1; }
 	@grep -E '^(t_done_ms|code|err) = ' $(RTL_DIR)/cosim_smoke.log \
 	  || { echo "cosim_smoke printed no result (see $(RTL_DIR)/cosim_smoke.log)"; exit 1; }
 
-seq-cells-tran: $(RTL_DIR)/temvis_seq_cells.spice $(RTL_DIR)/.spiceinit tb/seq_cells_tran.sp
-	@cd $(RTL_DIR) && ngspice -b ../../tb/seq_cells_tran.sp >seq_cells_tran.log 2>&1 \
-	  || { tail -20 seq_cells_tran.log; exit 1; }
-	@grep -E '^(t_done_ms|code|err|i_vdd_run_ua|i_vddt_run_ua|i_run_ua|i_vdd_sleep_na|i_vddt_sleep_na|i_sleep_na|cpu_s) = ' $(RTL_DIR)/seq_cells_tran.log \
+seq-cells-tran: $(RTL_DIR)/temvis_seq_cells.spice $(RTL_DIR)/.spiceinit $(RTL_DIR)/models/cornerMOSlv.lib tb/seq_cells_tran.sp
+	@cd $(RTL_DIR) && { TIMEFORMAT='cpu_s = %U'; time ngspice -b ../../tb/seq_cells_tran.sp >seq_cells_tran.log 2>seq_cells_tran.err; } 2>seq_cells_tran.cpu \
+	  || { tail -20 seq_cells_tran.log seq_cells_tran.err; exit 1; }
+	@grep -E '^(t_done_ms|code|err|i_vdd_run_ua|i_vddt_run_ua|i_run_ua|i_vdd_sleep_na|i_vddt_sleep_na|i_sleep_na) = ' $(RTL_DIR)/seq_cells_tran.log \
 	  || { echo "seq_cells_tran printed no result (see $(RTL_DIR)/seq_cells_tran.log)"; exit 1; }
+	@cat $(RTL_DIR)/seq_cells_tran.cpu
+
+
+# Gate current that swigate = 0 leaves out: the operating point in reset with
+# the kit's models and with the copy, and their difference.
+seq-cells-igate: $(RTL_DIR)/temvis_seq_cells.spice $(RTL_DIR)/.spiceinit $(RTL_DIR)/models/cornerMOSlv.lib tb/seq_cells_igate.sp
+	@cd $(RTL_DIR) && for m in kit swigate0; do \
+	  if [ $$m = kit ]; then lib=$(MOS_DIR)/cornerMOSlv.lib; else lib=models/cornerMOSlv.lib; fi; \
+	  sed "1a .lib $$lib mos_tt" ../../tb/seq_cells_igate.sp >seq_cells_igate_$$m.sp; \
+	  ngspice -b seq_cells_igate_$$m.sp >seq_cells_igate_$$m.log 2>&1 || { tail -20 seq_cells_igate_$$m.log; exit 1; }; \
+	done; \
+	awk '/^i_vdd_na = /  { v[FILENAME] = $$3 } /^i_vddt_na = / { t[FILENAME] = $$3 } \
+	  END { k = "seq_cells_igate_kit.log"; z = "seq_cells_igate_swigate0.log"; \
+	    if (!(k in v) || !(z in v) || !(k in t) || !(z in t)) { print "seq_cells_igate printed no result"; exit 1 } \
+	    printf "i_vdd_kit_na = %.4g\ni_vdd_swigate0_na = %.4g\nigate_vdd_na = %.4g\n", v[k], v[z], v[k] - v[z]; \
+	    printf "i_vddt_kit_na = %.4g\ni_vddt_swigate0_na = %.4g\nigate_vddt_na = %.4g\n", t[k], t[z], t[k] - t[z] }' \
+	  seq_cells_igate_kit.log seq_cells_igate_swigate0.log

@@ -22,13 +22,15 @@
 //
 // Isolation: while SLEEP = 1 the timer's outputs float with its cut
 // supply. Each one enters this module only through a 2-input AND with
-// awake = ~done_q, both inputs in the NMOS series stack of the kit's and2
-// (sg13g2_and2_1): with awake = 0 the stack is open and a floating input
-// cannot draw crowbar current. The flip-flops' D pins (a static NAND with
-// RESET_B inside sg13g2_dfrbp) see only isolated signals for the same
-// reason. In synthesis the isolation gates are the kit cell, instantiated
-// by name so that no mapping can move the floating input into an inverter;
-// in simulation they are the same AND written behaviourally.
+// awake = ~done_q & rst_sync_n. In the kit's and2 (sg13g2_and2_1) both
+// inputs sit in the NMOS series stack: with awake = 0 the stack is open
+// and a floating input cannot draw crowbar current. The flip-flops' D pins
+// (a static NAND with RESET_B inside sg13g2_dfrbpq) see only isolated
+// signals for the same reason. In synthesis the isolation gates are that
+// kit cell, instantiated by name so that no mapping can move a floating
+// input into an inverter; in simulation they are the same AND written
+// behaviourally. awake is also low during reset, so the outputs are safe
+// while the timer's supply comes back after a sleep.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -67,7 +69,10 @@ module temvis_aon (
 
     reg [1:0] code_q;
     reg       err_q, done_q;
-    wire      awake = ~done_q;
+    // Timer outputs pass only while the timer is powered and out of reset:
+    // not while asleep, and not while RST_N (through the synchroniser)
+    // holds it, when VDDT may still be rising after a sleep.
+    wire      awake = ~done_q & rst_sync_n;
 
     // Isolation of the timer's outputs (see the header).
     wire [1:0] i_code;

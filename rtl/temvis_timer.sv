@@ -15,8 +15,11 @@
 // captured on a rising edge. The modules are routed apart with different
 // clock trees; the half period (5 us) is their hold and setup margin. The
 // timer's own state (cnt, the VREF and comparator samples) runs on the
-// rising edge. rst_sync_n, launched by the always-on part on a falling
-// edge, is released half a period before the first rising edge.
+// rising edge. rst_n (rst_sync_n of the always-on part, launched on a
+// falling edge) is taken only by rising-edge flip-flops, half a period
+// before the first rising edge; the falling-edge flip-flops are released
+// by rst_fall_n, a rising-edge flip-flop of the timer itself, half a period
+// before their first falling edge. Every reset still asserts at once.
 //
 //   cycle        action (outputs change at the falling edge inside the cycle)
 //   0            EN = 1
@@ -87,9 +90,15 @@ module temvis_timer (
     // {hi, lo} = 10 is no thermometer code: error, and CODE reads 01.
     wire therm_err = hi_v & ~lo_v;
 
+    // Release of the falling-edge flip-flops, half a period after rst_n's.
+    reg rst_fall_n;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_fall_n <= 1'b0;
+        else        rst_fall_n <= 1'b1;
+
     // ---- falling edge: everything that leaves the timer ----
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always @(negedge clk or negedge rst_fall_n)
+        if (!rst_fall_n) begin
             en   <= 1'b0;
             rls  <= 1'b0;
             wr   <= 1'b0;

@@ -7,7 +7,7 @@
 * sources, so that each current is read apart. In the macro a PMOS header
 * driven by SLEEP cuts VDDT after DONE; here VDDT stays on, and its current
 * after DONE is the timer leakage that the header removes.
-* Inputs: 100 kHz clock through 1 kOhm with 5 ns edges; RST_N low until
+* Inputs: 100 kHz clock through 1 kOhm with 5 ns edges and 20 fF of route; RST_N low until
 * 20.1 us, then released with a 5 ns edge through 1 kOhm; comparators held
 * at lo = 1, hi = 0 (typical), VREF_OK = 1, each through 1 kOhm.
 * Loads: each output drives a kit inverter (the next stage's input) on a
@@ -18,15 +18,21 @@
 * Prints t_done_ms (RST_N to DONE), code, err, the average supply currents
 * from RST_N to DONE (i_vdd_run_ua, i_vddt_run_ua, i_run_ua) and after DONE
 * with the clock running, 0.1 ms after DONE to the end (i_vdd_sleep_na,
-* i_vddt_sleep_na, i_sleep_na), and cpu_s.
+* i_vddt_sleep_na, i_sleep_na); make seq-cells-tran adds the CPU time, cpu_s.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* Models: the kit's tt models with the PSP gate-tunnelling current off
+* (swigate = 0), copied by make into build/rtl/models: with it on, ngspice
+* stops these runs at a clock edge ("timestep too small"; see mk/rtl.mk).
+* The gate current left out is measured by make seq-cells-igate.
+* Integration: gear, reltol 1e-4. Trapezoidal at the default tolerance let a
+* flip-flop take a false edge on a numerical ringing (EN one cycle early).
+.lib models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include temvis_seq_cells.spice
 
 .param vdd = 1.2
 .temp 27
-.options method = gear reltol = 1e-4
+.options method = gear reltol = 1e-4 klu
 
 Vvdd  vdd  0 {vdd}
 Vvddt vddt 0 {vdd}
@@ -43,6 +49,13 @@ Vhi   hi_s    0 0
 Rhi   hi_s    cmp_hi 1k
 Vref  vref_s  0 {vdd}
 Rref  vref_s  vref_ok 1k
+* route to each input, 20 fF (with only a few gate inputs on it, the clock
+* node alone made ngspice stop with "timestep too small" at falling edges)
+Cclk  clk     0 20f
+Crst  rst_n   0 20f
+Clo   cmp_lo  0 20f
+Chi   cmp_hi  0 20f
+Cref  vref_ok 0 20f
 
 Xseq clk rst_n cmp_lo cmp_hi vref_ok en rls wr stb code1 code0 err done sleep
 +    vdd vddt 0 temvis_seq_cells
@@ -58,12 +71,12 @@ XLerr  err_b  err   vld 0 sg13g2_inv_1
 XLdone done_b done  vld 0 sg13g2_inv_1
 XLslp  slp_b  sleep vld 0 sg13g2_inv_1
 
-.tran 20n 2.3m
+* tstep 1 us: it is also the largest step (ngspice takes the smaller of tstep and
+* tstop/50); the edges are resolved by the step control
+.tran 1u 2.3m
 
 .control
-rusage cputime
 run
-rusage cputime
 meas tran t_rst  when v(rst_n) = 0.6 rise = 1
 meas tran t_en   when v(en)    = 0.6 rise = 1
 meas tran t_stb1 when v(stb)   = 0.6 rise = 1

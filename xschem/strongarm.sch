@@ -69,19 +69,21 @@ C {lab_pin.sym} 2400 150 0 1 {name=p129 lab=VSS}
 C {lab_pin.sym} 2360 120 0 0 {name=p130 lab=EVB}
 C {lab_pin.sym} 2400 120 0 1 {name=p131 lab=VSS}
 T {EV inverter} 2340 165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=MTP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=MTP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=p132 lab=VDD}
 C {lab_pin.sym} 20 410 0 1 {name=p133 lab=TX}
 C {lab_pin.sym} -20 380 0 0 {name=p134 lab=EV}
 C {lab_pin.sym} 20 380 0 1 {name=p135 lab=VDD}
 T {PT = NOR(EV, E1): track only once
 evaluation is over} -40 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 380 0 0 {name=MTP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 380 0 0 {name=MTP2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 350 0 1 {name=p136 lab=TX}
 C {lab_pin.sym} 360 410 0 1 {name=p137 lab=PT}
 C {lab_pin.sym} 320 380 0 0 {name=p138 lab=E1}
 C {lab_pin.sym} 360 380 0 1 {name=p139 lab=VDD}
-T {PT NOR, series PMOS twice as wide} 300 425 0 0 0.15 0.15 {}
+T {slow pull-up (L = 1 um): sampling
+closes ~0.3 ns after TS is reset;
+gate low at idle} 300 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 380 0 0 {name=MTN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 350 0 1 {name=p140 lab=PT}
 C {lab_pin.sym} 700 410 0 1 {name=p141 lab=VSS}
@@ -120,19 +122,21 @@ C {lab_pin.sym} 2400 410 0 1 {name=p161 lab=VSS}
 C {lab_pin.sym} 2360 380 0 0 {name=p162 lab=TB}
 C {lab_pin.sym} 2400 380 0 1 {name=p163 lab=VSS}
 T {T2 inverter} 2340 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=p164 lab=VDD}
 C {lab_pin.sym} 20 670 0 1 {name=p165 lab=PX}
 C {lab_pin.sym} -20 640 0 0 {name=p166 lab=EVB}
 C {lab_pin.sym} 20 640 0 1 {name=p167 lab=VDD}
 T {PE = NOR(EVB, T2): evaluate only
 once sampling is open} -40 685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 640 0 0 {name=MPP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 640 0 0 {name=MPP2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 610 0 1 {name=p168 lab=PX}
 C {lab_pin.sym} 360 670 0 1 {name=p169 lab=PE}
 C {lab_pin.sym} 320 640 0 0 {name=p170 lab=T2}
 C {lab_pin.sym} 360 640 0 1 {name=p171 lab=VDD}
-T {PE NOR} 300 685 0 0 0.15 0.15 {}
+T {slow pull-up (L = 1 um): the tail
+turns on ~0.3 ns after sampling
+opens; off at idle} 300 685 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 640 0 0 {name=MPN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 610 0 1 {name=p172 lab=PE}
 C {lab_pin.sym} 700 670 0 1 {name=p173 lab=VSS}
@@ -150,7 +154,7 @@ C {lab_pin.sym} 1380 610 0 1 {name=p180 lab=VDD}
 C {lab_pin.sym} 1380 670 0 1 {name=p181 lab=TAILB}
 C {lab_pin.sym} 1340 640 0 0 {name=p182 lab=PE}
 C {lab_pin.sym} 1380 640 0 1 {name=p183 lab=VDD}
-T {TAILB = not PE: drives tail and
+T {TAILB = not PE: drives the tail and
 five resets} 1320 685 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=MAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 610 0 1 {name=p184 lab=TAILB}
@@ -158,20 +162,21 @@ C {lab_pin.sym} 1720 670 0 1 {name=p185 lab=VSS}
 C {lab_pin.sym} 1680 640 0 0 {name=p186 lab=PE}
 C {lab_pin.sym} 1720 640 0 1 {name=p187 lab=VSS}
 T {TAILB inverter} 1660 685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MDP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 610 0 1 {name=p188 lab=VDD}
 C {lab_pin.sym} 2060 670 0 1 {name=p189 lab=E1}
 C {lab_pin.sym} 2020 640 0 0 {name=p190 lab=TAILB}
 C {lab_pin.sym} 2060 640 0 1 {name=p191 lab=VDD}
-T {E1 = TAILB delayed by a slow
-inverter: sampling closes after TS
-is reset} 2000 685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 640 0 0 {name=MDN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {E1 = not TAILB: sampling may close
+only once the tail is off} 2000 685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 640 0 0 {name=MDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 610 0 1 {name=p192 lab=E1}
 C {lab_pin.sym} 2400 670 0 1 {name=p193 lab=VSS}
 C {lab_pin.sym} 2360 640 0 0 {name=p194 lab=TAILB}
 C {lab_pin.sym} 2400 640 0 1 {name=p195 lab=VSS}
-T {E1 slow inverter} 2340 685 0 0 0.15 0.15 {}
+T {E1 inverter; minimum gate area on
+TAILB (NMOS gate tunnelling at
+idle)} 2340 685 0 0 0.15 0.15 {}
 T {sampling gates and hold capacitors: the strobe moves GP and GN, not INP and INN} -20 970 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1060 0 0 {name=MSPN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=p196 lab=GP}
@@ -200,31 +205,35 @@ C {lab_pin.sym} 1040 1090 0 1 {name=p209 lab=GN}
 C {lab_pin.sym} 1000 1060 0 0 {name=p210 lab=TB}
 C {lab_pin.sym} 1040 1060 0 1 {name=p211 lab=VDD}
 T {INN sampling gate} 980 1105 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1060 0 0 {name=CSP model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 1060 0 0 {name=CSP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1030 0 1 {name=p212 lab=GP}
 C {lab_pin.sym} 1360 1090 0 1 {name=p213 lab=VSS}
-T {hold capacitor of GP, 25 fF MIM:
-holds the input-pair kick to ~70 mV
-common mode} 1320 1105 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 1060 0 0 {name=CSN model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {hold capacitor of GP, 38 fF MIM:
+takes the pair's channel charge;
+larger loads the sense node} 1320 1105 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1060 0 0 {name=CSN model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1030 0 1 {name=p214 lab=GN}
 C {lab_pin.sym} 1700 1090 0 1 {name=p215 lab=VSS}
 T {hold capacitor of GN, matched to
 CSP} 1660 1105 0 0 0.15 0.15 {}
 T {StrongARM core: PMOS input pair (0 to 1 V against 0.5 V at 1.08 V), outputs XP XN reset low} -20 1390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MT l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 1 {name=p216 lab=VDD}
 C {lab_pin.sym} 20 1510 0 1 {name=p217 lab=TS}
 C {lab_pin.sym} -20 1480 0 0 {name=p218 lab=TAILB}
 C {lab_pin.sym} 20 1480 0 1 {name=p219 lab=VDD}
-T {tail switch, on while evaluating} -40 1525 0 0 0.15 0.15 {}
+T {weak tail (L = 2 um): the pair
+integrates in weak inversion, so
+more gain ahead of the latch and
+less kick on GP/GN} -40 1525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1480 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 1450 0 1 {name=p220 lab=TS}
 C {lab_pin.sym} 360 1510 0 1 {name=p221 lab=DP}
 C {lab_pin.sym} 320 1480 0 0 {name=p222 lab=GP}
 C {lab_pin.sym} 360 1480 0 1 {name=p223 lab=VDD}
-T {input device: WL = 1 um2, sigma(VT)
-= 2.2 mV; L = 0.5 um for matching} 300 1525 0 0 0.15 0.15 {}
+T {input device, PMOS: WL = 1 um2,
+sigma(VT) = 2.2 mV; larger area
+adds gate tunnelling and kick} 300 1525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1480 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1450 0 1 {name=p224 lab=TS}
 C {lab_pin.sym} 700 1510 0 1 {name=p225 lab=DN}
@@ -232,26 +241,28 @@ C {lab_pin.sym} 660 1480 0 0 {name=p226 lab=GN}
 C {lab_pin.sym} 700 1480 0 1 {name=p227 lab=VDD}
 T {input device, matched to M1 (own
 instance, own mismatch)} 640 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1480 0 0 {name=M3 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1480 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 1450 0 1 {name=p228 lab=DP}
 C {lab_pin.sym} 1040 1510 0 1 {name=p229 lab=XP}
 C {lab_pin.sym} 1000 1480 0 0 {name=p230 lab=XN}
 C {lab_pin.sym} 1040 1480 0 1 {name=p231 lab=VDD}
-T {cross-coupled PMOS; L = 0.2 um for
-matching} 980 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1480 0 0 {name=M4 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS, 1 um2: first
+latch pair to conduct, so its
+mismatch counts most} 980 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1480 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1450 0 1 {name=p232 lab=DN}
 C {lab_pin.sym} 1380 1510 0 1 {name=p233 lab=XN}
 C {lab_pin.sym} 1340 1480 0 0 {name=p234 lab=XP}
 C {lab_pin.sym} 1380 1480 0 1 {name=p235 lab=VDD}
 T {cross-coupled PMOS, matched to M3} 1320 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1480 0 0 {name=M5 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1480 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1450 0 1 {name=p236 lab=XP}
 C {lab_pin.sym} 1720 1510 0 1 {name=p237 lab=VSS}
 C {lab_pin.sym} 1680 1480 0 0 {name=p238 lab=XN}
 C {lab_pin.sym} 1720 1480 0 1 {name=p239 lab=VSS}
-T {cross-coupled NMOS} 1660 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1480 0 0 {name=M6 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, 1 um2 (NMOS
+matches worse: 3.9 mV um)} 1660 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1480 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1450 0 1 {name=p240 lab=XN}
 C {lab_pin.sym} 2060 1510 0 1 {name=p241 lab=VSS}
 C {lab_pin.sym} 2020 1480 0 0 {name=p242 lab=XP}
@@ -262,32 +273,32 @@ C {lab_pin.sym} 2400 1450 0 1 {name=p244 lab=TS}
 C {lab_pin.sym} 2400 1510 0 1 {name=p245 lab=VSS}
 C {lab_pin.sym} 2360 1480 0 0 {name=p246 lab=TAILB}
 C {lab_pin.sym} 2400 1480 0 1 {name=p247 lab=VSS}
-T {resets TS: input channels gone
-before sampling closes} 2340 1525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1740 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {resets TS: the input channels are
+gone before sampling closes} 2340 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1740 0 0 {name=MR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1710 0 1 {name=p248 lab=DP}
 C {lab_pin.sym} 20 1770 0 1 {name=p249 lab=VSS}
 C {lab_pin.sym} -20 1740 0 0 {name=p250 lab=TAILB}
 C {lab_pin.sym} 20 1740 0 1 {name=p251 lab=VSS}
-T {reset} -40 1785 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1740 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, minimum: gate high at idle} -40 1785 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1740 0 0 {name=MR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1710 0 1 {name=p252 lab=DN}
 C {lab_pin.sym} 360 1770 0 1 {name=p253 lab=VSS}
 C {lab_pin.sym} 320 1740 0 0 {name=p254 lab=TAILB}
 C {lab_pin.sym} 360 1740 0 1 {name=p255 lab=VSS}
-T {reset} 300 1785 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1740 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, minimum: gate high at idle} 300 1785 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1740 0 0 {name=MR3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1710 0 1 {name=p256 lab=XP}
 C {lab_pin.sym} 700 1770 0 1 {name=p257 lab=VSS}
 C {lab_pin.sym} 660 1740 0 0 {name=p258 lab=TAILB}
 C {lab_pin.sym} 700 1740 0 1 {name=p259 lab=VSS}
-T {reset} 640 1785 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1740 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, minimum: gate high at idle} 640 1785 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1740 0 0 {name=MR4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 1710 0 1 {name=p260 lab=XN}
 C {lab_pin.sym} 1040 1770 0 1 {name=p261 lab=VSS}
 C {lab_pin.sym} 1000 1740 0 0 {name=p262 lab=TAILB}
 C {lab_pin.sym} 1040 1740 0 1 {name=p263 lab=VSS}
-T {reset} 980 1785 0 0 0.15 0.15 {}
+T {reset, minimum: gate high at idle} 980 1785 0 0 0.15 0.15 {}
 T {set and reset inverters, NAND SR latch with clear, output inverter} -20 2070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MIPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=p264 lab=VDD}
@@ -374,16 +385,17 @@ C {lab_pin.sym} 1720 2450 0 1 {name=p317 lab=VSS}
 C {lab_pin.sym} 1680 2420 0 0 {name=p318 lab=CLRB}
 C {lab_pin.sym} 1720 2420 0 1 {name=p319 lab=VSS}
 T {QB NAND} 1660 2465 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 2420 0 0 {name=MOP l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 2420 0 0 {name=MOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 2390 0 1 {name=p320 lab=VDD}
 C {lab_pin.sym} 2060 2450 0 1 {name=p321 lab=OUT}
 C {lab_pin.sym} 2020 2420 0 0 {name=p322 lab=QB}
 C {lab_pin.sym} 2060 2420 0 1 {name=p323 lab=VDD}
-T {OUT = not QB, as strong as a kit X1
-cell} 2000 2465 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2420 0 0 {name=MON l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {OUT = not QB; drives one kit cell
+input at 100 kHz} 2000 2465 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2420 0 0 {name=MON l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 2390 0 1 {name=p324 lab=OUT}
 C {lab_pin.sym} 2400 2450 0 1 {name=p325 lab=VSS}
 C {lab_pin.sym} 2360 2420 0 0 {name=p326 lab=QB}
 C {lab_pin.sym} 2400 2420 0 1 {name=p327 lab=VSS}
-T {output inverter} 2340 2465 0 0 0.15 0.15 {}
+T {output inverter, small: its gate is
+high at idle (tunnelling)} 2340 2465 0 0 0.15 0.15 {}

@@ -41,3 +41,66 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   grows with it, through R_th = 0.26 MOhm.
 - State: open (the row iref_base_sag stands in signoff/pending). The margin at ss, 85 C includes the sag and is
   5.8 on the schematic. Next attempt: lower R_th (shorter, wider rhigh units) within the calibration-current limit.
+
+## F5. StrongARM: a plain input pair kicked the sense node by 55 mV (strongarm, attempt 1 of 2)
+
+- Seen in: benches/strongarm_tb.sp at tt (INP on 75 fF behind 1 GOhm, INN on the 1 pF divider node): INP stepped by
+  55 mV at the strobe and 0.49 V against 0.50 V decided 1.
+- Cause: the input pair's channel charge lands on the high-impedance sense node (75 fF) but on INN's 1 pF, so the
+  kick acts as an input offset.
+- Fix: sampled inputs: minimum NMOS+PMOS gates track INP and INN onto 38 fF MIM capacitors while CLK is low and
+  open 0.4-0.7 ns before the tail turns on (non-overlapping phases). Kickback now 0.5-5 mV (signoff sim strongarm:
+  0.46 mV ss, 1.2 mV tt, 5.0 mV ff).
+
+## F6. StrongARM: a kickback-cancelling dummy on INP (attempt 2, dropped)
+
+- Seen in: the same bench, before F5's fix: with a dummy PMOS on INP driven from the tail clock the step fell to
+  -6 mV, but the peak at the decision was -50 mV (the dummy acts before the tail turns on), and it added about 13 pA
+  of gate leakage on INP at idle.
+- Fix: dropped in favour of the sampled inputs of F5.
+
+## F7. StrongARM: 'timestep too small' on the clock node at CLK edges
+
+- Seen in: the strongarm bench at ss, 0 C, and in 2 of about 90 offset runs, with only gate load behind 1 kOhm on CLK.
+- Cause: not proven; small changes of options, time step or CLK capacitance moved the failure. The sequencer's
+  transistor-level runs met the same symptom at clock edges with the kit's gate-tunnelling current on.
+- Fix: 50 fF of wire on CLK and CLR in the bench (as the core carries on its strobe and clear nets); all runs since
+  have finished. It stays a risk for later runs.
+
+## F8. StrongARM: idle current tripled by gate tunnelling in the phase delays
+
+- Seen in: the strongarm bench at tt: idle supply current 0.60 nA against 0.20 nA.
+- Cause: the non-overlap delays used long-L NMOS whose gates sit high at idle (about 0.5 nA/um2 of tunnelling at
+  1.2 V).
+- Fix: the delays moved into long-L PMOS in the NOR pull-ups (gates low or off at idle); resets cut to minimum size.
+  Idle 0.23 nA at tt (signoff sim strongarm).
+
+## F9. StrongARM: sampling gates closed too early at ff, 0 C
+
+- Seen in: the strongarm bench at ff, 0 C: the gates closed 80 ps after the tail turned off, while the tail node was
+  still at 0.85 V, leaving a 2.9 mV step on INP.
+- Fix: slower closing phase. A 2.9 mV step at ff remains; it comes from switch leakage and gate current during the
+  strobe, well inside the 20 mV budget.
+
+## F10. calib bench: 16 CPU-minutes per run with an analog clock (simulation method)
+
+- Seen in: the calib deck with a pulse clock (5 ns edges) through 1 kOhm into a kit buffer, tt: 200 us of the
+  1.84 ms run took 4.5 CPU-minutes; 2,758 accepted and 981 rejected points, 18 ms of device evaluation per iteration
+  (about 1,800 PSP transistors).
+- Cause: each clock edge is two breakpoints, after which ngspice's step regrows by doubling: about 28 points per
+  edge, 56 per clock cycle, across the whole circuit; the 30 mismatch runs and 20 corner runs would not fit CI.
+- Fix: the calib bench clocks its RTL sequencer from an XSPICE digital clock (no analog clock edge), and the d_cosim
+  image runs on a 1 us grid (mk/cosim.mk) so that a rejected analog step stays within one Icarus tick: about 10
+  points per cycle. The clock pin's analog drive (1 kOhm, 5 ns edges into the transistor-level sequencer) is the
+  power bench's. The waiver stands in signoff/pending.
+
+## F11. Power bench: ngspice stops at the first clock edge (power; open)
+
+- Seen in: signoff sim power --corner tt: 'Timestep too small; time = 5.0015e-06 ... trouble with node "clk"'. With
+  100 fF on the clock net it stopped at the next edge (10 us), with 200 fF at 20 us on "vref"; with trapezoidal
+  integration, rshunt = 1e12 or gmin = 1e-11 at 5 or 15 us (on clk or on the npn); with the default sparse solver in
+  place of KLU at 5 us. The calib bench, which carries no analog clock edge, runs at every corner.
+- Cause (not proven): the sequencer's kit cells at transistor level with the kit's PSP gate-tunnelling current; the
+  same cell netlist alone ran to its end only with that current off (swigate = 0), which the sign-off command's kit
+  models do not allow.
+- State: open; calibration_current and standby_current stand in signoff/pending, unmeasured.
