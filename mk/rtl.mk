@@ -6,7 +6,9 @@
 #   make cosim-smoke                       tb/cosim_smoke.sp: d_cosim run, t_done_ms
 #   make seq-cells-tran                    tb/seq_cells_tran.sp: the mapped netlist on
 #                                          transistors (tt, 27 C, 1.2 V; about an hour of CPU)
-#   make seq-cells-igate                   gate current left out of seq-cells-tran
+#   make seq-cells-sleep                   tb/seq_cells_sleep.sp: VREF missing, then asleep
+#                                          with VDDT behind its PMOS header (tt, 27 C, 1.2 V)
+#   make seq-cells-igate                   gate current left out of the two runs above
 #
 # Synthesis: Yosys (read_verilog, which defines SYNTHESIS: the always-on part's
 # isolation gates are then kit cells), typical Liberty (1.20 V, 25 C),
@@ -18,11 +20,9 @@
 # What the benches cover: logic-bench runs the same two benches on the RTL and
 # on the mapped netlist with the kit's Verilog models at zero delay (no timing:
 # that is the flow's STA). seq-cells-tran is one transistor-level run at tt,
-# 27 C, 1.2 V; no other corner is run here. With VDDT behind a PMOS header
-# (sg13_lv_pmos 2/0.13, gate = sleep) ngspice stopped at a clock edge with
-# "timestep too small" on VDDT (also with swigate = 0 and 1 pF on VDDT), so
-# the header is not simulated: VDDT is a source of its own, and its current
-# after DONE is what the header removes.
+# 27 C, 1.2 V, with VDDT a source of its own (its current after DONE is what
+# the header removes); seq-cells-sleep is one more there, VREF missing, with
+# VDDT behind a PMOS header. No other corner is run here.
 
 RTL_DIR    := build/rtl
 RTL_SRC    := rtl/temvis_aon.sv rtl/temvis_timer.sv rtl/temvis_seq.sv
@@ -32,7 +32,7 @@ SC_SPICE   := $(SC_DIR)/spice/sg13g2_stdcell.spice
 SC_VLOG    := $(SC_DIR)/verilog/sg13g2_stdcell.v
 SC_UDP     := $(SC_DIR)/verilog/sg13g2_udp.v
 
-.PHONY: rtl logic-bench cosim-smoke seq-cells-tran seq-cells-igate
+.PHONY: rtl logic-bench cosim-smoke seq-cells-tran seq-cells-sleep seq-cells-igate
 rtl: $(RTL_DIR)/temvis_seq.vvp $(RTL_DIR)/temvis_seq_cells.spice
 
 # ---- d_cosim image: the RTL, with the behavioural isolation gates ----
@@ -176,7 +176,7 @@ $(RTL_DIR)/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 # The kit's sg13_lv MOS models with the PSP gate-tunnelling current switched
 # off (swigate = 0), for the long transient runs of the cell netlist only.
-# With swigate = 1, ngspice stops such runs at a clock edge with "timestep
+# With swigate = 1, ngspice stops those runs at a clock edge with "timestep
 # too small" (Newton fails at any step; the node named is one that only gates
 # load, such as clk, or VDDT behind the header); tolerances, integration
 # method, solver, itl4, rshunt and gmin did not help, swigate = 0 did. The
@@ -220,3 +220,10 @@ seq-cells-igate: $(RTL_DIR)/temvis_seq_cells.spice $(RTL_DIR)/.spiceinit $(RTL_D
 	    printf "i_vdd_kit_na = %.4g\ni_vdd_swigate0_na = %.4g\nigate_vdd_na = %.4g\n", v[k], v[z], v[k] - v[z]; \
 	    printf "i_vddt_kit_na = %.4g\ni_vddt_swigate0_na = %.4g\nigate_vddt_na = %.4g\n", t[k], t[z], t[k] - t[z] }' \
 	  seq_cells_igate_kit.log seq_cells_igate_swigate0.log
+
+seq-cells-sleep: $(RTL_DIR)/temvis_seq_cells.spice $(RTL_DIR)/.spiceinit $(RTL_DIR)/models/cornerMOSlv.lib tb/seq_cells_sleep.sp
+	@cd $(RTL_DIR) && { TIMEFORMAT='cpu_s = %U'; time ngspice -b ../../tb/seq_cells_sleep.sp >seq_cells_sleep.log 2>seq_cells_sleep.err; } 2>seq_cells_sleep.cpu \
+	  || { tail -20 seq_cells_sleep.log seq_cells_sleep.err; exit 1; }
+	@grep -E '^(t_done_ms|code|err|vddt_end_v|en_max_v|i_vdd_sleep_na) = ' $(RTL_DIR)/seq_cells_sleep.log \
+	  || { echo "seq_cells_sleep printed no result (see $(RTL_DIR)/seq_cells_sleep.log)"; exit 1; }
+	@cat $(RTL_DIR)/seq_cells_sleep.cpu

@@ -39,7 +39,11 @@ Vvddt vddt 0 {vdd}
 Vld   vld  0 {vdd}
 
 * bench sources through 1 kOhm
-Vclk  clk_s   0 PULSE(0 {vdd} 0 5n 5n 4.995u 10u)
+* 100 kHz, 5 ns linear edges, written as a repeated PWL with a point every
+* 0.5 ns on each edge: the points are breakpoints, so no time step spans an
+* edge. With a PULSE source ngspice stepped over a whole edge once (3 ns) and
+* two flip-flops of the timer came out of that step flipped.
+Vclk  clk_s   0 PWL(0 0 0.5n {0.1*vdd} 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 4.5n {0.9*vdd} 5n {1*vdd} 5u {vdd} 5000.5n {0.9*vdd} 5001n {0.8*vdd} 5001.5n {0.7*vdd} 5002n {0.6*vdd} 5002.5n {0.5*vdd} 5003n {0.4*vdd} 5003.5n {0.3*vdd} 5004n {0.2*vdd} 5004.5n {0.1*vdd} 5005n {0*vdd} 10u 0) r=0
 Rclk  clk_s   clk 1k
 Vrst  rst_s   0 PWL(0 0 20.1u 0 20.105u {vdd})
 Rrst  rst_s   rst_n 1k

@@ -52,13 +52,13 @@ run: `signoff sim signoff/temvis.toml BENCH --corner C` (with `--samples 0`), on
 | function_corners | code_ok = 1 at tt, ss, ff | min 1 | met | calib at each corner, schematic |
 | code_matches_corner | code_ok = 1 at 0/85 C, 1.08/1.32 V, every corner | min 1 | met on the schematic; extracted core not built | calib, schematic |
 | replica_holds_pattern | pattern_ok = 1 at every calib point | min 1 | met | calib, schematic |
-| mismatch_reads_typical | 30 fixed-seed samples at tt | min 1 each | run by CI (see its log) | calib tt samples, schematic |
+| mismatch_reads_typical | 30 fixed-seed samples at tt | min 1 each | not measured: every sample stops at the enable edge (doc/failures.md F12) | calib tt samples, schematic: pending |
 | time_to_code | t_done_ms = 1.796 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss, schematic |
 | decision_margin | margin_min = 1.83 (worst: tt, 0 C) | min 1.25 | met on the schematic; extracted core not built | margin at each corner, schematic |
 | decision_margin_stretch | 1.83 | min 1.6 (stretch) | met on the schematic | margin, schematic |
 | classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib, schematic |
-| calibration_current | i_cal_avg_ua | max 4.0 | see power below | power tt, schematic |
-| standby_current | i_standby_na | max 20 | see power below | power tt, schematic |
+| calibration_current | i_cal_avg_ua | max 4.0 | not measured: the power bench stops at the first clock edge (doc/failures.md F11) | power tt, schematic: pending |
+| standby_current | i_standby_na | max 20 | not measured (F11) | power tt, schematic: pending |
 | model_agreement | model.lnratio_err | max 0.1 | not built: no model, no layout | pending |
 | logic_bench | logic.failures = 0 | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
 | logic_reset | logic.unknown_outputs = 0 | max 0 | met | logic (Icarus) |

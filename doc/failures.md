@@ -104,3 +104,14 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   same cell netlist alone ran to its end only with that current off (swigate = 0), which the sign-off command's kit
   models do not allow.
 - State: open; calibration_current and standby_current stand in signoff/pending, unmeasured.
+
+## F12. Mismatch samples stop at the enable edge (calib, tt, samples 1-30; open)
+
+- Seen in: .ci/run (signoff run, row mismatch_reads_typical): all 30 samples stop at 35.7 us, 0.7 us after EN rises,
+  with 'Timestep too small ... trouble with xcore.xsens.xref.xqn ... qnpn13g2'. The plain tt run, and every corner
+  and temperature run, pass the same edge.
+- Tried on sample 1 (its deck run by hand to 80 us): selft = 0, 0.01 and the card's 1; the HBT card without mismatch;
+  the npn's own mismatch off (mm_ok = 0); the resistors without mismatch: all stop at the same point. The MOS models
+  without their mismatch section run through, so the MOS mismatch section sets it off; the device behind it is not
+  found yet.
+- State: open; mismatch_reads_typical stands in signoff/pending, unmeasured.
