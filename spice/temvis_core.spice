@@ -37,8 +37,9 @@ xohi CMP_HI OHI VDD VSS sg13g2_buf_1
 * 1.08-1.32 V gate draws its small crowbar current only during calibration.
 xnvr VRN VREF EN_I VDD VSS sg13g2_nand2_1
 xivr VREF_OK VRN VDD VSS sg13g2_inv_1
-* Timer header (D4): sg13_lv PMOS from VDD to VDDT, off while SLEEP = 1. 4/0.13 carries the timer's clock-edge
-* current (tens of uA peak) with tens of mV of drop; its off-leakage (VSG = 0) is about 0.1 nA at tt, 27 C.
+* Timer header (D4): sg13_lv PMOS from VDD to VDDT, off while SLEEP = 1. 4/0.13, sized by estimate for the timer's
+* clock-edge current (tens of uA peak, tens of mV of drop); its drop and off-leakage are the power bench's to measure,
+* and that bench does not run yet (doc/failures.md F11).
 xmpt VDDT SLEEP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 * Estimated wire loads: sense nodes 10 fF each (copy, sink, reset and comparator input within 30 um),
 * strobe net 20 fF, comparator outputs 5 fF, VDDT 50 fF of timer rail.

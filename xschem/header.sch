@@ -7,8 +7,8 @@ E {}
 T {header: power gate of the sensor from VREF, and the sense-node resets} -220 -260 0 0 0.4 0.4 {}
 T {ENB and RLSB are VDD-level logic (1.08-1.32 V), at or above VREF (1.0 V), so the PMOS gate is fully off.
 Junction areas: left at 0, so the kit's subcircuit computes them from w and ng.} -220 -230 0 0 0.25 0.25 {}
-T {MPH: 2/0.13 carries at most about 0.1 uA of array current
-(ff, 85 C) with mV of drop; its off-leakage with VSG < 0 is
+T {MPH: 2/0.13 carries the array current and both copies, at most
+about 1 uA (ff, 85 C: I_A = 0.32 uA) with mV of drop; its off-leakage with VSG < 0 is
 pA, inside the standby budget} -60 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l1 lab=VREF}

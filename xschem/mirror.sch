@@ -7,7 +7,7 @@ E {}
 T {mirror: PMOS mirror from VS, input in series with the array supply, two 1:1 copies to the sense nodes} -220 -300 0 0 0.4 0.4 {}
 T {Each device is two units of 2/2.5 (10 um2 per device): sigma(dVt) of a copy against the input is about 1 mV,
 0.03 in ln r, against the 0.12 mismatch budget; L = 2.5u keeps DIBL small between the diode (VDS = VSG, about 0.3 V)
-and the copies (VDS about VS - VCMP = 0.5 V); the gate area (60 um2 on VDDC) sets the VDDC settling at ss, 0 C.
+and the copies (VDS about VS - VCMP = 0.5 V); the gate area (30 um2 on VDDC) sets the VDDC settling at ss, 0 C.
 Units are separate instances, so each draws its own mismatch; the layout places them A B C C B A ... (common centroid).
 Junction areas: left at 0, so the kit's subcircuit computes them from w and ng. n-wells at VS.} -220 -270 0 0 0.25 0.25 {}
 T {MP_IN: diode; VDDC = VS - VSG(I_A)} -60 -110 0 0 0.2 0.2 {}

@@ -7,9 +7,10 @@ E {}
 T {trackload: the tracking load; stacked-diode input (I_L into NG) and cascoded sinks MN_LO (0.5 I_L), MN_HI (2 I_L)} -220 -300 0 0 0.4 0.4 {}
 T {Bottom unit 2/4: MN_D = 2 units, MN_LO = 1, MN_HI = 4, same L and orientation, so the sink ratio does not depend on the NMOS corner:
 the load's own Vt cancels. At nA the long lv NMOS sits at VGS = 20-100 mV, below saturation (about 4 V_T), so each bottom device's current
-depends on its VDS. The cascodes (units of the same size, in the same 2:1:4 counts) hold every bottom drain at the diode's own VGS (NB):
+depends on its VDS. The cascodes (units of 0.15/2, a higher current density than the bottom units so that they saturate, in the same
+2:1:4 counts) hold every bottom drain at the diode's own VGS (NB):
 the bottom devices see equal VGS and equal VDS, so the ratio holds whether or not they are saturated. Without them the ratio was
-wrong by +0.4 to +0.9 in ln, and by corner (doc/failures.md). sigma(dVt) of a sink against the diode about 1.7 mV, 0.05 in ln r.
+wrong by +0.4 to +0.9 in ln, and by corner; with them at most 0.01 at tt and ss, 0.14 at ff, 0 C (doc/failures.md F1). sigma(dVt) of a sink against the diode about 1.7 mV, 0.05 in ln r.
 Headroom: NG is two VGS, 0.1-0.3 V, below VCMP. Units are separate instances (own mismatch draws). Junction areas: computed by the kit's subcircuit.} -220 -270 0 0 0.25 0.25 {}
 T {MC_D: cascode diode (G = D = NG)} -60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MC_D_A l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

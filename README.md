@@ -112,9 +112,12 @@ corner carries the wcs HBT, ff the bcs HBT, as locked:
 - Settling (D5): I_A(ss, 0 C) is 42 pA, under the plan's 0.05-0.2 nA; the copies' excess current at the first strobe
   is 1.2 % of I_A (calib ss, settle_excess = 0.0123), far from the 15 % that the review feared. At tt and ff it is 0 to
   solver precision.
-- CPU time (D6): one calib run takes about 4-5 CPU-minutes with the digital clock (three at once on 8 cores, 5.8
-  min wall; the analog clock took 16, F10); a margin run about 50 s; iref a few seconds. The total of `.ci/run` is
-  in its last line.
+- CPU time (D6): one calib run takes 350-480 s of ngspice analysis time (21 complete runs in `.ci/run`, eight at a
+  time on 8 cores; mean 402 s; 100 C runs are the slowest), with the digital clock; the analog clock took about
+  16 CPU-minutes (F10). A margin run takes about 50 s; iref and strongarm seconds. The 30 mismatch samples, once they
+  run through (F12), add about 200 CPU-minutes. `.ci/run` on a fresh clone with an empty HOME took 1,521 s of wall
+  time on 8 cores (signoff's spec check 1,432 s), and prints its wall time as its last line: temvis SIGNOFF OPEN
+  (13 of 21 spec items passed, the rest open in `signoff/pending`, the planted fault caught), temvis_hbt SIGNOFF PASS.
 
 ## Commands
 

@@ -13,9 +13,12 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Cause: long sg13_lv NMOS devices have a low threshold (about 0.16-0.24 V at 100 nA x W/L, against 0.39 V at minimum
   L, the halo's reverse short-channel effect), so at nA the diode sat at NG = 18-100 mV, below subthreshold
   saturation (about 4 kT/q); its current depended on its VDS = VGS, the sinks' (at VCMP) did not.
-- Fix: stacked diode input and cascoded sinks (xschem/trackload.sch). Cascode units of 0.3/4 run at a higher current
-  density so they saturate; they hold every bottom device's drain at the diode's own VGS, so bottom devices see equal
-  VGS and VDS, saturated or not. Error after the fix: at most 0.03 at tt and ss, 0.06 at ff, 0 C (same deck).
+- Fix: stacked diode input and cascoded sinks (xschem/trackload.sch). Cascode units of 0.15/2 run at a higher current
+  density than the bottom units (2/4) so they saturate; they hold every bottom device's drain at the diode's own VGS,
+  so bottom devices see equal VGS and VDS, saturated or not. Error after the fix (same deck): at most 0.01 at tt and
+  ss, 0.14 at ff, 0 C (0.03 at ff, 27 C). The schematic carries 0.15/2, the last of the three cascode sizes tried
+  (0.3/1, 0.3/4, 0.15/2): it gives the smallest error at tt, where the margin is smallest; 0.3/4 gives the smallest
+  at ff, 0 C (0.06, against 0.03 at tt, 0 C).
 
 ## F2. npn13G2: 'timestep too small' at the write edge (iref)
 
