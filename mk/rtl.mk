@@ -5,7 +5,7 @@
 #   make logic-bench                       RTL and mapped netlist benches in Icarus
 #   make cosim-smoke                       tb/cosim_smoke.sp: d_cosim run, t_done_ms
 #   make seq-cells-tran                    tb/seq_cells_tran.sp: the mapped netlist on
-#                                          transistors (tt, 27 C, 1.2 V; about an hour of CPU)
+#                                          transistors (tt, 27 C, 1.2 V; about two hours of CPU)
 #   make seq-cells-sleep                   tb/seq_cells_sleep.sp: VREF missing, then asleep
 #                                          with VDDT behind its PMOS header (tt, 27 C, 1.2 V)
 #   make seq-cells-igate                   gate current left out of the two runs above

@@ -12,7 +12,10 @@
 * gates); the VDD current once asleep, the header's leakage included.
 * Inputs as in tb/seq_cells_tran.sp: 1 kOhm, 5 ns edges, 20 fF of route.
 * Models and integration as in tb/seq_cells_tran.sp (swigate = 0: add the
-* VDD gate current of make seq-cells-igate to i_vdd_sleep_na).
+* VDD gate current of make seq-cells-igate to i_vdd_sleep_na), but with
+* 1 us as the largest step: the timer runs only five cycles here. That step
+* made false flip-flop flips in the long run; this run's result matches the
+* logic (DONE at cycle 3, ERR, CODE 01), which is all it was checked against.
 *
 * Prints t_done_ms, code, err, vddt_end_v (VDDT at the end), en_max_v (the
 * highest of EN, RLS, WR, STB after DONE), i_vdd_sleep_na (average VDD

@@ -41,8 +41,9 @@ Vld   vld  0 {vdd}
 * bench sources through 1 kOhm
 * 100 kHz, 5 ns linear edges, written as a repeated PWL with a point every
 * 0.5 ns on each edge: the points are breakpoints, so no time step spans an
-* edge. With a PULSE source ngspice stepped over a whole edge once (3 ns) and
-* two flip-flops of the timer came out of that step flipped.
+* edge. With a PULSE source (and 1 us steps) ngspice stepped over a whole
+* edge once (3 ns) and two flip-flops of the timer came out of that step
+* flipped.
 Vclk  clk_s   0 PWL(0 0 0.5n {0.1*vdd} 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 4.5n {0.9*vdd} 5n {1*vdd} 5u {vdd} 5000.5n {0.9*vdd} 5001n {0.8*vdd} 5001.5n {0.7*vdd} 5002n {0.6*vdd} 5002.5n {0.5*vdd} 5003n {0.4*vdd} 5003.5n {0.3*vdd} 5004n {0.2*vdd} 5004.5n {0.1*vdd} 5005n {0*vdd} 10u 0) r=0
 Rclk  clk_s   clk 1k
 Vrst  rst_s   0 PWL(0 0 20.1u 0 20.105u {vdd})
@@ -75,9 +76,14 @@ XLerr  err_b  err   vld 0 sg13g2_inv_1
 XLdone done_b done  vld 0 sg13g2_inv_1
 XLslp  slp_b  sleep vld 0 sg13g2_inv_1
 
-* tstep 1 us: it is also the largest step (ngspice takes the smaller of tstep and
-* tstop/50); the edges are resolved by the step control
-.tran 1u 2.3m
+* Largest step 20 ns. With 1 us (tstep, which ngspice also takes as the
+* largest step), flip-flops of the timer changed state in quiet time or at
+* the first point of a clock edge, with no clock on them (STB rose at 240 us,
+* DONE with ERR at 1.25 ms): the runs went wrong, not the circuit (the same
+* netlist is right in Icarus). At 20 ns the first 300 us ran right (EN at
+* cycle 0, no STB at 240 us) in 830 s of CPU; the whole 2.3 ms at 20 ns
+* (about 1.8 hours of CPU) has not been run yet.
+.tran 1u 2.3m 0 20n
 
 .control
 run

@@ -106,7 +106,8 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Cause (not proven): the sequencer's kit cells at transistor level with the kit's PSP gate-tunnelling current; the
   same cell netlist alone ran to its end only with that current off (swigate = 0), which the sign-off command's kit
   models do not allow.
-- State: open; calibration_current and standby_current stand in signoff/pending, unmeasured.
+- State: open; calibration_current and standby_current stand in signoff/pending, unmeasured. The sequencer's own
+  transistor-level runs (F13) met further traps that the power bench shares.
 
 ## F12. Mismatch samples stop at the enable edge (calib, tt, samples 1-30; open)
 
@@ -118,3 +119,24 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   without their mismatch section run through, so the MOS mismatch section sets it off; the device behind it is not
   found yet.
 - State: open; mismatch_reads_typical stands in signoff/pending, unmeasured.
+
+## F13. Sequencer on transistors: flip-flops flip with no clock edge (tb/seq_cells_tran.sp; open)
+
+- Seen in: make seq-cells-tran (the mapped kit-cell netlist alone, tt, 27 C, 1.2 V, gate-tunnelling current off,
+  1 us largest step, 2,709 s CPU): DONE at 1.23 ms with code 00 and ERR 1; the saved waveforms show STB rising at
+  240 us with no clock edge on its flip-flop, so the simulation, not the logic, went wrong (logic-bench passes the
+  same netlist with the kit's Verilog models).
+- Cause: with a 1 us largest step one step could span a whole clock edge (pulse clock); with a 5 ns PWL clock and a
+  point every 0.5 ns, flip-flops still flipped between edges; trapezoidal integration made EN rise a cycle early.
+- State: with a 20 ns largest step the first 300 us ran right (830 s CPU); the whole run (about 2 CPU-hours) is not
+  run yet. The power bench (F11) has the same pulse clock and 1 us step, and its VDDT header drain needed 1 Ohm of rail
+  resistance in the sequencer's own runs; all three are to be carried over when the power bench is mended.
+
+## F14. Sequencer gate-level bench all X, reset release without margin, supply domains lost (logic; fixed)
+
+- All X: Icarus refused the kit cells' ifnone timing paths; stripping the specify blocks left the delayed_* nets
+  undriven. Fix: each delayed_* net assigned from its pin.
+- The timer's falling-edge flip-flops were released by rst_sync_n on their own active edge. Fix: rst_fall_n, a
+  rising-edge flip-flop of the timer, releases them half a period later.
+- Yosys write_spice numbers instances, so the two supply domains could not be told apart after flattening. Fix: the
+  hierarchy is written and flattened in mk/rtl.mk with the domain kept in each name (aon_*, tmr_*).
