@@ -15,62 +15,14 @@
 * and beside them ln_r = ln(I_A / I_L) and settle_excess of I_A at the first strobe.
 * Corner parameters: vdd, vref, corner_code (defaults below are tt's; the sign-off command sets its own).
 .param vdd=1.2 vref=1.0 corner_code=1
-.include ../spice/temvis_core.spice
-.include ../spice/temvis_sensor.spice
-.include ../spice/replica_array.spice
-.include ../build/xschem/sram6t.spice
-.include ../build/xschem/blcond.spice
-.include ../build/xschem/header.spice
-.include ../build/xschem/mirror.spice
-.include ../build/xschem/trackload.spice
-.include ../build/xschem/iref.spice
-.include ../build/xschem/strongarm.spice
+.include calib_circuit.inc
 
-* Supplies: VDD through 1 Ohm of pin and grid; VREF from the bench through 100 Ohm, with its net's wire load
-vvdd vdds 0 {vdd}
-rvdd vdds vdd 1
-vvref vrefs 0 {vref}
-rvref vrefs vref 100
-cvref vref 0 200f
-
-* Clock: 100 kHz digital clock, rising edges at 5 us + k x 10 us (on the 1 us grid of the d_cosim image, mk/cosim.mk). Reset pin: released at 15 us (between clock edges),
-* 5 ns edge through 1 kOhm into a kit buffer
-vctl ctl 0 1
-aclk ctl d_clk clkosc
-.model clkosc d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
-vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
-rrst rsts rst_pin 1k
-xbrst rst_i rst_pin vdd 0 sg13g2_buf_1
-
-* The sequencer (RTL) in d_cosim: din = {vref_ok, cmp_hi, cmp_lo, rst_n, clk}, dout = {sleep, done, err, code1, code0, stb, wr, rls, en}
-aadc [rst_i cmp_lo cmp_hi vref_ok] [d_rst d_lo d_hi d_vok] a2d
-.model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2})
-aseq [d_vok d_hi d_lo d_rst d_clk] [d_sleep d_done d_err d_code1 d_code0 d_stb d_wr d_rls d_en] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim/temvis_seq.vvp"]
-adac [d_en d_rls d_wr d_stb d_sleep d_code1 d_code0 d_err d_done] [en rls wr stb sleep c1_i c0_i err_i done_i] d2a
-.model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-
-* The macro below its sequencer
-xcore vdd vref 0 en rls wr stb sleep cmp_lo cmp_hi vref_ok vddt temvis_core
-
-* Output pins: kit buffers, each loaded by a kit inverter and 20 fF of wire
-xbc1 code1 c1_i vdd 0 sg13g2_buf_1
-xbc0 code0 c0_i vdd 0 sg13g2_buf_1
-xber err err_i vdd 0 sg13g2_buf_1
-xbdn done done_i vdd 0 sg13g2_buf_1
-xlc1 n_c1 code1 vdd 0 sg13g2_inv_1
-xlc0 n_c0 code0 vdd 0 sg13g2_inv_1
-xler n_er err vdd 0 sg13g2_inv_1
-xldn n_dn done vdd 0 sg13g2_inv_1
-cwc1 code1 0 20f
-cwc0 code0 0 20f
-cwer err 0 20f
-cwdn done 0 20f
-
-* Saved: pins, strobe, the sensor's currents (I_A: the mirror's diode units; I_L: the down-mirror's output; PSP gives a PMOS's
-* ids positive from source to drain) and each cell's Q
+* Saved: pins, strobe, the sensor's currents and each cell's Q. I_A is the current of the mirror's two diode units: in the
+* extracted mirror (layout/mirror.tcl, the view that signoff simulates) they are its devices X0 and X4, drawn with source
+* and drain named the other way round, hence the magnitudes; a --schematic run names them xmp_in_a and xmp_in_b (edit
+* the two probes for such a run). I_L is the down-mirror's output MPO (iref, schematic).
 .save v(rst_pin) v(done) v(err) v(code1) v(code0) v(xcore.stb_i) v(xcore.sns_lo) v(xcore.sns_hi) v(xcore.xsens.vddc)
-.save @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
+.save @n.xcore.xsens.xmir.x0.nsg13_lv_pmos[ids] @n.xcore.xsens.xmir.x4.nsg13_lv_pmos[ids]
 .save @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
 .save v(xcore.xsens.xarr.xr0.xc0.q) v(xcore.xsens.xarr.xr0.xc1.q) v(xcore.xsens.xarr.xr0.xc2.q) v(xcore.xsens.xarr.xr0.xc3.q) v(xcore.xsens.xarr.xr0.xc4.q) v(xcore.xsens.xarr.xr0.xc5.q) v(xcore.xsens.xarr.xr0.xc6.q) v(xcore.xsens.xarr.xr0.xc7.q) v(xcore.xsens.xarr.xr0.xc8.q) v(xcore.xsens.xarr.xr0.xc9.q) v(xcore.xsens.xarr.xr0.xc10.q) v(xcore.xsens.xarr.xr0.xc11.q) v(xcore.xsens.xarr.xr0.xc12.q) v(xcore.xsens.xarr.xr0.xc13.q) v(xcore.xsens.xarr.xr0.xc14.q) v(xcore.xsens.xarr.xr0.xc15.q)
 .save v(xcore.xsens.xarr.xr1.xc0.q) v(xcore.xsens.xarr.xr1.xc1.q) v(xcore.xsens.xarr.xr1.xc2.q) v(xcore.xsens.xarr.xr1.xc3.q) v(xcore.xsens.xarr.xr1.xc4.q) v(xcore.xsens.xarr.xr1.xc5.q) v(xcore.xsens.xarr.xr1.xc6.q) v(xcore.xsens.xarr.xr1.xc7.q) v(xcore.xsens.xarr.xr1.xc8.q) v(xcore.xsens.xarr.xr1.xc9.q) v(xcore.xsens.xarr.xr1.xc10.q) v(xcore.xsens.xarr.xr1.xc11.q) v(xcore.xsens.xarr.xr1.xc12.q) v(xcore.xsens.xarr.xr1.xc13.q) v(xcore.xsens.xarr.xr1.xc14.q) v(xcore.xsens.xarr.xr1.xc15.q)
@@ -90,8 +42,13 @@ cwdn done 0 20f
 .save v(xcore.xsens.xarr.xr15.xc0.q) v(xcore.xsens.xarr.xr15.xc1.q) v(xcore.xsens.xarr.xr15.xc2.q) v(xcore.xsens.xarr.xr15.xc3.q) v(xcore.xsens.xarr.xr15.xc4.q) v(xcore.xsens.xarr.xr15.xc5.q) v(xcore.xsens.xarr.xr15.xc6.q) v(xcore.xsens.xarr.xr15.xc7.q) v(xcore.xsens.xarr.xr15.xc8.q) v(xcore.xsens.xarr.xr15.xc9.q) v(xcore.xsens.xarr.xr15.xc10.q) v(xcore.xsens.xarr.xr15.xc11.q) v(xcore.xsens.xarr.xr15.xc12.q) v(xcore.xsens.xarr.xr15.xc13.q) v(xcore.xsens.xarr.xr15.xc14.q) v(xcore.xsens.xarr.xr15.xc15.q)
 
 .control
-tran 0.5u 1.84m 0 1u
-let arr_cur = @n.xcore.xsens.xmir.xmp_in_a.nsg13_lv_pmos[ids] + @n.xcore.xsens.xmir.xmp_in_b.nsg13_lv_pmos[ids]
+* Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol = 7 restores the usual truncation-error
+* tolerance. reltol 1e-3 and a 2 us largest step (the sequencer's outputs reach the analog side within one step of
+* their clock edge: under half the 5 us between a strobe and its sampling edge).
+set xtrtol=7
+option reltol=1e-3
+tran 0.5u 1.84m 0 2u
+let arr_cur = abs(@n.xcore.xsens.xmir.x0.nsg13_lv_pmos[ids]) + abs(@n.xcore.xsens.xmir.x4.nsg13_lv_pmos[ids])
 let ref_cur = @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
 write calib.raw all
 rusage time

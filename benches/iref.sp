@@ -9,6 +9,7 @@
 *                    voltage after the top switch (equal rhigh units), less the loaded V_B, at 200 us (D3)
 *   sag_ln           that sag in ln I_L: vb_sag / (NF * kT/q), NF = 1.018 (the npn13G2 card)
 *   i_l_na           I_L delivered into NG at 200 us; i_vref_on_ua the VREF current then
+*   t_il_settle_us   start-up: time from EN (60 us) until I_L last crosses 99 % of its value at 200 us
 .param vdd=1.2 vref=1.0 corner_code=1
 .include ../spice/temvis_core.spice
 .include ../build/xschem/iref.spice
@@ -47,6 +48,9 @@ let vb_sag_mv = (v_rtop * 16 / 25 - v_b) * 1e3
 let sag_ln = (v_rtop * 16 / 25 - v_b) / (1.018 * v_t)
 let i_l_na = -2 * i_sink_lo * 1e9
 let i_vref_on_ua = -i_vref_on * 1e6
-print i_vref_gated_na vb_sag_mv sag_ln i_l_na i_vref_on_ua
+let i99 = 0.99 * i_sink_lo
+meas tran t_il99 when i(esl)=$&i99 cross=last
+let t_il_settle_us = (t_il99 - 60u) * 1e6
+print i_vref_gated_na vb_sag_mv sag_ln i_l_na i_vref_on_ua t_il_settle_us
 .endc
 .end

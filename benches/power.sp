@@ -1,14 +1,27 @@
-* TEMVIS power bench: supply current of the whole circuit, sequencer as kit cells on transistors
+* TEMVIS power bench, whole circuit in one run: supply current with the sequencer as kit cells on transistors
 *
 * temvis_core (sensor, comparators, kit cells on every digital pin, the timer's PMOS header) with the sequencer mapped
 * by Yosys to kit standard cells (build/rtl/temvis_seq_cells.spice, made by the Makefile), every cell at transistor
 * level: always-on cells on VDD, timer cells on VDDT behind the header, which SLEEP cuts after DONE (D4).
-* Pins: CLK (100 kHz) and RST_N from bench sources through 1 kOhm with 5 ns edges and 20 fF of route; the clock keeps
-* running after DONE. The outputs drive kit inverters (the next stage) on a supply of their own, outside the figures.
+* Not the sign-off's power bench: one run of this deck needs about 17,000 s of CPU (the first 120 us took 1,015 s),
+* over ten times the power bench's budget. Sign-off sums two transistor-level parts instead (make power-sum,
+* mk/power.mk: benches/power_macro.sp, benches/power_seq_cal.sp, benches/power_seq_gated.sp); this deck is the
+* reference they are checked against, run outside CI (doc/failures.md F11).
+* Pins: CLK (100 kHz, rising edges at 5 us + k x 10 us) and RST_N from bench sources through 1 kOhm with 5 ns edges and
+* 20 fF of route; the clock keeps running after DONE. The outputs drive kit inverters (the next stage) on a supply of
+* their own, outside the figures.
+* Convergence and accuracy aids, each needed (doc/failures.md F11, F13):
+*   - the clock is a repeated PWL whose edge points (every 0.5 ns) are breakpoints, so that no step spans an edge;
+*     with a PULSE clock ngspice stopped at clock edges ('timestep too small', Newton failing at every step size);
+*   - 1 Ohm of timer rail between the header's drain (the core's VDDT pin) and the timer's cells (the layout has it);
+*     the sequencer's own run behind its header (tb/seq_cells_sleep.sp) stopped at clock edges on VDDT without it;
+*   - largest step 20 ns: with 1 us the timer's flip-flops flipped between clock edges; with 100 ns ngspice stopped
+*     at a clock edge, on VDDT (the sequencer alone, at 25 us) or on vref (this deck with .option cshunt=1e-15 added,
+*     at 115 us). With these three aids and no added capacitance the first 120 us ran (EN at 50 us, write to 90 us).
 * Figures (ngspice measures):
 *   i_cal_avg_ua     average current of VDD and VREF together from reset release (RST_N at VDD/2) to gating
 *                    (DONE at VDD/2); calibration_current
-*   i_standby_na     the same once gated, 100 us after DONE to the end of the run (200 us), clock running;
+*   i_standby_na     the same once gated, 100 us after DONE to the end (2.01 ms), clock running;
 *                    standby_current
 *   i_vref_gated_na  VREF's part of it (D1)
 *   i_pre_strobe_ua  average of VDD and VREF from reset release to the first strobe (D8: no latch crowbar)
@@ -36,8 +49,12 @@ rvref vrefs vref 100
 cvref vref 0 200f
 vld vld 0 {vdd}
 
-* Clock and reset pins: 100 kHz, 5 ns edges, through 1 kOhm with 20 fF of route; RST_N released at 15 us
-vclk clks 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* Clock and reset pins: 100 kHz, 5 ns edges (a point every 0.5 ns), through 1 kOhm with 20 fF of route; RST_N
+* released at 15 us
+vclk clks 0 pwl(0 0 5u 0 5.0005u {0.1*vdd} 5.001u {0.2*vdd} 5.0015u {0.3*vdd} 5.002u {0.4*vdd} 5.0025u {0.5*vdd}
++ 5.003u {0.6*vdd} 5.0035u {0.7*vdd} 5.004u {0.8*vdd} 5.0045u {0.9*vdd} 5.005u {vdd} 10u {vdd} 10.0005u {0.9*vdd}
++ 10.001u {0.8*vdd} 10.0015u {0.7*vdd} 10.002u {0.6*vdd} 10.0025u {0.5*vdd} 10.003u {0.4*vdd} 10.0035u {0.3*vdd}
++ 10.004u {0.2*vdd} 10.0045u {0.1*vdd} 10.005u 0 15u 0) r=5u
 vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
 rclk clks clk 1k
 rrst rsts rst_n 1k
@@ -46,7 +63,9 @@ crst rst_n 0 20f
 
 * The sequencer on transistors, and the macro below it
 xseq clk rst_n cmp_lo cmp_hi vref_ok en rls wr stb code1 code0 err done sleep vdd vddt 0 temvis_seq_cells
-xcore vdd vref 0 en rls wr stb sleep cmp_lo cmp_hi vref_ok vddt temvis_core
+xcore vdd vref 0 en rls wr stb sleep cmp_lo cmp_hi vref_ok vddt_h temvis_core
+* timer rail from the header's drain to the timer's cells
+rrail vddt_h vddt 1
 
 * Next stages of the output pins, on their own supply
 xlc1 n_c1 code1 vld 0 sg13g2_inv_1
@@ -59,7 +78,8 @@ cwer err 0 20f
 cwdn done 0 20f
 
 .control
-tran 0.5u 2.01m 0 1u
+tran 0.5u 2.01m 0 20n
+rusage time
 meas tran vdd_now find v(vdd) at=1u
 let vhalf = vdd_now / 2
 meas tran t_rst when v(rst_n)=$&vhalf rise=1

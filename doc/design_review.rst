@@ -3,7 +3,8 @@ TEMVIS design review
 
 The plan (architecture, blocks, budgets) was reviewed before any design work by reviewers who had no part in it, each
 hunting one kind of failure by reading and hand calculation: ordinary operation; limits, errors and mode changes;
-budgets. A second review of the plan added cases R1-R3. Each row keeps the failing case, its severity, the fix as
+budgets. A second review of the plan added cases R1-R3; a review of the first circuit as built added R4-R7 and the
+simulation findings S1-S3. Each row keeps the failing case, its severity, the fix as
 built in this design (or the reason for none), and the test or run that covers it. A run named "pending" is not
 built yet; its row stands in ``signoff/pending``.
 
@@ -100,3 +101,60 @@ built yet; its row stands in ``signoff/pending``.
      - Every signal between ``temvis_aon`` and ``temvis_timer`` is launched on the falling clock edge and captured on
        the rising one: half a clock period of hold margin.
      - The flow bench (both modules routed, timed together with reset removal): pending.
+   * - R4
+     - serious
+     - The decision was a race: each sense node was held at VSS until RLS and had to climb to VCMP (0.52 V) on about
+       73 fF within the 500 us before the first strobe; at tt, 0 C the LO threshold was really 0.5 I_L + about 70 pA
+       (margin about 1.64, not the held-node 2.19), and a die 1.25x above the LO threshold at 0 C read slow.
+     - ``header``: the sense nodes are held at VH, the tap of a gated rhigh string of their own (13/25 of VREF, the
+       comparators' VCMP), until RLS: each node departs from the threshold and moves by its net current alone. The
+       string is apart from the reference divider, whose tap V_B sets I_L, so the held nodes' difference currents (up
+       to about 0.6 uA at ff, 85 C) do not reach the reference.
+     - Own rows ``decide_free_node`` (decide bench, ss, 0 C) and ``decide_free_node_fast_hbt`` (tt with the fast HBT,
+       0 C, ``signoff/temvis_hbt.toml``): the whole decision on free nodes with the copy at 1.25 and 1/1.25 of each
+       threshold, with the real release-to-strobe time and comparator.
+   * - R5
+     - serious
+     - V_B is 16/25 of VREF, so ln I_L moves by 20 to 27 per volt of VREF and the array's current hardly at all: a
+       reference 13 to 26 mV off moved a typical die across a threshold with ERR = 0; the VREF check sees only a
+       reference below about VDD/2, once.
+     - No circuit change: VREF's tolerance is a condition of use (README), measured at every corner. VREF_OK is not
+       checked again at the strobes: it would only catch a missing reference, never a few mV of error.
+     - Own row ``vref_tolerance`` (vreftol bench: the margin bench at VREF -/+ 10 mV, every corner at 0, 27 and
+       85 C; at least 5 mV either way).
+   * - R6
+     - moderate
+     - The margin was judged only at 0 and 85 C; the typical curve of ln r is not monotonic (its lowest point lies near
+       45 C), and a typical die with the fast HBT sits closest to a threshold between the ends.
+     - Rows between the ends; the down-mirror was re-centred for R7 (below), not on the nominal curve.
+     - Own rows ``decision_margin_mid`` (every corner, 27, 45 and 65 C) and ``typical_die_any_hbt_margin_mid``
+       (``signoff/temvis_hbt.toml``, tt with each HBT at 27, 45 and 65 C).
+   * - R7
+     - serious
+     - The array's mismatch raises its mean leakage: each cell device's leakage is lognormal (about 28 mV of Vt sigma
+       at 0.15/0.13), so 256 cells sum to about 1.2 to 1.35 times the nominal, and a design centred on the nominal die
+       reads a typical die 0.2 to 0.3 towards fast; with the slow HBT at 0 C a typical die read fast.
+     - The down-mirror went from 172:1 to 148:1, which centres the typical die's mismatch mean over 0-85 C (the
+       nominal die now sits 0.15 below the centre). The spread itself is larger than the plan's budget (sigma of
+       ln r about 0.15 to 0.18, mostly in I_L: the kit's npn13G2 carries a 10 % sigma on its emitter area, one draw per
+       instance); see doc/failures.md F16.
+     - Own row ``typical_die_mismatch_margin`` (``signoff/temvis_hbt.toml``: tt with each HBT, 0 and 85 C, the mean
+       less three sigma of 8 fixed-seed samples); ``mismatch_reads_typical`` (30 samples at tt, 27 C, ln_r beside).
+   * - S1
+     - serious
+     - The 30 mismatch samples stopped at the enable edge (doc/failures.md F12): the cells resolved from their
+       metastable point while the array powered up.
+     - The sequencer writes the checkerboard while the array powers up (WR at cycles 0-4, EN from cycle 1); the
+       benches that drive the sensor from sources use 1 ns control edges (F15).
+     - ``mismatch_reads_typical``; the mismatch rows of ``signoff/temvis_hbt.toml``.
+   * - S2
+     - serious
+     - The power bench stopped at clock edges (doc/failures.md F11), so the supply-current rows were unmeasured.
+     - See F11 and README (calibration_current, standby_current).
+     - ``calibration_current``, ``standby_current``.
+   * - S3
+     - serious
+     - CI cost: about 52 calib runs of 4.6 to 8 CPU-minutes would take about 180 minutes on a two-core machine.
+     - calib: ``set xtrtol=7``, reltol 1e-3, a 2 us largest step; vrefmiss runs to 100 us only.
+     - The CPU budget in README: the sum of ngspice's analysis times over ``.ci/run``.
+

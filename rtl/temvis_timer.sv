@@ -22,10 +22,11 @@
 // before their first falling edge. Every reset still asserts at once.
 //
 //   cycle        action (outputs change at the falling edge inside the cycle)
-//   0            EN = 1
+//   0-4          WR = 1: the replica array is written while it powers up,
+//                so that no cell resolves from its metastable point
+//   1            EN = 1 (the array's supply rises with the write already on)
 //   2            VREF_OK sampled at the rising edge; if low: ERR, CODE 01,
-//                finish request, EN = 0
-//   3-4          WR = 1
+//                finish request, EN = 0, WR = 0
 //   120-176      RLS = 1 (until the sensor is gated)
 //   170,172,174  STB = 1; the comparators (held by their output latches)
 //                are sampled at the rising edges 171, 173, 175
@@ -49,9 +50,9 @@ module temvis_timer (
     output reg        done
 );
 
+    localparam [7:0] C_EN   = 8'd1;    // sensor enabled (one cycle into the write)
     localparam [7:0] C_VREF = 8'd2;    // VREF_OK sampled at this cycle's edge
-    localparam [7:0] C_WR0  = 8'd3;    // replica write, first cycle
-    localparam [7:0] C_WR1  = 8'd4;    // replica write, last cycle
+    localparam [7:0] C_WR1  = 8'd4;    // replica write from cycle 0 to this one
     localparam [7:0] C_RLS  = 8'd120;  // sense nodes released
     localparam [7:0] C_STB0 = 8'd170;  // strobes at 170, 172, 174
     localparam [7:0] C_STB1 = 8'd172;
@@ -107,9 +108,9 @@ module temvis_timer (
             err  <= 1'b0;
             done <= 1'b0;
         end else begin
-            en   <= (cnt < C_LAST) && !vref_fail;
+            en   <= (cnt >= C_EN) && (cnt < C_LAST) && !vref_fail;
             rls  <= (cnt >= C_RLS) && (cnt < C_LAST) && !vref_fail;
-            wr   <= (cnt == C_WR0 || cnt == C_WR1) && !vref_fail;
+            wr   <= (cnt <= C_WR1) && !vref_fail;
             stb  <= (cnt == C_STB0 || cnt == C_STB1 || cnt == C_STB2);
             if (vref_fail) begin
                 code <= 2'b01;

@@ -4,8 +4,8 @@
 * on those nets, so one write (WR high: WL high, BLBN pulled low, BLN held at VDDC) leaves a column checkerboard:
 * even columns Q = 1, odd columns Q = 0. In standby (WR low) both nets are precharged to VDDC and every cell leaks
 * as in a real bank (pull-down, pull-up and pass gate of each half), which is the sensed current I_A.
-* Estimated wire loads (no layout yet): word line 12 fF, which is below the 61 fF that 16 x 16 x 1.2 um of Metal2 at
-* 0.2 fF/um gives (open: to be raised; a kit buf_2 drives it during a 20 us write);
+* Estimated wire loads (no layout yet): word line 61 fF (16 x 16 x 1.2 um of Metal2 at 0.2 fF/um; a kit buf_2 drives it
+* during the 50 us write);
 * each bit-line net 16 columns x 16 x 1.2 um x 0.2 fF/um, about 60 fF; VDDC grid 80 fF.
 * Ports: VDDC (array supply, from the mirror's diode), WR (VDD-level write strobe), VDD (word-line driver), VSS.
 
@@ -33,7 +33,7 @@ xc15 BLBN BLN WL VDDC VSS sram6t
 * Word-line driver: a kit buffer on VDD, so WL swings to VDD (above VDDC) for a strong write and sits at VSS in standby.
 xwl WL WR VDD VSS sg13g2_buf_2
 xbl VDDC BLN BLBN WR VSS blcond
-cwl WL VSS 12f
+cwl WL VSS 61f
 cbl BLN VSS 60f
 cblb BLBN VSS 60f
 cvddc VDDC VSS 80f

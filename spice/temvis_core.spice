@@ -24,15 +24,28 @@ cw_rlsb RLSB VSS 10f
 cw_wr WR_I VSS 10f
 .ends temvis_drivers
 
-.subckt temvis_core VDD VREF VSS EN RLS WR STB SLEEP CMP_LO CMP_HI VREF_OK VDDT
-xdrv EN RLS WR VDD VSS EN_I ENB RLSB WR_I temvis_drivers
-xsens VREF VDD VSS EN_I ENB RLSB WR_I SNS_LO SNS_HI SNS_LO SNS_HI VCMP temvis_sensor
-* Comparators: INP = sense node, INN = VCMP; cleared (OUT = 0) while the sensor is off or in reset (D8).
-xbstb STB_I STB VDD VSS sg13g2_buf_2
+* temvis_compare: the two decisions on the sense nodes, a subcircuit of its own so that the decide bench strobes the
+* very same comparators on free sense nodes. INP = sense node, INN = VCMP; each comparator is cleared (OUT = 0) while
+* the sensor is off or in reset (CLR = ENB, D8); kit buffers take the results to the sequencer.
+.subckt temvis_compare SNS_LO SNS_HI VCMP STB_I ENB VDD VSS CMP_LO CMP_HI
 xcmp_lo SNS_LO VCMP STB_I ENB OLO VDD VSS strongarm
 xcmp_hi SNS_HI VCMP STB_I ENB OHI VDD VSS strongarm
 xolo CMP_LO OLO VDD VSS sg13g2_buf_1
 xohi CMP_HI OHI VDD VSS sg13g2_buf_1
+* Estimated wire loads: sense nodes 10 fF each (copy, sink, hold switch and comparator input within 30 um),
+* comparator outputs 5 fF.
+cw_sl SNS_LO VSS 10f
+cw_sh SNS_HI VSS 10f
+cw_olo OLO VSS 5f
+cw_ohi OHI VSS 5f
+.ends temvis_compare
+
+.subckt temvis_core VDD VREF VSS EN RLS WR STB SLEEP CMP_LO CMP_HI VREF_OK VDDT
+xdrv EN RLS WR VDD VSS EN_I ENB RLSB WR_I temvis_drivers
+xsens VREF VDD VSS EN_I ENB RLSB WR_I SNS_LO SNS_HI SNS_LO SNS_HI VCMP temvis_sensor
+* Comparators on the sense nodes (temvis_compare), strobed through a kit buffer
+xbstb STB_I STB VDD VSS sg13g2_buf_2
+xcmp SNS_LO SNS_HI VCMP STB_I ENB VDD VSS CMP_LO CMP_HI temvis_compare
 * VREF check (D7): a NAND2 of VREF and EN_I; low only when both are high; gated with EN so that a 1.0 V input on a
 * 1.08-1.32 V gate draws its small crowbar current only during calibration.
 xnvr VRN VREF EN_I VDD VSS sg13g2_nand2_1
@@ -41,12 +54,7 @@ xivr VREF_OK VRN VDD VSS sg13g2_inv_1
 * clock-edge current (tens of uA peak, tens of mV of drop); its drop and off-leakage are the power bench's to measure,
 * and that bench does not run yet (doc/failures.md F11).
 xmpt VDDT SLEEP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-* Estimated wire loads: sense nodes 10 fF each (copy, sink, reset and comparator input within 30 um),
-* strobe net 20 fF, comparator outputs 5 fF, VDDT 50 fF of timer rail.
-cw_sl SNS_LO VSS 10f
-cw_sh SNS_HI VSS 10f
+* Estimated wire loads: strobe net 20 fF, VDDT 50 fF of timer rail.
 cw_stb STB_I VSS 20f
-cw_olo OLO VSS 5f
-cw_ohi OHI VSS 5f
 cw_vddt VDDT VSS 50f
 .ends temvis_core

@@ -2,22 +2,19 @@
 * reference (npn13G2 at a fixed V_BE, down-mirror) and tracking load. Hand-written level above the xschem leaf cells.
 * The copies (CPY_*) and sinks (SNK_*) are separate ports so that the margin bench can hold each at VCMP and read
 * its current; temvis_core joins each pair into its sense node SNS_LO / SNS_HI.
-* Estimated wire loads (no layout yet, Metal1-2 at about 0.2 fF/um): VS 20 fF, VDDC 30 fF (beside the array's own 80 fF),
-* NG 15 fF, VB 10 fF, VCMP 20 fF, each copy and sink 8 fF.
+* Wire loads: the mirror and the tracking load are drawn (layout/mirror.tcl, layout/trackload.tcl), and their extracted
+* netlists carry their own wiring (VDDC, the copies, the sinks and NG inside the load). Estimated here (Metal1-2 at
+* about 0.2 fF/um) are only the routes between blocks that are not drawn yet: VS 20 fF (header to mirror), NG 3 fF
+* (reference to load), VCMP 20 fF (divider to the comparators); the sense-node routes are in temvis_compare.
 * Ports: VREF (1.0 V, bench reference), VDD (logic supply: word-line driver), VSS, EN/ENB/RLSB/WR (VDD-level controls),
 * CPY_LO CPY_HI (mirror copies), SNK_LO SNK_HI (load sinks), VCMP (comparator threshold from the divider).
 .subckt temvis_sensor VREF VDD VSS EN ENB RLSB WR CPY_LO CPY_HI SNK_LO SNK_HI VCMP
 xhdr VREF VS ENB RLSB CPY_LO CPY_HI VSS header
-xmir VS VDDC CPY_LO CPY_HI mirror
+xmir VS VDDC CPY_LO CPY_HI VSS mirror
 xarr VDDC WR VDD VSS replica_array
 xref VREF EN ENB NG VCMP VSS iref
 xld NG SNK_LO SNK_HI VSS trackload
 cw_vs VS VSS 20f
-cw_vddc VDDC VSS 30f
-cw_ng NG VSS 15f
+cw_ng NG VSS 3f
 cw_vcmp VCMP VSS 20f
-cw_cl CPY_LO VSS 8f
-cw_ch CPY_HI VSS 8f
-cw_sl SNK_LO VSS 8f
-cw_sh SNK_HI VSS 8f
 .ends temvis_sensor

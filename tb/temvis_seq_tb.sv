@@ -67,12 +67,12 @@ module temvis_seq_tb;
         if (k < 0)
             t_out = 4'b0000;
         else if (vfail)
-            t_out = {3'b000, k <= 1};
+            t_out = {1'b0, k <= 1, 1'b0, k == 1};
         else
             t_out = {(k == 170 || k == 172 || k == 174),
-                     (k == 3 || k == 4),
+                     (k <= 4),
                      (k >= 120 && k <= 176),
-                     (k <= 176)};
+                     (k >= 1 && k <= 176)};
     endfunction
 
     // DONE during cycle k (captured at its rising edge).

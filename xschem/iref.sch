@@ -5,92 +5,96 @@ V {}
 S {}
 E {}
 T {iref: the tracking load's reference current: npn13G2 at a fixed V_BE from an rhigh divider on VREF} -220 -300 0 0 0.4 0.4 {}
-T {Divider: 25 equal rhigh units (w = 1u, l = 30u, about 43 kOhm each): R1 = 9, R2 = 3, R3 = 13 units, so V_B = VREF * 16/25
-and VCMP = VREF * 13/25; equal units make the ratio independent of the rhigh corner and its mean shift, and their area
-keeps the ratio's mismatch near 0.4 % (0.04 in ln I_C). The Thevenin resistance at V_B is about 0.25 MOhm (D3: base-current sag).
+T {Divider: 25 equal rhigh units (w = 2u, l = 24u, about 17 kOhm each, 2.3 uA from 1.0 V): R1 = 9, R2 = 3, R3 = 13 units, so
+V_B = VREF * 16/25 and VCMP = VREF * 13/25; equal units make the ratio independent of the rhigh corner and its mean shift.
+Each unit's sheet mismatch is 5 %/sqrt(W L) (kit card): 0.72 % for 48 um2, so V_B's ratio moves by 0.11 % (sigma), 0.03 in
+ln I_C. The Thevenin resistance at V_B is about 0.1 MOhm, 0.4 of the first cut's (1u/30u units): the npn's base current
+sags V_B by at most about 1.5 mV at ss, 85 C (D3, doc/failures.md F4), at 1.4 uA more of calibration current.
 The collector current rises with temperature at about the rate of the array's subthreshold leakage and carries no MOS corner;
-the PMOS down-mirror (172:1) brings it to the array's level as I_L into the load's diode (NG).
+the PMOS down-mirror (148:1) brings it to the array's level as I_L into the load's diode (NG).
 Gated (EN = 0, ENB = 1): the top switch MPS opens the divider, VB and NG are clamped to VSS and the down-mirror gate is pulled
 to VREF, so nothing conducts from VREF (D1). There is no switch in the emitter. Junction areas: computed by the kit's subcircuit.} -220 -270 0 0 0.25 0.25 {}
-T {MPS: top switch, 4/0.13: R_on about 2 kOhm, under 0.2 % of the divider} -60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPS: top switch, 8/0.3. Gated, its gate (ENB = VDD) sits only 80 mV above its source (VREF) at 1.08 V: the first cut's
+4/0.13 leaked 2.1 nA at ff, 85 C, 1.08 V (doc/failures.md F16); L = 0.3u cuts that to about 0.6 nA. R_on about 1 kOhm,
+2.5 mV of drop at the divider's 2.3 uA, a fixed offset shared by every corner to within about 1 mV} -60 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=ENB}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=RTOP}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VREF}
-C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R1_0 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R1_0 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l6 lab=RTOP}
 C {lab_pin.sym} 200 30 0 1 {name=l7 lab=R1_1}
-C {sg13g2_pr/rhigh.sym} 260 0 0 0 {name=R1_1 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 0 0 0 {name=R1_1 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l9 lab=R1_1}
 C {lab_pin.sym} 260 30 0 1 {name=l10 lab=R1_2}
-C {sg13g2_pr/rhigh.sym} 320 0 0 0 {name=R1_2 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 320 0 0 0 {name=R1_2 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l12 lab=R1_2}
 C {lab_pin.sym} 320 30 0 1 {name=l13 lab=R1_3}
-C {sg13g2_pr/rhigh.sym} 380 0 0 0 {name=R1_3 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 0 0 0 {name=R1_3 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -30 0 1 {name=l15 lab=R1_3}
 C {lab_pin.sym} 380 30 0 1 {name=l16 lab=R1_4}
-C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=R1_4 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=R1_4 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -30 0 1 {name=l18 lab=R1_4}
 C {lab_pin.sym} 440 30 0 1 {name=l19 lab=R1_5}
-C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1_5 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1_5 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l21 lab=R1_5}
 C {lab_pin.sym} 500 30 0 1 {name=l22 lab=R1_6}
-C {sg13g2_pr/rhigh.sym} 560 0 0 0 {name=R1_6 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 560 0 0 0 {name=R1_6 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 1 {name=l24 lab=R1_6}
 C {lab_pin.sym} 560 30 0 1 {name=l25 lab=R1_7}
-C {sg13g2_pr/rhigh.sym} 620 0 0 0 {name=R1_7 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 620 0 0 0 {name=R1_7 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l27 lab=R1_7}
 C {lab_pin.sym} 620 30 0 1 {name=l28 lab=R1_8}
-C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R1_8 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R1_8 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -30 0 1 {name=l30 lab=R1_8}
 C {lab_pin.sym} 680 30 0 1 {name=l31 lab=VB}
-C {sg13g2_pr/rhigh.sym} 740 0 0 0 {name=R2_0 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 740 0 0 0 {name=R2_0 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 -30 0 1 {name=l33 lab=VB}
 C {lab_pin.sym} 740 30 0 1 {name=l34 lab=R2_1}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R2_1 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R2_1 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l36 lab=R2_1}
 C {lab_pin.sym} 800 30 0 1 {name=l37 lab=R2_2}
-C {sg13g2_pr/rhigh.sym} 860 0 0 0 {name=R2_2 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 860 0 0 0 {name=R2_2 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 -30 0 1 {name=l39 lab=R2_2}
 C {lab_pin.sym} 860 30 0 1 {name=l40 lab=VCMP}
-C {sg13g2_pr/rhigh.sym} 920 0 0 0 {name=R3_0 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 920 0 0 0 {name=R3_0 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 -30 0 1 {name=l42 lab=VCMP}
 C {lab_pin.sym} 920 30 0 1 {name=l43 lab=R3_1}
-C {sg13g2_pr/rhigh.sym} 980 0 0 0 {name=R3_1 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 980 0 0 0 {name=R3_1 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 -30 0 1 {name=l45 lab=R3_1}
 C {lab_pin.sym} 980 30 0 1 {name=l46 lab=R3_2}
-C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R3_2 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R3_2 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l48 lab=R3_2}
 C {lab_pin.sym} 1040 30 0 1 {name=l49 lab=R3_3}
-C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R3_3 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R3_3 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l51 lab=R3_3}
 C {lab_pin.sym} 1100 30 0 1 {name=l52 lab=R3_4}
-C {sg13g2_pr/rhigh.sym} 1160 0 0 0 {name=R3_4 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1160 0 0 0 {name=R3_4 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 1 {name=l54 lab=R3_4}
 C {lab_pin.sym} 1160 30 0 1 {name=l55 lab=R3_5}
-C {sg13g2_pr/rhigh.sym} 1220 0 0 0 {name=R3_5 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1220 0 0 0 {name=R3_5 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l57 lab=R3_5}
 C {lab_pin.sym} 1220 30 0 1 {name=l58 lab=R3_6}
-C {sg13g2_pr/rhigh.sym} 1280 0 0 0 {name=R3_6 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1280 0 0 0 {name=R3_6 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 1 {name=l60 lab=R3_6}
 C {lab_pin.sym} 1280 30 0 1 {name=l61 lab=R3_7}
-C {sg13g2_pr/rhigh.sym} 1340 0 0 0 {name=R3_7 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1340 0 0 0 {name=R3_7 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 -30 0 1 {name=l63 lab=R3_7}
 C {lab_pin.sym} 1340 30 0 1 {name=l64 lab=R3_8}
-C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=R3_8 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=R3_8 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 1 {name=l66 lab=R3_8}
 C {lab_pin.sym} 1400 30 0 1 {name=l67 lab=R3_9}
-C {sg13g2_pr/rhigh.sym} 1460 0 0 0 {name=R3_9 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1460 0 0 0 {name=R3_9 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 -30 0 1 {name=l69 lab=R3_9}
 C {lab_pin.sym} 1460 30 0 1 {name=l70 lab=R3_10}
-C {sg13g2_pr/rhigh.sym} 1520 0 0 0 {name=R3_10 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1520 0 0 0 {name=R3_10 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -30 0 1 {name=l72 lab=R3_10}
 C {lab_pin.sym} 1520 30 0 1 {name=l73 lab=R3_11}
-C {sg13g2_pr/rhigh.sym} 1580 0 0 0 {name=R3_11 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1580 0 0 0 {name=R3_11 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1580 -30 0 1 {name=l75 lab=R3_11}
 C {lab_pin.sym} 1580 30 0 1 {name=l76 lab=R3_12}
-C {sg13g2_pr/rhigh.sym} 1640 0 0 0 {name=R3_12 w=1e-6 l=30.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1640 0 0 0 {name=R3_12 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 -30 0 1 {name=l78 lab=R3_12}
 C {lab_pin.sym} 1640 30 0 1 {name=l79 lab=VSS}
 T {QN: one npn13G2, Nx = 1 (smallest IS): least collector current at the V_BE that tracks. selft = 0: it dissipates under 5 uW (under 0.1 K of self-heating), and the thermal node stalls ngspice at low current} 1740 -110 0 0 0.2 0.2 {}
@@ -99,8 +103,10 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l80 lab=PDG}
 C {lab_pin.sym} 1780 0 0 0 {name=l81 lab=VB}
 C {lab_pin.sym} 1820 30 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l83 lab=VSS}
-T {MPD: down-mirror diode, 172 units of 1/2 in one device (I_C / 172 per unit, subthreshold like MPO)} 1990 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -300 0 0 {name=MPD l=2u w=1u ng=1 m=172 model=sg13_lv_pmos spiceprefix=X}
+T {MPD: down-mirror diode, 148 units of 1/2 in one device (I_C / 148 per unit, subthreshold like MPO). 148 centres the
+typical die's mismatch mean (design review R7: the array's lognormal cell leakage sums to about 1.2-1.3 x its nominal)
+over 0-85 C; the nominal die then sits 0.15 below the centre (172 centred the nominal die).} 1990 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -300 0 0 {name=MPD l=2u w=1u ng=1 m=148 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 -330 0 1 {name=l84 lab=VREF}
 C {lab_pin.sym} 2030 -300 0 0 {name=l85 lab=PDG}
 C {lab_pin.sym} 2070 -270 0 1 {name=l86 lab=PDG}

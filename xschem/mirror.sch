@@ -9,7 +9,8 @@ T {Each device is two units of 2/2.5 (10 um2 per device): sigma(dVt) of a copy a
 0.03 in ln r, against the 0.12 mismatch budget; L = 2.5u keeps DIBL small between the diode (VDS = VSG, about 0.3 V)
 and the copies (VDS about VS - VCMP = 0.5 V); the gate area (30 um2 on VDDC) sets the VDDC settling at ss, 0 C.
 Units are separate instances, so each draws its own mismatch; the layout places them A B C C B A ... (common centroid).
-Junction areas: left at 0, so the kit's subcircuit computes them from w and ng. n-wells at VS.} -220 -270 0 0 0.25 0.25 {}
+Junction areas: left at 0, so the kit's subcircuit computes them from w and ng. n-wells at VS.
+VSS: the drawn block's substrate tap; no device of the mirror connects to it.} -220 -270 0 0 0.25 0.25 {}
 T {MP_IN: diode; VDDC = VS - VSG(I_A)} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_IN_A l=2.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VS}
@@ -45,3 +46,4 @@ C {iopin.sym} -300 -220 0 0 {name=p25 lab=VS}
 C {iopin.sym} -300 -200 0 0 {name=p26 lab=VDDC}
 C {iopin.sym} -300 -180 0 0 {name=p27 lab=SNS_LO}
 C {iopin.sym} -300 -160 0 0 {name=p28 lab=SNS_HI}
+C {iopin.sym} -300 -140 0 0 {name=p29 lab=VSS}

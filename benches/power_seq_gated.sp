@@ -1,0 +1,103 @@
+* TEMVIS power, part (b) of two, gated: the sequencer's own supply current once DONE has gated its timer
+*
+* The sequencer mapped by Yosys to kit cells (build/rtl/temvis_seq_cells.spice) on transistors with the kit's models
+* as the sign-off command supplies them (PSP gate tunnelling on), VDDT behind the kit PMOS header as temvis_core's
+* xmpt, with the inputs and loads of benches/power_seq_cal.sp but for the comparators' (both 0 here, as the core
+* holds them while gated). The rest of the macro is part (a),
+* benches/power_macro.sp; standby_current is the sum of the two runs (mk/power.mk).
+* The gated state is reached by the sequencer's short path: VREF_OK is held low, so the timer flags the missing
+* reference at cycle 2 and DONE gates it at cycle 3, 1.7 ms sooner than after a calibration. The gated state is the
+* same (timer unpowered behind the header, the always-on cells holding CODE, ERR, DONE with their clock gated, the
+* clock pin running) but for one always-on flip-flop and its output gate, which hold ERR = 1 here and ERR = 0 after a
+* calibration.
+* Window: four whole clock cycles from 40 us after DONE (VDDT has decayed to where the header's leakage feeds the
+* unpowered timer: at tt, 27 C a window from 50 to 110 us after DONE read 5.613 nA over its first two cycles and
+* 5.619 nA over its last two). Prints i_seq_gated_na (average VDD current, header included), i_first_na and
+* i_last_na (the window's first and last two cycles: settled if they agree), vddt_end_v, and seq_ok = 1 when DONE,
+* ERR and CODE 01 hold at the end and EN, RLS, WR, STB stay low after DONE.
+* Convergence and accuracy aids as benches/power_seq_cal.sp: PWL clock with its edge points as breakpoints, 1 Ohm of
+* timer rail, largest step 20 ns (doc/failures.md F11, F13).
+* Run by make power-sum (mk/power.mk), which adds the sign-off header and the cells.
+
+* Supplies: VDD for the always-on cells and, through the header, the timer; the loads' own supply
+vvdd vdd 0 {vdd}
+vld vld 0 {vdd}
+
+* Timer header as temvis_core's xmpt (sg13_lv PMOS 4/0.13, off while SLEEP = 1) with its 50 fF of timer rail, and
+* 1 Ohm of that rail to the timer's cells (the layout has it; tb/seq_cells_sleep.sp needed it at clock edges)
+xmpt vddt_h sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+cw_vddt vddt_h 0 50f
+rrail vddt_h vddt 1
+
+* Clock: rising edges (5 ns, points every 0.5 ns) at 5 us + k x 10 us, falling at 10 us + k x 10 us
+vclk clks 0 pwl(0 0 5u 0 5.0005u {0.1*vdd} 5.001u {0.2*vdd} 5.0015u {0.3*vdd} 5.002u {0.4*vdd} 5.0025u {0.5*vdd}
++ 5.003u {0.6*vdd} 5.0035u {0.7*vdd} 5.004u {0.8*vdd} 5.0045u {0.9*vdd} 5.005u {vdd} 10u {vdd} 10.0005u {0.9*vdd}
++ 10.001u {0.8*vdd} 10.0015u {0.7*vdd} 10.002u {0.6*vdd} 10.0025u {0.5*vdd} 10.003u {0.4*vdd} 10.0035u {0.3*vdd}
++ 10.004u {0.2*vdd} 10.0045u {0.1*vdd} 10.005u 0 15u 0) r=5u
+vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
+* inputs as the core holds them while gated: comparators cleared (CLR = ENB), VREF check gated by EN
+vlo los 0 0
+vhi his 0 0
+vok oks 0 0
+rclk clks clk 1k
+rrst rsts rst_n 1k
+rlo los cmp_lo 1k
+rhi his cmp_hi 1k
+rok oks vref_ok 1k
+cclk clk 0 20f
+crst rst_n 0 20f
+clo cmp_lo 0 20f
+chi cmp_hi 0 20f
+cok vref_ok 0 20f
+
+xseq clk rst_n cmp_lo cmp_hi vref_ok en rls wr stb code1 code0 err done sleep vdd vddt 0 temvis_seq_cells
+
+* Loads: the cells that take each output in temvis_core, and the next stages of the output pins
+xlen en_l en vld 0 sg13g2_buf_1
+xlwr wr_l wr vld 0 sg13g2_buf_1
+xlrls rls_l rls vld 0 sg13g2_inv_1
+xlstb stb_l stb vld 0 sg13g2_buf_2
+xlc1 c1_l code1 vld 0 sg13g2_inv_1
+xlc0 c0_l code0 vld 0 sg13g2_inv_1
+xler er_l err vld 0 sg13g2_inv_1
+xldn dn_l done vld 0 sg13g2_inv_1
+cwc1 code1 0 20f
+cwc0 code0 0 20f
+cwer err 0 20f
+cwdn done 0 20f
+
+.save v(vdd) v(rst_n) v(en) v(wr) v(rls) v(stb) v(err) v(done) v(code1) v(code0) v(vddt) i(vvdd)
+
+.control
+tran 0.5u 147u 0 20n
+rusage time
+let vhalf = 0.5 * v(vdd)[0]
+let ivdd = -i(vvdd)
+meas tran t_done when v(done)=$&vhalf rise=1
+let t_w0 = t_done + 40u
+let t_w1 = t_w0 + 40u
+let t_w2 = t_w0 + 20u
+let t_w3 = t_w1 - 20u
+meas tran i_sleep avg ivdd from=$&t_w0 to=$&t_w1
+meas tran i_first avg ivdd from=$&t_w0 to=$&t_w2
+meas tran i_last avg ivdd from=$&t_w3 to=$&t_w1
+meas tran vddt_end find v(vddt) at=$&t_w1
+meas tran v_en max v(en) from=$&t_done to=$&t_w1
+meas tran v_rls max v(rls) from=$&t_done to=$&t_w1
+meas tran v_wr max v(wr) from=$&t_done to=$&t_w1
+meas tran v_stb max v(stb) from=$&t_done to=$&t_w1
+meas tran v_dn min v(done) from=$&t_done to=$&t_w1
+meas tran v_er find v(err) at=$&t_w1
+meas tran v_c1 find v(code1) at=$&t_w1
+meas tran v_c0 find v(code0) at=$&t_w1
+let quiet_ok = (v_en lt vhalf) and (v_rls lt vhalf) and (v_wr lt vhalf) and (v_stb lt vhalf)
+let seq_ok = quiet_ok and (v_dn gt vhalf) and (v_er gt vhalf) and (v_c1 lt vhalf) and (v_c0 gt vhalf)
+let t_done_us = t_done * 1e6
+let i_seq_gated_na = i_sleep * 1e9
+let i_first_na = i_first * 1e9
+let i_last_na = i_last * 1e9
+let vddt_end_v = vddt_end
+print t_done_us i_seq_gated_na i_first_na i_last_na vddt_end_v seq_ok
+write power_seq_gated.raw
+.endc
+.end

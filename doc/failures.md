@@ -37,13 +37,15 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Fix: (a) MNVS in the header pulls VS to VSS while gated (a defined off state; also no floating gate in standby);
   (b) the KLU solver ([spice] options). The same run: 49 s.
 
-## F4. Base-current sag of V_B over its budget at ss, 85 C (iref, attempt 1)
+## F4. Base-current sag of V_B over its budget at ss, 85 C (iref; fixed at attempt 2)
 
 - Seen in: signoff sim iref --corner ss --at temp=85: vb_sag_mv = 3.75, sag_ln = 0.119 (budget 0.05, D3).
 - Cause: tracking needs V_B = 0.64 VREF, where I_C(tt, 27 C) is about 0.38 uA, not the plan's 0.1 uA; the base current
   grows with it, through R_th = 0.26 MOhm.
-- State: open (the row iref_base_sag stands in signoff/pending). The margin at ss, 85 C includes the sag and is
-  5.8 on the schematic. Next attempt: lower R_th (shorter, wider rhigh units) within the calibration-current limit.
+- Attempt 2 (fixed): the divider's 25 units went from 1u/30u to 2u/24u, so R_th fell to 0.4 of the first cut's (about
+  0.1 MOhm) at 2.3 uA of divider current (1.4 uA more than before). signoff sim iref --corner ss --at temp=85:
+  vb_sag_mv = 1.49, sag_ln = 0.0475 (budget 0.05). The crossing ff with the slow HBT at 85 C gives 0.0615 (F16's
+  crossing record in README); the sag there lowers I_L and so moves a fast die further from its threshold.
 
 ## F5. StrongARM: a plain input pair kicked the sense node by 55 mV (strongarm, attempt 1 of 2)
 
@@ -109,16 +111,23 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - State: open; calibration_current and standby_current stand in signoff/pending, unmeasured. The sequencer's own
   transistor-level runs (F13) met further traps that the power bench shares.
 
-## F12. Mismatch samples stop at the enable edge (calib, tt, samples 1-30; open)
+## F12. Mismatch samples stop at the enable edge (calib, tt, samples 1-30; fixed)
 
 - Seen in: .ci/run (signoff run, row mismatch_reads_typical): all 30 samples stop at 35.7 us, 0.7 us after EN rises,
   with 'Timestep too small ... trouble with xcore.xsens.xref.xqn ... qnpn13g2'. The plain tt run, and every corner
   and temperature run, pass the same edge.
 - Tried on sample 1 (its deck run by hand to 80 us): selft = 0, 0.01 and the card's 1; the HBT card without mismatch;
   the npn's own mismatch off (mm_ok = 0); the resistors without mismatch: all stop at the same point. The MOS models
-  without their mismatch section run through, so the MOS mismatch section sets it off; the device behind it is not
-  found yet.
-- State: open; mismatch_reads_typical stands in signoff/pending, unmeasured.
+  without their mismatch section run through, so the MOS mismatch section sets it off.
+- Cause: scaling each MOS instance's mismatch draw on and off (so that every other draw stays in place) showed that the
+  sram6t cells' mismatch alone sets it off: with mismatch the 256 cells resolve from their metastable point while the
+  array powers up at EN, and Newton fails at every step size while they do; the npn is only where ngspice reports.
+- Fix (a design change, not a solver setting): the sequencer holds WR from cycle 0 to cycle 4 and raises EN at cycle 1
+  (rtl/temvis_timer.sv), so the word line and the bit lines set every cell while the array's supply rises and no cell
+  passes through its metastable point; the replica's checkerboard is written all the same. The benches that drive the
+  sensor from sources (margin, decide, vreftol) follow the same sequence. With it, 8 of 8 calib samples at tt, 27 C
+  ran to the end with code_ok = 1 (ln_r -0.075 to +0.196) on the schematic, with the calib bench's settings of F10/S3;
+  the whole 30-sample row: README.
 
 ## F13. Sequencer on transistors: flip-flops flip with no clock edge (tb/seq_cells_tran.sp; open)
 
@@ -140,3 +149,74 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   rising-edge flip-flop of the timer, releases them half a period later.
 - Yosys write_spice numbers instances, so the two supply domains could not be told apart after flattening. Fix: the
   hierarchy is written and flattened in mk/rtl.mk with the domain kept in each name (aon_*, tmr_*).
+
+## F15. Bench-driven control edges of 5 ns stop ngspice under mismatch (margin; fixed)
+
+- Seen in: signoff sim on a 12-sample mismatch row of the margin bench at tt, 0, 27 and 85 C (first run): 33 of 36
+  samples stopped with 'Timestep too small ... trouble with xsens.xref.xqn' at 25.0015 us or 75.0015 us, 1.5 ns into
+  the 5 ns edges of the bench's WR source (through 1 kOhm into the kit buffer that drives the word line); the nominal
+  runs pass the same edges.
+- Tried on sample 1 at 0 C, run to 80 us: HBT card without mismatch, abstol 1e-11, the default sparse solver in place
+  of KLU, vntol 1e-5, rhigh without mismatch, reltol 1e-3, a 0.5 us largest step, trtol 7: all stop at 75 us. A VDDC
+  clamp to VSS while gated stopped at 25 us. Only edges of 1 ns ran through.
+- Cause: not found. The saved nodes at the stop show nothing moving but the WR buffer's input (0.84 V) and first stage;
+  the array, VDDC and the reference are still.
+- Fix: the benches' control sources (margin, decide, vreftol) have 1 ns edges into their 1 kOhm source impedance, as
+  the sequencer's kit flip-flops give; with them 36 of 36 samples of the same row ran to the end. The power bench's
+  clock edges meet the same trap (F11).
+
+## F16. Mismatch: the typical die reads towards fast, with a wide spread (margin, tt; attempt 1 of 3 on R7's rows)
+
+- Seen in: a 12-sample mismatch row of the margin bench at tt (extracted mirror and load, down-mirror 172:1): ln r
+  (through the LO pair) had a mean of +0.31, +0.09 and +0.17 at 0, 27 and 85 C against +0.14, -0.10 and -0.01 for the
+  nominal netlist, with a sigma of 0.18, 0.17 and 0.15. The LO sink's current varied by 15 % (sigma), the copy by 5 %.
+- Cause: (a) the mean: each cell device's leakage is lognormal in its Vt (28 mV sigma at 0.15/0.13), so the array's
+  sum sits near exp(sigma^2/2) times the nominal (design review R7); (b) the spread lies mostly in I_L: the kit's
+  npn13G2 carries a 10 % sigma on its emitter area (one draw per instance, whatever Nx), about 0.10 in ln I_L alone;
+  then the LO sink's single unit against the diode's two, the down-mirror's output unit (1/2) and the divider ratio.
+- Fix, attempt 1: the down-mirror 172:1 -> 148:1 centres the mismatch mean over 0-85 C (a shift of -0.15 in ln r);
+  the divider's units 1u/30u -> 2u/24u halve the ratio's mismatch share (and the sag, F4). The spread is not reduced
+  enough for the mean-less-three-sigma rows of R7 (typical_die_mismatch_margin): they stand unmet in signoff/pending.
+- What a next attempt needs: k npn13G2 instances in parallel (sigma / sqrt(k)) at the same total collector current,
+  which lowers each one's V_BE and so moves the temperature slope (the V_B ratio must follow, F4's sag with it), or a
+  k-times larger down-mirror at k times the collector current (calibration current); and two LO sink units.
+- Side effect on the nominal rows: with the fast HBT the nominal typical die now sits near 1.25 between 27 and 65 C
+  (typical_die_any_hbt_margin_mid); the nominal die is no die that exists, since every die carries the array's
+  mismatch shift, so the mismatch mean is what the ratio centres.
+
+## F17. Top switch of the reference divider leaked at fast, hot, low supply (iref crossing; fixed)
+
+- Seen in: the iref bench at the crossing ff, 85 C, 1.08 V (bcs passives): i_vref_gated_na = 2.09 against 1.0 (row
+  iref_gated_current, D1). At 1.2 and 1.32 V it was 0.30 and 0.16 nA.
+- Cause: gated, MPS's gate (ENB = VDD) sits only 80 mV above its source (VREF = 1.0 V) at 1.08 V: the 4/0.13 sg13_lv
+  PMOS leaked 2 nA into the divider and out through the V_B clamp.
+- Fix: MPS 8/0.3 (shorter channels of the lv PMOS leak more per square): 0.60 nA at that crossing, 1 kOhm on.
+
+
+## F18. Mirror layout: misnamed top cell, a bench that never used {vdd}, a fault caught by a missing value (layout; fixed)
+
+- Top cell: `signoff run signoff/mirror.toml --only drc,lvs,pex` found no cell `mirror` in build/layout/mirror.gds;
+  Magic's `save <path>` before `gds write` had renamed the top cell to the path. Fix: layout/mirror.tcl changes into
+  build/layout, writes mirror.gds there and keeps no .mag.
+- Bench: the first run was refused ('the deck of bench mirror never uses {vdd}'): the header's controls were tied by
+  ideal sources. Fix: they come from {vdd} through temvis_drivers, as in the sensor.
+- Fault: the first planted fault was 'caught' only because all 9 runs gave no value: the SNS_LO label sat at a fixed
+  offset along its bus, which the faulted pattern shortened, so the port was open. Fix: each sense label sits over its
+  bus's first via, and the copy current is floored at 0.1 fA so an open copy reads as a large finite error (0.69).
+- Input currents: fixed inputs of 50 pA to 300 nA at every corner are not what the array gives (a tt run read 0.055 at
+  50 pA). Fix: the input is a kit NMOS of 40/0.13 that leaks as the array does (7 pA to 310 nA over the corners).
+- The schematic view reads 0.036 at ss, 0 C with 7 pA in, against 0.026 extracted (the model's pre_layout switch),
+  above the row's 0.03; the row judges the extracted view. The diode then runs at VSG 115-140 mV, 4-5 kT/q.
+
+## F19. Tracking-load layout: generator rules at w = 0.15u, substrate ring corners, bench currents, coupling (layout; fixed)
+
+- Magic's DRC on the first build, 155 errors: the kit generator's poly contact at w = 0.15u left Metal1 0.16 um from
+  the contact strips (M1.b), strips of 0.063 um2 (M1.d), a Via1 on the 0.16 um poly-contact Metal1 (V1.c), small dummy
+  Metal2 (M2.d). Fix: gate_to_polycont 0.36, Metal1 grown away from the gate, a 0.3 um Metal1 patch under each gate
+  Via1, dummy Metal2 grown, coordinates on the 5 nm grid.
+- Substrate ring corners (Cnt.a): the contact rows overlapped by part of their width. Fix: each row runs 0.08 um past
+  the corner.
+- Bench, attempt 1: a fixed I_L at every corner; at ff, 85 C and 0.3 nA NG fell to 2 mV, where the load's devices near
+  zero VGS carry more than their share. Fix: I_L follows the reference's I_L(T) at x0.5, x1 and x2.
+- First drawn layout: SNS_LO ran 53 um beside NG and SNS_HI with 4.5 fF to each. Fix: VSS Metal3 shields between
+  them (0.15 and 0.19 fF); wiring 46.4 -> 56.1 fF, area 599 -> 694 um2.
