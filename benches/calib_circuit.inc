@@ -18,11 +18,14 @@ vvref vrefs 0 {vref}
 rvref vrefs vref 100
 cvref vref 0 200f
 
-* Clock: 100 kHz digital clock, rising edges at 5 us + k x 10 us (on the 1 us grid of the d_cosim image, mk/cosim.mk). Reset pin: released at 15 us (between clock edges),
+* Clock: 100 kHz digital clock; init_phase 0 gives rising edges at 5 us + k x 10 us and falling edges at k x 10 us (on the
+* 1 us grid of the d_cosim image, mk/cosim.mk; init_phase 180 gave them the other way round, so the reset pin released at
+* 15 us fell on the synchroniser's sampling edge). Reset pin: released at 15 us, on a rising edge, half a period
+* before the synchroniser samples it,
 * 5 ns edge through 1 kOhm into a kit buffer
 vctl ctl 0 1
 aclk ctl d_clk clkosc
-.model clkosc d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
+.model clkosc d_osc(cntl_array=[0 2] freq_array=[100k 100k] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
 rrst rsts rst_pin 1k
 xbrst rst_i rst_pin vdd 0 sg13g2_buf_1

@@ -71,10 +71,13 @@ ilo 0 sns_lo dc 0
 ihi 0 sns_hi dc 0
 
 .control
+* Solver: reltol 1e-3 and a 5 us largest step (the control edges are breakpoints); against reltol 1e-4 and 2 us they
+* moved margin_min by under 1e-5 at tt, 0 C and took 0.57 of the CPU.
+option reltol=1e-3
 set num_threads=1
 * Each transient makes a plot of its own: the readings are kept as variables ($name) across the three runs.
 * run 1: held nodes, currents at the strobe's rising edge
-tran 1u 1.74m 0 2u
+tran 1u 1.74m 0 5u
 meas tran icl find i(vcl) at=1.725m
 meas tran isl find i(vsl) at=1.725m
 meas tran ich find i(vch) at=1.725m
@@ -97,7 +100,7 @@ let ia_lo = 1.25 * $isl_v - $icl_v
 let ia_hi = $ish_v / 1.25 - $ich_v
 alter ilo dc = $&ia_lo
 alter ihi dc = $&ia_hi
-tran 1u 1.74m 0 2u
+tran 1u 1.74m 0 5u
 let dvlo = v(sns_lo) - v(vcmp)
 let dvhi = v(sns_hi) - v(vcmp)
 meas tran dlo_a find dvlo at=1.7249m
@@ -113,7 +116,7 @@ let ib_lo = $isl_v / 1.25 - $icl_v
 let ib_hi = 1.25 * $ish_v - $ich_v
 alter ilo dc = $&ib_lo
 alter ihi dc = $&ib_hi
-tran 1u 1.74m 0 2u
+tran 1u 1.74m 0 5u
 let dvlo = v(sns_lo) - v(vcmp)
 let dvhi = v(sns_hi) - v(vcmp)
 meas tran dlo_b find dvlo at=1.7249m
@@ -130,5 +133,6 @@ let lo_a_out = $lo_a_v
 let hi_a_out = $hi_a_v
 print decide_ok dv_min_mv lo_a_out hi_a_out lo_b hi_b dlo_b dhi_b
 echo "run a: dlo = $dlo_a_v V, dhi = $dhi_a_v V"
+rusage time
 .endc
 .end

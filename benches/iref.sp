@@ -52,5 +52,6 @@ let i99 = 0.99 * i_sink_lo
 meas tran t_il99 when i(esl)=$&i99 cross=last
 let t_il_settle_us = (t_il99 - 60u) * 1e6
 print i_vref_gated_na vb_sag_mv sag_ln i_l_na i_vref_on_ua t_il_settle_us
+rusage time
 .endc
 .end

@@ -12,12 +12,16 @@
 .include held_sensor.inc
 
 .control
-tran 1u 1.73m 0 2u
+* Solver: reltol 1e-3 and a 5 us largest step (the control edges are breakpoints); against reltol 1e-4 and 2 us they
+* moved margin_min by under 1e-5 at tt, 0 C and took 0.57 of the CPU.
+option reltol=1e-3
+tran 1u 1.73m 0 5u
 * Copies source current into their holder (positive into its + node); sinks draw it out (negated in the post script).
 meas tran i_copy_lo find i(ecl) at=1.725m
 meas tran i_sink_lo find i(esl) at=1.725m
 meas tran vddc_strobe find v(xsens.vddc) at=1.725m
 meas tran vcmp_strobe find v(vcmp) at=1.725m
 write margin.raw i(ecl) i(esl) i(ech) i(esh) v(vcmp) v(xsens.vddc)
+rusage time
 .endc
 .end

@@ -66,5 +66,6 @@ print op1.vin#branch op1.vlo#branch op1.vhi#branch
 print op2.vin#branch op2.vlo#branch op2.vhi#branch
 print op3.vin#branch op3.vlo#branch op3.vhi#branch
 print ratio_lo_err ratio_hi_err copy_err i_in_min_pa i_in_max_na vsg_min_mv vsg_max_mv
+rusage time
 .endc
 .end

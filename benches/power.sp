@@ -6,7 +6,8 @@
 * Not the sign-off's power bench: one run of this deck needs about 17,000 s of CPU (the first 120 us took 1,015 s),
 * over ten times the power bench's budget. Sign-off sums two transistor-level parts instead (make power-sum,
 * mk/power.mk: benches/power_macro.sp, benches/power_seq_cal.sp, benches/power_seq_gated.sp); this deck is the
-* reference they are checked against, run outside CI (doc/failures.md F11).
+* reference they are checked against, run outside CI (doc/failures.md F11): over its first 120 us at tt, 27 C, 1.2 V
+* it drew 2102.39 nA from VDD and VREF, the two parts 2102.44 nA.
 * Pins: CLK (100 kHz, rising edges at 5 us + k x 10 us) and RST_N from bench sources through 1 kOhm with 5 ns edges and
 * 20 fF of route; the clock keeps running after DONE. The outputs drive kit inverters (the next stage) on a supply of
 * their own, outside the figures.

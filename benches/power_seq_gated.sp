@@ -3,13 +3,14 @@
 * The sequencer mapped by Yosys to kit cells (build/rtl/temvis_seq_cells.spice) on transistors with the kit's models
 * as the sign-off command supplies them (PSP gate tunnelling on), VDDT behind the kit PMOS header as temvis_core's
 * xmpt, with the inputs and loads of benches/power_seq_cal.sp but for the comparators' (both 0 here, as the core
-* holds them while gated). The rest of the macro is part (a),
-* benches/power_macro.sp; standby_current is the sum of the two runs (mk/power.mk).
+* holds them while gated). The rest of the macro is part (a), benches/power_macro.sp; standby_current is the sum of
+* the two runs (mk/power.mk).
 * The gated state is reached by the sequencer's short path: VREF_OK is held low, so the timer flags the missing
 * reference at cycle 2 and DONE gates it at cycle 3, 1.7 ms sooner than after a calibration. The gated state is the
 * same (timer unpowered behind the header, the always-on cells holding CODE, ERR, DONE with their clock gated, the
 * clock pin running) but for one always-on flip-flop and its output gate, which hold ERR = 1 here and ERR = 0 after a
-* calibration.
+* calibration: at tt, 27 C a kit dfrbpq_1 with two and2_1 on its output draws 0.71 nA holding 1 and 0.57 nA holding 0,
+* so this part reads about 0.14 nA high.
 * Window: four whole clock cycles from 40 us after DONE (VDDT has decayed to where the header's leakage feeds the
 * unpowered timer: at tt, 27 C a window from 50 to 110 us after DONE read 5.613 nA over its first two cycles and
 * 5.619 nA over its last two). Prints i_seq_gated_na (average VDD current, header included), i_first_na and

@@ -127,5 +127,6 @@ let e_strobe_fj = 1e15*q_cyc*vsup
 * leakage drawn from the held INP of x2 (0.45 V through 1 GOhm), from its offset before the first active strobe
 let i_inp_pa = 1e12*(0.45 - k2a)/1e9
 print decide_ok t_decide_ns kickback_mv kick_rise_mv kick_fall_mv kick_peak_mv kick_inn_mv i_idle_na i_clear_na e_strobe_fj i_inp_pa
+rusage time
 .endc
 .end

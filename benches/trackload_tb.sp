@@ -84,5 +84,6 @@ print lo_err_half hi_err_half lo_err_1x hi_err_1x lo_err_2x hi_err_2x
 print v_ng_half v_ng_2x
 print fixed_lo_err_0p3n fixed_lo_err_3n fixed_lo_err_40n
 print sink_ratio_err
+rusage time
 .endc
 .end

@@ -9,9 +9,13 @@
 #     benches/power_seq_cal.sp (reset, write, enable, VREF check and four counting cycles, scaled to the
 #     calibration's length with part (a)'s RST_N and DONE times) and benches/power_seq_gated.sp (gated, clock running).
 # Why two parts: the whole circuit in one run (benches/power.sp) needs the sequencer's 20 ns largest step across the
-# whole 2 ms, far beyond the bench's CPU budget (doc/failures.md F11).
+# whole 2 ms, about 17,000 s of CPU, far beyond the bench's budget (doc/failures.md F11); the parts take about 1,000 s.
+# Checked against it at tt, 27 C, 1.2 V over the first 120 us of benches/power.sp (reset release, power-up, write,
+# enable, four counting cycles; 969 s): VDD and VREF drew 2102.39 nA there and 2102.44 nA in the parts (a) + (b);
+# 3081.49 and 3081.73 nA over 60-120 us.
 # Each part is a plain deck; this recipe puts the sign-off header, the cells and the project's hand-written levels in
-# front of it, runs it in SIGNOFF_DIR (one ngspice thread, from signoff's start-up file), and fails when a run
+# front of it, runs the three at once (they are independent until the sum) in SIGNOFF_DIR (one ngspice thread each,
+# from signoff's start-up file), and fails when a run
 # reports an error, a measure is missing, or a run's sequence is not the RTL's.
 
 POWER_DECKS := benches/power_macro.sp benches/power_seq_cal.sp benches/power_seq_gated.sp
@@ -32,7 +36,10 @@ power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/temvis_seq_cells.spice build
 	    sed -e 1d -e "s|\$$ROOT|$$root|g" benches/power_$$p.sp; } >"$$d/power_$$p.sp"; \
 	done; \
 	for p in macro seq_cal seq_gated; do \
-	  ( cd "$$d" && stdbuf -oL ngspice -b power_$$p.sp >power_$$p.log 2>&1 ) \
+	  ( cd "$$d" && stdbuf -oL ngspice -b power_$$p.sp >power_$$p.log 2>&1; echo $$? >power_$$p.rc ) & \
+	done; wait; \
+	for p in macro seq_cal seq_gated; do \
+	  [ "$$(cat "$$d/power_$$p.rc" 2>/dev/null)" = 0 ] \
 	    || { echo "power-sum: ngspice failed on part $$p (see $$d/power_$$p.log)" >&2; exit 1; }; \
 	  if grep -E -m3 $(POWER_ERR) "$$d/power_$$p.log" >&2; then \
 	    echo "power-sum: part $$p did not run through (see $$d/power_$$p.log)" >&2; exit 1; fi; \

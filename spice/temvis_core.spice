@@ -51,8 +51,9 @@ xcmp SNS_LO SNS_HI VCMP STB_I ENB VDD VSS CMP_LO CMP_HI temvis_compare
 xnvr VRN VREF EN_I VDD VSS sg13g2_nand2_1
 xivr VREF_OK VRN VDD VSS sg13g2_inv_1
 * Timer header (D4): sg13_lv PMOS from VDD to VDDT, off while SLEEP = 1. 4/0.13, sized by estimate for the timer's
-* clock-edge current (tens of uA peak, tens of mV of drop); its drop and off-leakage are the power bench's to measure,
-* and that bench does not run yet (doc/failures.md F11).
+* clock-edge current (tens of uA peak, tens of mV of drop). The power bench measures what it leaves: the gated timer
+* draws 5.6 nA through it at tt, 27 C, and 268 nA at ff, 85 C (its off-leakage; no row is set there). The power bench's
+* sequencer decks (benches/power_seq_*.sp) carry a copy of this device and of cw_vddt: change them together.
 xmpt VDDT SLEEP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 * Estimated wire loads: strobe net 20 fF, VDDT 50 fF of timer rail.
 cw_stb STB_I VSS 20f

@@ -246,6 +246,19 @@ def test_settled_current_gives_zero_excess(tmp_path, capsys):
     assert rc == 0 and fig["settle_excess"] == 0
 
 
+def test_settled_threshold_follows_reltol(tmp_path, capsys):
+    # a slow geometric approach whose last steps are 2e-4 and 1e-4 of I_A: under the default --settled (1e-3, the
+    # calib bench's reltol) it counts as settled; with --settled 1e-5 the excess is estimated (about 1e-4)
+    ia = lambda t: I_INF * (1 + 2e-4 * 2.0 ** (-(t - (T_S - 200 * US)) / (100 * US)))  # noqa: E731
+    path = calib_file(tmp_path / "c.raw", ia=ia)
+    rc, fig, err = run(capsys, path, *CURRENTS)
+    assert rc == 0 and fig["settle_excess"] == 0
+    rc, fig, err = run(capsys, path, *CURRENTS, "--settled", "1e-5")
+    assert rc == 0 and fig["settle_excess"] == pytest.approx(0.5e-4, rel=0.05)
+    rc, fig, err = run(capsys, path, *CURRENTS, "--settled", "abc")
+    assert rc != 0 and fig == {}
+
+
 def test_current_sign_and_pairing(tmp_path, capsys):
     path = calib_file(tmp_path / "c.raw")
     rc, fig, err = run(capsys, path, "--ia", "i(vsens)", "--il", "i(vlref)")

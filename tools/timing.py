@@ -28,8 +28,8 @@ closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
               strobe.
   settle_excess  I_A(t_s) / I_A(final) - 1, I_A(final) extrapolated from three samples before the
               strobe, I_A(t_s - 2d), I_A(t_s - d), I_A(t_s), d = --settle-step, by Aitken's
-              delta-squared rule; 0 when both steps are below 1e-6 of I_A (settled to the
-              solver's resolution). It is an estimate, exact only for a single-exponential approach;
+              delta-squared rule; 0 when both steps are below --settled (default 1e-3, the calib
+              bench's reltol) of I_A: settled to the solver's resolution. It is an estimate, exact only for a single-exponential approach;
               when the three samples do not approach a limit geometrically (steps of opposite
               sign, or not shrinking) it is not printed, and stderr says why.
 
@@ -58,7 +58,6 @@ RawFileError = rawfile.RawFileError
 PROG = "timing.py"
 VECTOR_OPTIONS = {"--rst", "--done", "--err", "--code1", "--code0", "--stb", "--ia", "--il"}
 UNDECIDED = 0.1  # a final digital level within this fraction of vdd from vdd/2 is no level
-SETTLED = 1e-6   # I_A steps below this fraction of I_A (under ngspice's reltol) count as settled
 
 
 def note(message: str) -> None:
@@ -111,14 +110,14 @@ def pattern_check(tran: rawfile.Transient, regex: str, t_s: float, vcell: float,
     return 1
 
 
-def settle_estimate(tran: rawfile.Transient, ia: str, t_s: float, step: float) -> float | None:
+def settle_estimate(tran: rawfile.Transient, ia: str, t_s: float, step: float, settled: float) -> float | None:
     """I_A(t_s) / I_A(final) - 1 by Aitken's delta-squared rule; None when it does not apply."""
     if not step > 0:
         raise RawFileError(f"--settle-step must be positive, not {step:g}")
     tran.require_time(t_s - 2 * step, "first settling sample (strobe - 2 * --settle-step)")
     x0, x1, x2 = (tran.value_at(ia, t, "settling sample") for t in (t_s - 2 * step, t_s - step, t_s))
     d1, d2 = x1 - x0, x2 - x1
-    if max(abs(d1), abs(d2)) <= SETTLED * abs(x2):
+    if max(abs(d1), abs(d2)) <= settled * abs(x2):
         # I_A moves by less than the solver's own resolution over the last 2 d: settled
         return 0.0
     if d1 == 0.0 or not (0.0 < d2 / d1 < 1.0):
@@ -190,7 +189,10 @@ def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: 
         note(f"at the strobe, {t_s:.6g} s: I_A {ia:.6g} A, I_L {il:.6g} A")
         figures.append(("ln_r", math.log(ia / il)))
         step = rawfile.parse_number(args.settle_step, "--settle-step")
-        excess = settle_estimate(tran, args.ia, t_s, step)
+        settled = rawfile.parse_number(args.settled, "--settled")
+        if not 0 < settled < 0.1:
+            raise RawFileError(f"--settled must lie between 0 and 0.1, not {settled:g}")
+        excess = settle_estimate(tran, args.ia, t_s, step, settled)
         if excess is not None:
             figures.append(("settle_excess", excess))
     return figures
@@ -213,6 +215,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--il", help="reference current I_L ('-' to negate)")
     parser.add_argument("--tstop", help="the bench's stop time, s: the run must reach it")
     parser.add_argument("--settle-step", default="100u", help="sample spacing d for settle_excess (default 100u)")
+    parser.add_argument("--settled", default="1e-3",
+                        help="I_A steps below this fraction of I_A count as settled (default 1e-3: the bench's reltol)")
     args = parser.parse_args(rawfile.join_negative_values(argv, VECTOR_OPTIONS))
     try:
         code_bits = rawfile.corner_bits(args.code)

@@ -18,14 +18,15 @@ al., ISSCC 11.4), leakage sensing and sample-and-compare against a reference.
 ## Block diagram
 
 ```
- VREF 1.0 V ──┬──────────────────┬───────────────────────────────────────────────┐
-              │ header: MPH      │ iref: MPS top switch (ENB)                    │
-              │ (gate ENB),      │   rhigh R1 (9 u) ─ VB ─ R2 (3 u) ─ VCMP ─ R3 (13 u) ─ VSS
-              │ MNVS pulls VS    │   VB = 16/25 VREF ─► npn13G2 base (emitter to VSS)
-              VS to VSS gated    │   collector ─► PMOS down-mirror 172:1 from VREF ─► NG
-   mirror: MP_IN diode ─ MP_LO ─ MP_HI (1:1:1, 2 units each)                     │
-              │ VDDC      │ SNS_LO │ SNS_HI          trackload: stacked diode (I_L into NG),
-   replica array 16x16    │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI)
+ VREF 1.0 V ──┬──────────────────────┬───────────────────────────────────────────┐
+              │ header: MPH (ENB),   │ iref: MPS top switch 8/0.3 (ENB)          │
+              │ MNVS pulls VS to VSS │   rhigh 2u/24u units: R1 (9) ─ VB ─ R2 (3) ─ VCMP ─ R3 (13) ─ VSS
+              │ gated; hold string   │   VB = 16/25 VREF ─► npn13G2 base (emitter to VSS)
+              │ (12 + 13 rhigh) ─ VH │   collector ─► PMOS down-mirror 148:1 from VREF ─► NG
+              VS       MNR_LO/HI hold SNS_* at VH (= VCMP) until RLS
+   mirror (drawn): MP_IN diode ─ MP_LO ─ MP_HI (1:1:1, 2 units each, D A B C C B A D)
+              │ VDDC      │ SNS_LO │ SNS_HI          trackload (drawn): stacked diode (I_L into NG),
+   replica array 16x16    │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI), 2:1:4 units
    + bit-line conditioning│        │
    (WL, BLN/BLBN, write)  ▼        ▼
             StrongARM LO       StrongARM HI  (VDD; sampled inputs; CLK = STB; SR output latch, CLR = ENB)
@@ -35,9 +36,25 @@ al., ISSCC 11.4), leakage sensing and sample-and-compare against a reference.
                ─► EN, RLS, WR, STB, SLEEP            ─► CODE[1:0], ERR, DONE
 ```
 
-Sequence (100 kHz clock, cycles after the two-stage reset synchroniser): EN at cycle 0; VREF_OK sampled at 2 (a kit
-NAND2 of VREF and EN); write the checkerboard at 3-4; release the sense nodes (RLS) at 120; strobes at 170, 172, 174;
-vote at 176; gate, DONE and SLEEP at 177: 1.80 ms after RST_N rises.
+Sequence (100 kHz clock, cycles after the two-stage reset synchroniser): WR (write the checkerboard) from cycle 0 to
+4, so that the array is written while its supply rises; EN at cycle 1; VREF_OK sampled at 2 (a kit NAND2 of VREF and
+EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; vote at 176; gate, DONE and SLEEP at
+177: 1.80 ms after RST_N rises.
+
+## Conditions of use
+
+- VDD 1.08 to 1.32 V (logic, comparators, drivers); VREF 1.000 V within +/- 5 mV, present before RST_N rises. V_B is
+  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt: -25.0 /V at 0 C, -23.2 at 27 C,
+  -18.7 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
+  `vref_tolerance` holds at least 5 mV either way at every corner; the typical die keeps the margin of 1.25 up to
+  about 9 mV off at its least (27 to 45 C). The VREF check catches a missing reference (below about VDD/2), not an
+  inaccurate one. There is no trim.
+- CLK 100 kHz; 0 to 85 C (the classification also holds at 100 C, a stretch row).
+- No feedback amplifier: the reference is an npn at a fixed V_BE from a resistor divider, the mirror and the load are
+  diode-connected, so there is no loop whose stability must be shown. Start-up from the gated state: I_L settles to
+  1 % of its final value within 101 us of EN at ss, 0 C (iref bench, t_il_settle_us; 12 us at tt, 0.7 us at ff),
+  far inside the 1.2 ms before the sense nodes are released; calib shows the start-up at every corner and
+  temperature.
 
 ## Results
 
@@ -139,10 +156,20 @@ machine; `signoff help`). Its last line is the verdict: only SIGNOFF PASS is sig
 
 - `xschem/`: leaf cells (sram6t, blcond, header, mirror, trackload, iref, strongarm), each with the reason for its sizes
   beside the devices; `xschem/xschemrc` sources the kit's.
-- `spice/`: hand-written levels above them: `replica_array.spice`, `temvis_sensor.spice`, `temvis_core.spice`.
-- `rtl/`: `temvis_aon.sv`, `temvis_timer.sv`, and the d_cosim wrapper `temvis_seq.sv`; `tb/`: Icarus benches.
-- `benches/`: ngspice decks: calib, margin, power, iref, strongarm_tb.
+- `layout/`: Magic Tcl scripts of the drawn blocks, `mirror.tcl` and `trackload.tcl` (common centroid, dummies at the
+  ends, substrate and well taps, ports labelled on metal); `make layout-mirror layout-trackload` writes their GDS into
+  build/layout, and `make layout-mirror-png layout-trackload-png` the pictures `doc/layout_mirror.png`,
+  `doc/layout_trackload.png`.
+- `spice/`: hand-written levels above them: `replica_array.spice`, `temvis_sensor.spice`, `temvis_core.spice`
+  (with `temvis_drivers` and `temvis_compare`).
+- `rtl/`: `temvis_aon.sv`, `temvis_timer.sv`, and the d_cosim wrapper `temvis_seq.sv`; `tb/`: Icarus benches and the
+  sequencer's own transistor-level decks.
+- `benches/`: ngspice decks: calib and vrefmiss (with `calib_circuit.inc`), margin and vreftol (with
+  `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, summed by
+  `mk/power.mk`), iref, strongarm_tb, mirror_tb, trackload_tb.
 - `tools/`: raw-file reader and the benches' post scripts (margin, timing), with tests in `tests/`.
-- `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_hbt.toml`, `pending`.
-- `doc/`: `design_review.rst` (findings D1-D8, R1-R3, their fixes and runs), `failures.md` (each design failure).
-- `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench).
+- `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_hbt.toml`, `mirror.toml`,
+  `trackload.toml`, `pending`.
+- `doc/`: `design_review.rst` (findings D1-D8, R1-R7, S1-S3, their fixes and runs), `failures.md` (each design
+  failure), the layout pictures.
+- `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench, layouts, power).

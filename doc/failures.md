@@ -99,17 +99,32 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   points per cycle. The clock pin's analog drive (1 kOhm, 5 ns edges into the transistor-level sequencer) is the
   power bench's. The waiver stands in signoff/pending.
 
-## F11. Power bench: ngspice stops at the first clock edge (power; open)
+## F11. Power bench: ngspice stopped at clock edges (power; the whole-circuit run is out of the CPU budget)
 
 - Seen in: signoff sim power --corner tt: 'Timestep too small; time = 5.0015e-06 ... trouble with node "clk"'. With
   100 fF on the clock net it stopped at the next edge (10 us), with 200 fF at 20 us on "vref"; with trapezoidal
   integration, rshunt = 1e12 or gmin = 1e-11 at 5 or 15 us (on clk or on the npn); with the default sparse solver in
   place of KLU at 5 us. The calib bench, which carries no analog clock edge, runs at every corner.
-- Cause (not proven): the sequencer's kit cells at transistor level with the kit's PSP gate-tunnelling current; the
-  same cell netlist alone ran to its end only with that current off (swigate = 0), which the sign-off command's kit
-  models do not allow.
-- State: open; calibration_current and standby_current stand in signoff/pending, unmeasured. The sequencer's own
-  transistor-level runs (F13) met further traps that the power bench shares.
+- Cause (corrected): not the kit's PSP gate-tunnelling current: with tunnelling off in every MOS the bench still stopped,
+  at 30 us. Newton failed at every step size, 1.5 to 2.4 ns into a clock edge, on a node that changed from run to run.
+  The smallest circuit that stops is the mapped sequencer with VDDT behind its 4 um header and 50 fF (with an ideal
+  VDDT it runs); cshunt 1e-15, 1 pF on VDDT or a PWL clock each let that one run. Bench-driven 5 ns edges stop the
+  sensor benches under mismatch in the same way (F15).
+- Attempt 1: a PWL clock whose 5 ns edges carry a point every 0.5 ns (breakpoints), 1 Ohm of VDDT rail, a 20 ns
+  largest step (F13), no added capacitance: the whole bench ran through reset, power-up, write, enable and counting to
+  120 us (1,015 s of analysis time), about 8.5 CPU-s per simulated us: about 17,000 s for the whole 2.01 ms.
+- Attempt 2: attempt 1 with cshunt 1e-15 and a 100 ns largest step, to cut the CPU: stopped at 115 us at a rising
+  clock edge ('timestep too small', node vref), after 577 s.
+- Fix: the figures are the sum of two transistor-level runs at the same corner (mk/power.mk, make power-sum, the power
+  bench's command): (a) the macro with its RTL in d_cosim (benches/power_macro.sp), (b) the mapped sequencer on
+  transistors behind its header over four counting cycles scaled to the calibration (power_seq_cal.sp) and gated
+  (power_seq_gated.sp). Checked against attempt 1's whole-circuit run over its first 120 us: 2102.39 nA there, 2102.44 nA
+  as the sum of the parts. The whole-circuit deck benches/power.sp stays as that reference, outside CI.
+- Found on the way: the calib bench's digital clock (d_osc, init_phase 180) had its falling edges, on which the reset
+  synchroniser samples, at 5 us + k x 10 us, so RST_N was released at 15 us on a sampling edge; calib now uses
+  init_phase 0 (rising edges at 5 us + k x 10 us, as its comment said). A deck's own .param after the sign-off header
+  overrides the corner's: the power parts carry none. The mapped sequencer alone stopped at a 100 ns largest step
+  (VDDT, 25 us); 20 ns runs.
 
 ## F12. Mismatch samples stop at the enable edge (calib, tt, samples 1-30; fixed)
 
@@ -129,7 +144,7 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   ran to the end with code_ok = 1 (ln_r -0.075 to +0.196) on the schematic, with the calib bench's settings of F10/S3;
   the whole 30-sample row: README.
 
-## F13. Sequencer on transistors: flip-flops flip with no clock edge (tb/seq_cells_tran.sp; open)
+## F13. Sequencer on transistors: flip-flops flip with no clock edge (tb/seq_cells_tran.sp; a 20 ns step)
 
 - Seen in: make seq-cells-tran (the mapped kit-cell netlist alone, tt, 27 C, 1.2 V, gate-tunnelling current off,
   1 us largest step, 2,709 s CPU): DONE at 1.23 ms with code 00 and ERR 1; the saved waveforms show STB rising at
