@@ -19,8 +19,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: all
 	python3 -m pytest
 	$(MAKE) --no-print-directory signoff
+# The configurations run at once (each one's log in build/signoff-NAME.log, printed whole afterwards, in order): the
+# small ones and the tail of the largest then share the cores.
 signoff: all
-	@status=0; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	@mkdir -p build; status=0; pids=""; \
+	for c in $(SIGNOFF_CONFIGS); do signoff run $$c >build/signoff-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).log; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 
 # xschem writes each leaf cell as a .subckt (top_is_subckt in xschem/xschemrc).

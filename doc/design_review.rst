@@ -24,9 +24,10 @@ built yet; its row stands in ``signoff/pending``.
      - ``iref``: PMOS top switch MPS (4/0.13) above the divider; VB and NG clamped to VSS by MNCB, MNCG (gate ENB);
        the down-mirror gate pulled to VREF by MPCG (gate EN); no switch in the emitter. ``header``: MNVS also pulls
        VS to VSS while gated.
-     - Own row ``iref_gated_current`` (iref bench, every corner; 0.004-0.16 nA on the schematic); the planted fault
-       ``tests/faults/divider_switch_at_foot.patch`` moves the switch to the foot and must fail that row;
-       ``standby_current`` (power bench: pending).
+     - Own rows ``iref_gated_current`` (iref bench, every corner) and ``iref_gated_current_low_supply`` (every corner
+       at 1.08 V: at ff, 85 C the first cut's 4/0.13 switch leaked 2.1 nA there, doc/failures.md F17; now 8/0.3);
+       the planted fault ``tests/faults/divider_switch_at_foot.patch`` moves the switch to the foot and must fail
+       ``iref_gated_current``; ``standby_current`` (power bench).
    * - D2
      - serious
      - At 85 C a fixed Vt shift gives a smaller leakage ratio (x5 at 27 C is x3.85 at 85 C); with the HBT corner
@@ -34,16 +35,17 @@ built yet; its row stands in ``signoff/pending``.
      - Cell devices at minimum size 0.15/0.13 (widest Vt spread); V_B = 16/25 VREF (0.64 V) chosen to match the
        npn's temperature slope to the mean of the ss and ff leakage slopes; thresholds unchanged. Measured array
        ratios (schematic): ff/tt and tt/ss far above the 4.9 and 5.3 the plan needs (README).
-     - ``decision_margin`` (margin bench at every corner, 0 and 85 C, 1.08 and 1.32 V): met on the schematic
-       (worst 1.83 at tt, 0 C); with the extracted core: pending (no layout yet).
+     - ``decision_margin`` (margin bench at every corner, 0 and 85 C, 1.08 and 1.32 V) with the extracted mirror and
+       tracking load; ``decision_margin_mid`` at 27, 45 and 65 C.
    * - D3
      - serious
      - ss (wcs IS x0.74, IBEI x1.33, rhigh 1700 Ohm/sq), 85 C: the npn's base current through the divider's
        Thevenin resistance sags V_B and ln I_L towards typical; a two-temperature model fit extrapolates it badly.
-     - R_th = 0.26 MOhm (equal rhigh units); the collector current at the V_BE that tracks is 0.38 uA at tt, 27 C,
-       above the plan's 0.1 uA, so the sag is 0.12 in ln I_L at ss, 85 C (budget 0.05): open, doc/failures.md F4.
-     - Own row ``iref_base_sag`` (iref bench at ss, 85 C): unmet, in ``signoff/pending``; ``decision_margin`` at
-       ss, 85 C includes the sag (5.8 on the schematic); ``model_agreement`` at 85 C: pending (no model yet).
+     - The collector current at the V_BE that tracks is 0.37 uA at tt, 27 C, above the plan's 0.1 uA, so R_th had to
+       fall instead: 25 equal rhigh units of 2u/24u give R_th of about 0.1 MOhm at 2.3 uA of divider current; the
+       first cut's 0.26 MOhm sagged 0.12 (doc/failures.md F4).
+     - Own row ``iref_base_sag`` (iref bench at ss, 85 C); ``decision_margin`` at ss, 85 C includes the sag;
+       ``model_agreement`` at 85 C: pending (no model yet).
    * - D4
      - serious
      - Gated at tt, 27 C with the clock running, 21-23 flip-flops and 40-60 gates leak 13-18 nA against a 6 nA
@@ -51,14 +53,14 @@ built yet; its row stands in ``signoff/pending``.
      - The sequencer in two modules: ``temvis_aon`` (always on) and ``temvis_timer`` behind a sg13_lv PMOS header
        (``temvis_core``: MPT, VDD to VDDT, off while SLEEP); the timer's outputs are held at their safe values by
        always-on gates while it sleeps.
-     - ``standby_current`` with the clock running (power bench: pending); the logic bench checks outputs held while
-       the timer sleeps (pending as a signoff row).
+     - ``standby_current`` with the clock running (power bench, the sum of two transistor-level runs); the logic
+       bench checks outputs held while the timer sleeps (pending as a signoff row).
    * - D5
      - serious
      - ss, 0 C: I_A of 0.05-0.2 nA charges VDDC slowly, so the copies still carry excess current at the first strobe;
        sense nodes pumped up at enable would fall back on tens of pA.
-     - Write at cycles 3-4; sense nodes held at VSS by ``header`` (MNR_LO, MNR_HI) until RLS at cycle 120; strobes
-       at 170, 172, 174.
+     - Write at cycles 0-4 (across the array's power-up, S1); sense nodes held by ``header`` (MNR_LO, MNR_HI) until
+       RLS at cycle 120, first at VSS, since R4 at VH (= VCMP); strobes at 170, 172, 174.
      - calib at ss, 0 C (``function_corners``, ``time_to_code``) prints ``settle_excess`` beside the code;
        calib at tt and ff, 0 C (``code_matches_corner``).
    * - D6
@@ -79,7 +81,7 @@ built yet; its row stands in ``signoff/pending``.
      - tt, t = 0 operating point: an SR output latch with equal inputs sits at its metastable point and draws
        crowbar current, so calibration_current passes or fails by numerical noise.
      - ``strongarm``: output latch cleared while CLR (= ENB: sensor off or in reset); no .ic in any bench.
-     - ``calibration_current`` (power bench: pending).
+     - ``calibration_current`` (power bench).
    * - R1
      - serious
      - A typical MOS die with a wcs or bcs HBT (the corners pair them only for ss and ff): I_L x0.74 gives +0.30 in
@@ -139,7 +141,7 @@ built yet; its row stands in ``signoff/pending``.
        ln r about 0.15 to 0.18, mostly in I_L: the kit's npn13G2 carries a 10 % sigma on its emitter area, one draw per
        instance); see doc/failures.md F16.
      - Own row ``typical_die_mismatch_margin`` (``signoff/temvis_hbt.toml``: tt with each HBT, 0 and 85 C, the mean
-       less three sigma of 8 fixed-seed samples); ``mismatch_reads_typical`` (30 samples at tt, 27 C, ln_r beside).
+       less three sigma of 6 fixed-seed samples); ``mismatch_reads_typical`` (30 samples at tt, 27 C, ln_r beside).
    * - S1
      - serious
      - The 30 mismatch samples stopped at the enable edge (doc/failures.md F12): the cells resolved from their
@@ -150,8 +152,11 @@ built yet; its row stands in ``signoff/pending``.
    * - S2
      - serious
      - The power bench stopped at clock edges (doc/failures.md F11), so the supply-current rows were unmeasured.
-     - See F11 and README (calibration_current, standby_current).
-     - ``calibration_current``, ``standby_current``.
+     - Each figure is the sum of two transistor-level runs at the same corner (the macro with its RTL in d_cosim; the
+       mapped sequencer behind its header over a counting window scaled to the calibration, and gated), checked
+       against the whole circuit over its first 120 us (doc/failures.md F11); the whole circuit in one run needs about
+       17,000 s of CPU.
+     - ``calibration_current``, ``standby_current`` (power bench, ``make power-sum``).
    * - S3
      - serious
      - CI cost: about 52 calib runs of 4.6 to 8 CPU-minutes would take about 180 minutes on a two-core machine.

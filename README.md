@@ -44,105 +44,171 @@ EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; 
 ## Conditions of use
 
 - VDD 1.08 to 1.32 V (logic, comparators, drivers); VREF 1.000 V within +/- 5 mV, present before RST_N rises. V_B is
-  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt: -25.0 /V at 0 C, -23.2 at 27 C,
+  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt: -25.0 /V at 0 C, -21.9 at 45 C,
   -18.7 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
   `vref_tolerance` holds at least 5 mV either way at every corner; the typical die keeps the margin of 1.25 up to
-  about 9 mV off at its least (27 to 45 C). The VREF check catches a missing reference (below about VDD/2), not an
+  9.0 mV off at its least (45 C, the lowest point of its curve). The VREF check catches a missing reference (below about VDD/2), not an
   inaccurate one. There is no trim.
 - CLK 100 kHz; 0 to 85 C (the classification also holds at 100 C, a stretch row).
 - No feedback amplifier: the reference is an npn at a fixed V_BE from a resistor divider, the mirror and the load are
   diode-connected, so there is no loop whose stability must be shown. Start-up from the gated state: I_L settles to
-  1 % of its final value within 101 us of EN at ss, 0 C (iref bench, t_il_settle_us; 12 us at tt, 0.7 us at ff),
+  1 % of its final value within 99 us of EN at ss, 0 C (iref bench, t_il_settle_us; 12 us at tt, 0.7 us at ff),
   far inside the 1.2 ms before the sense nodes are released; calib shows the start-up at every corner and
   temperature.
 
 ## Results
 
-Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it. "Schematic" means the xschem
-leaf cells and the hand-written levels above them, with junction areas from the kit's model and estimated wire loads;
-no layout is drawn yet, so no figure is from an extracted layout, and there is no model yet. Each figure names its
-run: `signoff sim signoff/temvis.toml BENCH --corner C` (with `--samples 0`), on this machine, schematic.
+Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from `.ci/run` on a fresh
+clone (2026-12-21, this machine, 8 cores; `signoff run signoff/temvis.toml` and `signoff/temvis_hbt.toml`). View: the
+mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout` in the configurations), every
+other block is its schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with
+estimated wire loads between blocks). signoff labels such a run "schematic" since most cells are; no figure here is
+from the model, which is not built yet.
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
-| function_typical | calib.code_ok = 1 | min 1 | met | calib tt, schematic |
-| function_corners | code_ok = 1 at tt, ss, ff | min 1 | met | calib at each corner, schematic |
-| code_matches_corner | code_ok = 1 at 0/85 C, 1.08/1.32 V, every corner | min 1 | met on the schematic; extracted core not built | calib, schematic |
-| replica_holds_pattern | pattern_ok = 1 at every calib point | min 1 | met | calib, schematic |
-| mismatch_reads_typical | 30 fixed-seed samples at tt | min 1 each | not measured: every sample stops at the enable edge (doc/failures.md F12) | calib tt samples, schematic: pending |
-| time_to_code | t_done_ms = 1.796 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss, schematic |
-| decision_margin | margin_min = 1.83 (worst: tt, 0 C) | min 1.25 | met on the schematic; extracted core not built | margin at each corner, schematic |
-| decision_margin_stretch | 1.83 | min 1.6 (stretch) | met on the schematic | margin, schematic |
-| classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib, schematic |
-| calibration_current | i_cal_avg_ua | max 4.0 | not measured: the power bench stops at the first clock edge (doc/failures.md F11) | power tt, schematic: pending |
-| standby_current | i_standby_na | max 20 | not measured (F11) | power tt, schematic: pending |
-| model_agreement | model.lnratio_err | max 0.1 | not built: no model, no layout | pending |
+| function_typical | calib.code_ok = 1 | min 1 | met | calib tt; extracted core |
+| function_corners | code_ok = 1 at tt, ss, ff | min 1 | met | calib at each corner; extracted core |
+| code_matches_corner | code_ok = 1 at 0/85 C and 1.08/1.32 V, every corner (12 runs) | min 1 | met | calib; extracted core (schematic core: the first circuit's runs) |
+| replica_holds_pattern | pattern_ok = 1 at every calib point | min 1 | met | calib; extracted core |
+| mismatch_reads_typical | 30 of 30 fixed-seed samples read typical; ln_r -0.177 to +0.342 (mean +0.012, sigma 0.117) | min 1 each | met | calib tt, 30 samples; extracted core |
+| time_to_code | t_done_ms = 1.800 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss; extracted core |
+| decision_margin | margin_min = 1.712 (worst: tt, 85 C); tt 0 C 1.985, ss 4.11 / 6.75, ff 5.89 / 3.41 (0 / 85 C) | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
+| decision_margin_stretch | 1.712 | min 1.6 (stretch) | met | margin; extracted core |
+| classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib; extracted core |
+| calibration_current | i_cal_avg_ua = 3.011 (2.903 macro + 0.108 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs (below); extracted core |
+| standby_current | i_standby_na = 7.95 (2.33 macro + 5.61 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
+| model_agreement | model.lnratio_err | max 0.1 | not built: no model yet | pending |
 | logic_bench | logic.failures = 0 | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
 | logic_reset | logic.unknown_outputs = 0 | max 0 | met | logic (Icarus) |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | not built | pending |
 
-The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`):
+The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and the drawn blocks' own configurations):
 
-| row | figure | limit | status | run |
+| row | figure | limit | status | run, view |
 |---|---|---|---|---|
-| iref_gated_current (D1) | 0.004 (ss), 0.008 (tt), 0.16 (ff) nA | max 1 nA | met | iref, schematic |
-| iref_base_sag (D3) | sag_ln = 0.119 at ss, 85 C (3.75 mV on V_B) | max 0.05 | unmet, attempt 1 (doc/failures.md F4) | iref ss --at temp=85, schematic |
-| strongarm_decides | decide_ok = 1 at tt, ss, ff | min 1 | met | strongarm, schematic |
-| strongarm_kickback | 0.46 (ss), 1.2 (tt), 5.0 (ff) mV | max 20 mV | met | strongarm, schematic |
-| vref_missing_err, vref_missing_code (D7) | ERR = 1, CODE = 01, DONE at 45 us | 1, 01 | met | vrefmiss tt (VREF = 0), schematic |
-| typical_die_any_hbt_margin (R1) | 1.36 (wcs HBT, 0 C), 1.47 (wcs, 85 C), 1.74 / 1.54 (bcs) | min 1.25 | met | temvis_hbt margin, schematic |
+| iref_gated_current (D1) | 0.004 (ss), 0.007 (tt), 0.18 (ff) nA | max 1 nA | met | iref; schematic |
+| iref_gated_current_low_supply (D1, crossing) | 0.60 nA at ff, 85 C, 1.08 V | max 1 nA | met | iref --at vdd=1.08; schematic |
+| iref_base_sag (D3) | sag_ln = 0.0477 at ss, 85 C (1.50 mV on V_B) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
+| strongarm_decides | decide_ok = 1 at tt, ss, ff | min 1 | met | strongarm; schematic |
+| strongarm_kickback | 0.46 (ss), 1.2 (tt), 5.0 (ff) mV | max 20 mV | met | strongarm; schematic |
+| vref_missing_err, vref_missing_code (D7) | ERR = 1, CODE = 01, DONE at 50 us | 1, 01 | met | vrefmiss tt (VREF = 0); extracted core |
+| decision_margin_mid (R6) | 1.523 (tt, 45 C); tt 1.560 / 1.523 / 1.577 at 27 / 45 / 65 C | min 1.25 | met | margin, every corner; extracted core |
+| decide_free_node (R4) | decide_ok = 1 at ss, 0 C; nodes at least 237 mV from VCMP on the right side | min 1 | met | decide ss; extracted core |
+| vref_tolerance (R5) | 9.0 mV (tt, 45 C); 18.5 at 0 C, 16.9 at 85 C | min 5 mV | met | vreftol tt; extracted core |
+| vref_tolerance_corners (R5) | 51 (ss), 53 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
+| typical_die_any_hbt_margin (R1) | 1.349 (fast HBT, 85 C); 1.578 (fast, 0 C), 1.496 / 1.718 (slow, 0 / 85 C) | min 1.25 | met | temvis_hbt margin; extracted core |
+| typical_die_any_hbt_margin_mid (R6) | 1.207 (fast HBT, 45 C); 1.238 / 1.247 at 27 / 65 C; slow HBT 1.87-1.94 | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin; extracted core |
+| decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 410 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
+| typical_die_mismatch_margin (R7) | mean less 3 sigma 0.651 (slow HBT, 0 C); 0.855 (typical HBT, 0 C), 1.019 (fast HBT, 85 C) | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
+| mirror_copy_ratio | 0.0264 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
+| trackload_sink_ratio | 0.144 (ff); tt 0.034, ss 0.010 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb; extracted (DRC 0, LVS match, 56.1 fF, 694 um2) |
+
+Planted faults, each caught by `signoff run`: `tests/faults/divider_switch_at_foot.patch` (the divider's switch at its
+foot, D1) fails `iref_gated_current` (9.2 uA at ff); `tests/faults/mirror_lo_unit_on_hi.patch` (one LO unit of the
+common centroid wired to SNS_HI, signoff/mirror.toml) fails `mirror_copy_ratio` (0.69, ln 2).
+
+Supply current (F11): each figure is the sum of two transistor-level runs at the same corner, `make power-sum`
+(mk/power.mk): (a) the macro with its RTL in d_cosim, run past DONE; (b) the sequencer mapped by Yosys to kit cells on
+transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with 5 ns edges, 1 Ohm of VDDT rail, 20 ns largest
+step), over four counting cycles scaled to the calibration and in its gated state. No convergence aid adds
+capacitance. The whole circuit in one run (benches/power.sp) needs about 17,000 s of CPU; over its first 120 us it gave
+2102.39 nA against 2102.44 nA for the parts. Printed once outside CI at ss, 0 C, 1.08 V: 2.02 uA and 0.58 nA; at ff,
+85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the gated timer's header leaking; no row is set there).
+
+Settling (D5) and start-up: calib at ss, 0 C prints settle_excess = 0.0496 (the copies' excess current at the first
+strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py's --settled, 1e-3). I_L settles to
+1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
 with SIGNOFF OPEN at best; that list says plainly what is not built or not met, and why.
 
-## First measurements (schematic)
+## Measurements at the first strobe (extracted core)
 
-Array leakage I_A (the mirror's copy, sense node held at VCMP) and reference I_L (2 x the LO sink) at the first strobe,
-from the margin bench (`signoff sim signoff/temvis.toml margin --corner C`, and `--at temp=27` for 27 C); the ss
-corner carries the wcs HBT, ff the bcs HBT, as locked:
+Array leakage I_A (the mirror's copy, sense node held at VCMP) and reference I_L (2 x the LO sink), margin bench
+(`signoff sim signoff/temvis.toml margin --corner C`, the nominal netlist; the ss corner carries the wcs HBT, ff the
+bcs HBT, as locked), from `.ci/run`:
 
 | corner | T (C) | I_A | I_L | ln(I_A/I_L) | margin |
 |---|---|---|---|---|---|
-| ss | 0 | 42.2 pA | 310 pA | -1.99 | 3.67 |
-| ss | 27 | 96.9 pA | 1.62 nA | -2.82 | 8.37 |
-| ss | 85 | 2.00 nA | 23.3 nA | -2.46 | 5.83 |
-| tt | 0 | 460 pA | 420 pA | +0.09 | 1.83 |
-| tt | 27 | 1.89 nA | 2.20 nA | -0.15 | 1.72 |
-| tt | 85 | 32.2 nA | 32.5 nA | -0.01 | 1.98 |
-| ff | 0 | 7.32 nA | 574 pA | +2.55 | 6.37 |
-| ff | 27 | 27.7 nA | 2.81 nA | +2.29 | 4.94 |
-| ff | 85 | 319 nA | 40.9 nA | +2.05 | 3.90 |
+| ss | 0 | 42.8 pA | 351 pA | -2.11 | 4.11 |
+| ss | 27 | 101 pA | 1.85 nA | -2.90 | 9.13 |
+| ss | 85 | 2.09 nA | 28.2 nA | -2.60 | 6.75 |
+| tt | 0 | 470 pA | 473 pA | -0.01 | 1.99 |
+| tt | 27 | 1.94 nA | 2.48 nA | -0.25 | 1.56 |
+| tt | 45 | 4.93 nA | 6.47 nA | -0.27 | 1.52 |
+| tt | 65 | 13.1 nA | 16.7 nA | -0.24 | 1.58 |
+| tt | 85 | 32.8 nA | 38.4 nA | -0.16 | 1.71 |
+| ff | 0 | 7.41 nA | 629 pA | +2.47 | 5.89 |
+| ff | 27 | 28.1 nA | 3.12 nA | +2.20 | 4.50 |
+| ff | 85 | 322 nA | 47.3 nA | +1.92 | 3.41 |
 
-- Array leakage ratios: ff/tt = 15.9 (0 C), 14.7 (27 C), 9.9 (85 C); tt/ss = 10.9, 19.5, 16.1. The plan needs at
-  least 4.9 (ff/tt) and 5.3 (tt/ss) at 85 C (D2): both are about twice that. The cells' devices are all 0.15/0.13,
-  where the kit's Vt spread with corner is widest; the mirror's own PMOS corner moves VDDC with the die (0.71 V at ff,
-  85 C; 0.85 V at ss, 27 C), which widens the spread further.
-- The ss, 0 C leakage sits on a floor (tt/ss falls from 19.5 at 27 C to 10.9 at 0 C): gate tunnelling and junction
-  leakage, which cool less than the channel (architecture, known hazards).
-- V_B = 16/25 VREF = 0.639 V (iref bench, tt, 27 C), from 25 equal rhigh units of 1/30 um. The npn's ln I_C rises
-  with 1/T at (E_A - V_BE)/(NF kT); V_BE sets that slope. 0.631 V left ln r at tt 0.27 higher at 0 C than at 27 C
-  (the npn rose faster than the array between 0 and 27 C), 0.640 V balances the cold and hot ends of the typical
-  curve to within 0.24 (+0.09 at 0 C, -0.15 at 27 C, -0.01 at 85 C) and sits between the ss and ff slopes. The
-  down-mirror's 172:1 then centres tt between the slow-HBT and fast-HBT cases (R1).
-- I_C(tt, 27 C) is about 0.38 uA (172 x I_L), above the plan's 0.1 uA: the V_BE that tracks needs it. Its base-current
-  sag is 0.12 in ln I_L at ss, 85 C, over the 0.05 budget (D3, F4); the margin there includes it and is 5.8.
-- Settling (D5): I_A(ss, 0 C) is 42 pA, under the plan's 0.05-0.2 nA; the copies' excess current at the first strobe
-  is 1.2 % of I_A (calib ss, settle_excess = 0.0123), far from the 15 % that the review feared. At tt and ff it is 0 to
-  solver precision.
-- CPU time (D6): one calib run takes 350-480 s of ngspice analysis time (21 complete runs in `.ci/run`, eight at a
-  time on 8 cores; mean 402 s; 100 C runs are the slowest), with the digital clock; the analog clock took about
-  16 CPU-minutes (F10). A margin run takes about 50 s; iref and strongarm seconds. The 30 mismatch samples, once they
-  run through (F12), add about 200 CPU-minutes. `.ci/run` on a fresh clone with an empty HOME took 1,521 s of wall
-  time on 8 cores (signoff's spec check 1,432 s), and prints its wall time as its last line: temvis SIGNOFF OPEN
-  (13 of 21 spec items passed, the rest open in `signoff/pending`, the planted fault caught), temvis_hbt SIGNOFF PASS.
+- The nominal typical die sits 0.15 below the centre of the window (ln r -0.01 to -0.27 over 0-85 C), because the
+  down-mirror (148:1) centres the typical die's mismatch mean, which lies about 0.25 above the nominal (next
+  section). Array leakage ratios at 85 C: ff/tt 9.8, tt/ss 15.7 (the plan needs 4.9 and 5.3).
+- V_B = 16/25 VREF from 25 equal rhigh units of 2u/24u (R_th about 0.1 MOhm: the base-current sag at ss, 85 C is 0.048,
+  F4); I_C(tt, 27 C) is about 0.37 uA; VREF draws 2.7 uA at tt while enabled (divider 2.35, npn 0.37).
+- The nodes start at VH (= VCMP) at release (R4): decide at ss, 0 C and at tt, 0 C with the fast HBT moved each free
+  node at least 237 mV to its right side by the strobe with the copy 1.25x from its threshold.
+
+## Mismatch and the centring of the reference (design review R7)
+
+The kit's mismatch moves the typical die. Each cell device's leakage is lognormal in its Vt (28 mV sigma at
+0.15/0.13), so the array's sum sits near exp(sigma^2/2) times the nominal; and the reference current carries a wide
+spread, mostly from the npn13G2, whose card gives its emitter area a 10 % sigma per instance (doc/failures.md F16).
+The down-mirror ratio went from 172:1 to 148:1 so that the typical die's mismatch mean, not the nominal netlist, sits
+near the middle of the window over 0-85 C. Runs (extracted mirror and load):
+
+| run | figure |
+|---|---|
+| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`) | 30 of 30 read typical; ln_r -0.177 to +0.342, mean +0.012, sigma 0.117 (nominal -0.257) |
+| calib, tt, 0 C, the same 30 seeds (`--at temp=0`, outside CI) | 27 of 30 ran through and read typical (ln_r mean +0.257, sigma 0.123); samples 11 and 21 read typical with reltol 1e-4 and a 1 us step; sample 7's operating point fails (F20, open) |
+| margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair) | ln_r mean +0.278 / +0.078, sigma 0.156 / 0.144; margin mean 1.51 / 1.73, less three sigma 0.855 / 1.495 |
+| margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.573 / +0.385; margin mean 1.128 / 1.354, least 0.999 (one sample reads fast); less three sigma 0.651 / 0.793 |
+| margin, tt with the fast HBT, 6 samples, 0 / 85 C | ln_r mean +0.050 / -0.159; margin mean 1.758 / 1.720, less three sigma 1.396 / 1.019 |
+| calib, tt with the slow and the fast HBT, 0 and 85 C (design review R1, outside CI) | code_ok = 1 in all four (ln_r +0.30, +0.14, -0.24, -0.40) |
+
+The spread of ln r (sigma 0.12 in calib's ln I_A - ln I_L, 0.14-0.16 through a copy and its sink) is about four times
+the plan's budget (0.04), and the window that keeps 1.25 either way (ln r within +/-0.47) cannot hold both the
+nominal die with the fast HBT (ln r down to -0.51 at 45 C) and the mismatch mean with the slow HBT (+0.57 at 0 C): a
+wider down-mirror shift favours one at the other's cost. 148:1 keeps every nominal row of the specification and
+centres the typical HBT's mismatch mean to within about 0.15; with the slow HBT at 0 C the typical die's mismatch
+mean sits at a margin of 1.13, and one of six samples reads fast. This is the open finding of R7: the rows that ask
+for three sigma stand unmet in `signoff/pending` (attempt 1 of 3; doc/failures.md F16 names the next attempt:
+several npn13G2 in parallel against the 10 % emitter-area sigma, and a flatter temperature curve).
+
+## Crossings (each block's shortest bench, outside CI)
+
+Run once with scratch configurations of the project's own benches at the crossings of the specification's ranges
+(ss at 0 C and 1.08 V is the locked ss corner itself). Mirror and load extracted, the rest schematic.
+
+| block, row (limit) | ff, 85 C, 1.08 V, bcs | ss, 0 C, 1.08 V, bcs | ff, 85 C, 1.32 V, wcs | tt, 27 C, wcs | tt, 27 C, bcs |
+|---|---|---|---|---|---|
+| iref: iref_gated_current (max 1 nA) | 2.09, then 0.60 after the fix (F17) | 0.0037 | 0.18 | 0.0073 | 0.0073 |
+| iref: sag_ln (budget 0.05 at ss, 85 C) | 0.023 | 0.0002 | 0.0615 | 0.0037 | 0.0012 |
+| strongarm_decides (min 1) | 1 | 1 | 1 | 1 | 1 |
+| strongarm_kickback (max 20 mV) | 1.96 | 0.46 | 5.17 | 1.20 | 1.18 |
+| mirror_copy_ratio (max 0.03), worst of 0/27/85 C | 0.0095 | 0.0265 | 0.0095 | 0.0082 | 0.0082 |
+| trackload_sink_ratio (max 0.15) | 0.144 | 0.0098 | 0.144 | 0.034 | 0.034 |
+| margin (min 1.25) at 0 C / 85 C | 5.85 / 3.36 | 6.80 / 11.5 | 8.64 / 5.78 | 1.52 / 1.73 | 1.59 / 1.35 |
+| margin at the crossing's own temperature | (85 C) | (0 C) | (85 C) | 1.92 | 1.248 (miss) |
+
+- The top switch's leak at ff, 85 C, 1.08 V was mended (F17) and kept as the row `iref_gated_current_low_supply`.
+- The margin at tt, 27 C with bcs passives and HBT (1.248) is the fast HBT's, listed in `signoff/pending`
+  (crossing_tt_bcs_margin; the same cause as `typical_die_any_hbt_margin_mid`).
+- The sag at ff with the slow HBT, 85 C (0.0615) lowers I_L and moves a fast die away from its threshold; listed.
+- The iref figures after the fix come from the iref bench on the final iref; the others from the design before the
+  divider's top switch changed (8/0.3), which the other benches do not see beyond 1 mV on V_B.
 
 ## Commands
 
-Build everything (xschem netlists of the leaf cells, the sequencer's d_cosim image and its kit-cell netlist) and run a
-calibration of the whole circuit at tt:
+Build everything (xschem netlists of the leaf cells, the drawn blocks' GDS from their Magic scripts, the sequencer's
+d_cosim image and its kit-cell netlist) and run a calibration of the whole circuit at tt, then sign off a drawn block
+alone:
 
     make all
     signoff sim signoff/temvis.toml calib --corner tt --samples 0
+    signoff run signoff/mirror.toml
 
 Run the tests (pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then the
 open items of `signoff/pending`); this is what `.ci/run` calls:
@@ -150,7 +216,25 @@ open items of `signoff/pending`); this is what `.ci/run` calls:
     make test
 
 `signoff` is the project's sign-off command, a tool that this project needs and does not contain (installed on the
-machine; `signoff help`). Its last line is the verdict: only SIGNOFF PASS is signed off.
+machine; `signoff help`). Its last line is the verdict: only SIGNOFF PASS is signed off. CI also needs ngspice (with
+d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Magic, Netgen and KLayout from the machine image; `.ci/run` fails
+when one is missing.
+
+## Simulation budget (CPU)
+
+A benchmark, not a timed test; figures from the `.ci/run` above (ngspice's own analysis time, one thread a run, eight
+runs at a time on 8 cores, so each figure includes the slowing of a loaded machine):
+
+- calib: 51 runs (21 corner and temperature points, 30 mismatch samples), 6,562 s in all, 129 s a run (115-151 s):
+  `set xtrtol=7`, reltol 1e-3, a 2 us largest step (design review S3), against 350-480 s before. The budget is 2.5
+  CPU-minutes a run on an unloaded core.
+- margin: 30-48 s a run (reltol 1e-3, a 5 us largest step: 0.57 of the CPU, margin_min unchanged to 1e-5); vreftol
+  72-80 s (two transients); decide 169 s (three transients); vrefmiss 39 s (to 100 us only); iref about 1 s; the
+  strongarm bench about 60 s.
+- power: 1,307 s (three parts run at once: 160 + 577 + 571 s).
+- The whole of `.ci/run`: 10,192 s of ngspice analysis time in 165 runs (budget 12,000 s, so that a two-core CI
+  stays inside its 120 minutes), 1,913 s of wall time on 8 cores (budget 30 minutes: 32 minutes, over by 2; the power
+  bench's 577 s parts and the three-transient decide and vreftol runs end last), with an empty HOME.
 
 ## Files
 

@@ -235,3 +235,17 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   zero VGS carry more than their share. Fix: I_L follows the reference's I_L(T) at x0.5, x1 and x2.
 - First drawn layout: SNS_LO ran 53 um beside NG and SNS_HI with 4.5 fF to each. Fix: VSS Metal3 shields between
   them (0.15 and 0.19 fF); wiring 46.4 -> 56.1 fF, area 599 -> 694 um2.
+
+## F20. Mismatch samples of calib at 0 C: three of thirty stop (calib, tt, 0 C; open)
+
+- Seen in: the 30 fixed-seed samples of the calib bench at tt, 0 C (the seeds of mismatch_reads_typical, with
+  `--at temp=0`; outside CI), with the bench's settings (reltol 1e-3, 2 us largest step, xtrtol 7): 27 ran to the end
+  with code_ok = 1 (ln_r +0.06 to +0.36, mean +0.26, sigma 0.12). Sample 11 stopped at the first strobe (1.7354 ms)
+  and sample 21 at gating (1.805 ms), 'timestep too small' reported at the npn; sample 7's operating point failed.
+- Rerun by hand with reltol 1e-4 and a 1 us largest step: samples 11 and 21 ran to the end with code_ok = 1 (ln_r
+  +0.23 and +0.33); sample 7's operating point failed again.
+- Cause: not found. The cheaper settings cost robustness under mismatch at 0 C, as the review found; sample 7 is the
+  gated operating point itself (the array's supply VDDC floats behind the mirror's diode while gated).
+- State: open, listed in signoff/pending (calib_mismatch_0c). The locked row runs its 30 samples at 27 C, where all 30
+  ran through. A next step: a defined gated state for VDDC (a clamp's leakage is sensed while enabled, so it needs
+  care), or the tighter settings for this record only.
