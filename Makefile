@@ -19,12 +19,20 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: all
 	python3 -m pytest
 	$(MAKE) --no-print-directory signoff
-# The configurations run at once (each one's log in build/signoff-NAME.log, printed whole afterwards, in order): the
-# small ones and the tail of the largest then share the cores.
+# Two lanes share the cores without oversubscribing them, so that ngspice's analysis times stay those of one loaded
+# core each: signoff/temvis.toml (the largest) on three quarters of them, the other configurations one after another
+# on the rest. Each configuration's log goes to build/signoff-NAME.log and is printed whole afterwards, in order.
+NPROC := $(shell nproc)
+J_REST := $(shell n=$$(( $(NPROC) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+J_MAIN := $(shell n=$$(( $(NPROC) - $(J_REST) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+SIGNOFF_MAIN := signoff/temvis.toml
+SIGNOFF_REST := $(filter-out $(SIGNOFF_MAIN),$(SIGNOFF_CONFIGS))
+log = build/signoff-$(basename $(notdir $(1))).log
 signoff: all
-	@mkdir -p build; status=0; pids=""; \
-	for c in $(SIGNOFF_CONFIGS); do signoff run $$c >build/signoff-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
-	for p in $$pids; do wait $$p || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run -j $(J_MAIN) $(SIGNOFF_MAIN) >$(call log,$(SIGNOFF_MAIN)) 2>&1 & main=$$!; \
+	rest=0; for c in $(SIGNOFF_REST); do signoff run -j $(J_REST) $$c >build/signoff-$$(basename $$c .toml).log 2>&1 || rest=1; done; \
+	wait $$main || status=1; [ $$rest = 0 ] || status=1; \
 	for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).log; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 

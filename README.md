@@ -166,7 +166,7 @@ near the middle of the window over 0-85 C. Runs (extracted mirror and load):
 | margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair) | ln_r mean +0.278 / +0.078, sigma 0.156 / 0.144; margin mean 1.51 / 1.73, less three sigma 0.855 / 1.495 |
 | margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.573 / +0.385; margin mean 1.128 / 1.354, least 0.999 (one sample reads fast); less three sigma 0.651 / 0.793 |
 | margin, tt with the fast HBT, 6 samples, 0 / 85 C | ln_r mean +0.050 / -0.159; margin mean 1.758 / 1.720, less three sigma 1.396 / 1.019 |
-| calib, tt with the slow and the fast HBT, 0 and 85 C (design review R1, outside CI) | code_ok = 1 in all four (ln_r +0.30, +0.14, -0.24, -0.40) |
+| calib, tt with the slow and the fast HBT, 0 and 85 C (design review R1, outside CI; run while the reference's V_B clamp was briefly 0.15/2, since put back to 0.3/0.5) | code_ok = 1 in all four (ln_r +0.30, +0.14, -0.24, -0.40) |
 
 The spread of ln r (sigma 0.12 in calib's ln I_A - ln I_L, 0.14-0.16 through a copy and its sink) is about four times
 the plan's budget (0.04), and the window that keeps 1.25 either way (ln r within +/-0.47) cannot hold both the
