@@ -122,8 +122,8 @@ built yet; its row stands in ``signoff/pending``.
        reference below about VDD/2, once.
      - No circuit change: VREF's tolerance is a condition of use (README), measured at every corner. VREF_OK is not
        checked again at the strobes: it would only catch a missing reference, never a few mV of error.
-     - Own row ``vref_tolerance`` (vreftol bench: the margin bench at VREF -/+ 10 mV, every corner at 0, 27 and
-       85 C; at least 5 mV either way).
+     - Own rows ``vref_tolerance`` (vreftol bench: the margin bench at VREF -/+ 10 mV; tt at 0, 45 and 85 C) and
+       ``vref_tolerance_corners`` (ss and ff at their own temperature and supply): at least 5 mV either way.
    * - R6
      - moderate
      - The margin was judged only at 0 and 85 C; the typical curve of ln r is not monotonic (its lowest point lies near

@@ -121,7 +121,10 @@ strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py
 1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not built or not met, and why.
+with SIGNOFF OPEN at best; that list says plainly what is not built or not met, and why. The last `.ci/run` ended:
+mirror SIGNOFF PASS, trackload SIGNOFF PASS, temvis SIGNOFF OPEN (22 of 26 spec items met, the other four not built;
+the planted fault caught), temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in
+`signoff/pending`).
 
 ## Measurements at the first strobe (extracted core)
 
@@ -222,19 +225,20 @@ when one is missing.
 
 ## Simulation budget (CPU)
 
-A benchmark, not a timed test; figures from the `.ci/run` above (ngspice's own analysis time, one thread a run, eight
-runs at a time on 8 cores, so each figure includes the slowing of a loaded machine):
+A benchmark, not a timed test; figures from the last `.ci/run` on a fresh clone with an empty HOME (8 cores; ngspice's
+own analysis time, one thread a run). `make signoff` runs `signoff/temvis.toml` on three quarters of the cores and the
+other configurations one after another on the rest, so that no core carries two runs (with all four configurations at
+once the same runs summed 14,242 s against 10,192 s one after another: a shared core lengthens each run).
 
-- calib: 51 runs (21 corner and temperature points, 30 mismatch samples), 6,562 s in all, 129 s a run (115-151 s):
-  `set xtrtol=7`, reltol 1e-3, a 2 us largest step (design review S3), against 350-480 s before. The budget is 2.5
-  CPU-minutes a run on an unloaded core.
-- margin: 30-48 s a run (reltol 1e-3, a 5 us largest step: 0.57 of the CPU, margin_min unchanged to 1e-5); vreftol
-  72-80 s (two transients); decide 169 s (three transients); vrefmiss 39 s (to 100 us only); iref about 1 s; the
-  strongarm bench about 60 s.
-- power: 1,307 s (three parts run at once: 160 + 577 + 571 s).
-- The whole of `.ci/run`: 10,192 s of ngspice analysis time in 165 runs (budget 12,000 s, so that a two-core CI
-  stays inside its 120 minutes), 1,913 s of wall time on 8 cores (budget 30 minutes: 32 minutes, over by 2; the power
-  bench's 577 s parts and the three-transient decide and vreftol runs end last), with an empty HOME.
+- calib: 51 runs (21 corner and temperature points, 30 mismatch samples), 6,521 s in all, 128 s a run (114-140 s) on
+  a loaded machine: `set xtrtol=7`, reltol 1e-3, a 2 us largest step (design review S3), against 350-480 s before.
+  The budget is 2.5 CPU-minutes a run on an unloaded core.
+- margin: 25-37 s a run (reltol 1e-3, a 5 us largest step: 0.57 of the CPU, margin_min unchanged to 1e-5), 21 runs in
+  temvis.toml and 51 (1,773 s) in temvis_hbt.toml; vreftol 70-80 s (two transients); decide 175 and 160 s (three
+  transients); vrefmiss 36 s (to 100 us only); iref under 1 s; the strongarm bench 57-76 s.
+- power: 1,195 s (three parts at once: 138 + 548 + 509 s).
+- The whole of `.ci/run`: 9,947 s of ngspice analysis time in 165 runs (budget 12,000 s, so that a two-core CI stays
+  inside its 120 minutes), 1,784 s of wall time on 8 cores (budget 30 minutes).
 
 ## Files
 
