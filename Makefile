@@ -19,20 +19,21 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 test: all
 	python3 -m pytest
 	$(MAKE) --no-print-directory signoff
-# Two lanes share the cores without oversubscribing them, so that ngspice's analysis times stay those of one loaded
-# core each: signoff/temvis.toml (the largest) on three quarters of them, the other configurations one after another
-# on the rest. Each configuration's log goes to build/signoff-NAME.log and is printed whole afterwards, in order.
+# On 8 cores or more, two lanes share the cores without oversubscribing them, so that ngspice's analysis times stay
+# those of one loaded core each: signoff/temvis.toml (the largest) on three quarters of them, the other configurations
+# one after another on the rest. On fewer than 8 (the lanes' work is about 4.6 : 1) the configurations run one after
+# another on every core. Each configuration's log goes to build/signoff-NAME.log and is printed whole afterwards.
 NPROC := $(shell nproc)
-J_REST := $(shell n=$$(( $(NPROC) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
-J_MAIN := $(shell n=$$(( $(NPROC) - $(J_REST) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+J_REST := $(shell [ $(NPROC) -ge 8 ] && echo $$(( $(NPROC) / 4 )) || echo 0)
+J_MAIN := $(shell echo $$(( $(NPROC) - $(J_REST) )))
 SIGNOFF_MAIN := signoff/temvis.toml
 SIGNOFF_REST := $(filter-out $(SIGNOFF_MAIN),$(SIGNOFF_CONFIGS))
-log = build/signoff-$(basename $(notdir $(1))).log
 signoff: all
 	@mkdir -p build; status=0; \
-	signoff run -j $(J_MAIN) $(SIGNOFF_MAIN) >$(call log,$(SIGNOFF_MAIN)) 2>&1 & main=$$!; \
-	rest=0; for c in $(SIGNOFF_REST); do signoff run -j $(J_REST) $$c >build/signoff-$$(basename $$c .toml).log 2>&1 || rest=1; done; \
-	wait $$main || status=1; [ $$rest = 0 ] || status=1; \
+	signoff run -j $(J_MAIN) $(SIGNOFF_MAIN) >build/signoff-$$(basename $(SIGNOFF_MAIN) .toml).log 2>&1 & main=$$!; \
+	if [ $(J_REST) -eq 0 ]; then wait $$main || status=1; jr=$(NPROC); else jr=$(J_REST); fi; \
+	for c in $(SIGNOFF_REST); do signoff run -j $$jr $$c >build/signoff-$$(basename $$c .toml).log 2>&1 || status=1; done; \
+	if [ $(J_REST) -ne 0 ]; then wait $$main || status=1; fi; \
 	for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).log; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$status
 

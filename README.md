@@ -226,9 +226,11 @@ when one is missing.
 ## Simulation budget (CPU)
 
 A benchmark, not a timed test; figures from the last `.ci/run` on a fresh clone with an empty HOME (8 cores; ngspice's
-own analysis time, one thread a run). `make signoff` runs `signoff/temvis.toml` on three quarters of the cores and the
-other configurations one after another on the rest, so that no core carries two runs (with all four configurations at
-once the same runs summed 14,242 s against 10,192 s one after another: a shared core lengthens each run).
+own analysis time, one thread a run). On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarters of
+them and the other configurations one after another on the rest, so that no core carries two runs (with all four
+configurations at once the same runs summed 14,242 s against 10,192 s one after another: a shared core lengthens each
+run); on fewer it runs them one after another on every core. On a two-core machine that is about 10,000 s / 2, some
+85 minutes of simulation (an estimate from the figures below; no two-core run was made).
 
 - calib: 51 runs (21 corner and temperature points, 30 mismatch samples), 6,521 s in all, 128 s a run (114-140 s) on
   a loaded machine: `set xtrtol=7`, reltol 1e-3, a 2 us largest step (design review S3), against 350-480 s before.
