@@ -44,15 +44,15 @@ EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; 
 ## Conditions of use
 
 - VDD 1.08 to 1.32 V (logic, comparators, drivers); VREF 1.000 V within +/- 5 mV, present before RST_N rises. V_B is
-  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt: -25.0 /V at 0 C, -21.9 at 45 C,
-  -18.7 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
+  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt, extracted core: -25.0 /V at 0 C, -21.9
+  at 45 C, -18.7 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
   `vref_tolerance` holds at least 5 mV either way at every corner; the typical die keeps the margin of 1.25 up to
   9.0 mV off at its least (45 C, the lowest point of its curve). The VREF check catches a missing reference (below about VDD/2), not an
   inaccurate one. There is no trim.
 - CLK 100 kHz; 0 to 85 C (the classification also holds at 100 C, a stretch row).
 - No feedback amplifier: the reference is an npn at a fixed V_BE from a resistor divider, the mirror and the load are
   diode-connected, so there is no loop whose stability must be shown. Start-up from the gated state: I_L settles to
-  1 % of its final value within 99 us of EN at ss, 0 C (iref bench, t_il_settle_us; 12 us at tt, 0.7 us at ff),
+  1 % of its final value within 99 us of EN at ss, 0 C (iref bench, schematic, t_il_settle_us; 12 us at tt, 0.7 us at ff),
   far inside the 1.2 ms before the sense nodes are released; calib shows the start-up at every corner and
   temperature.
 
@@ -118,7 +118,7 @@ capacitance. The whole circuit in one run (benches/power.sp) needs about 17,000 
 
 Settling (D5) and start-up: calib at ss, 0 C prints settle_excess = 0.0496 (the copies' excess current at the first
 strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py's --settled, 1e-3). I_L settles to
-1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, t_il_settle_us).
+1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, schematic, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
 with SIGNOFF OPEN at best; that list says plainly what is not built or not met, and why. The last `.ci/run` ended:

@@ -112,7 +112,8 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   sensor benches under mismatch in the same way (F15).
 - Attempt 1: a PWL clock whose 5 ns edges carry a point every 0.5 ns (breakpoints), 1 Ohm of VDDT rail, a 20 ns
   largest step (F13), no added capacitance: the whole bench ran through reset, power-up, write, enable and counting to
-  120 us (1,015 s of analysis time), about 8.5 CPU-s per simulated us: about 17,000 s for the whole 2.01 ms.
+  120 us (1,015 s of analysis time; schematic mirror and load), about 8.5 CPU-s per simulated us: about 17,000 s for
+  the whole 2.01 ms.
 - Attempt 2: attempt 1 with cshunt 1e-15 and a 100 ns largest step, to cut the CPU: stopped at 115 us at a rising
   clock edge ('timestep too small', node vref), after 577 s.
 - Fix: the figures are the sum of two transistor-level runs at the same corner (mk/power.mk, make power-sum, the power
@@ -167,7 +168,8 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 
 ## F15. Bench-driven control edges of 5 ns stop ngspice under mismatch (margin; fixed)
 
-- Seen in: signoff sim on a 12-sample mismatch row of the margin bench at tt, 0, 27 and 85 C (first run): 33 of 36
+- Seen in: signoff sim on a 12-sample mismatch row of the margin bench at tt, 0, 27 and 85 C (first run, schematic
+  mirror and load): 33 of 36
   samples stopped with 'Timestep too small ... trouble with xsens.xref.xqn' at 25.0015 us or 75.0015 us, 1.5 ns into
   the 5 ns edges of the bench's WR source (through 1 kOhm into the kit buffer that drives the word line); the nominal
   runs pass the same edges.
@@ -205,7 +207,11 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   iref_gated_current, D1). At 1.2 and 1.32 V it was 0.30 and 0.16 nA.
 - Cause: gated, MPS's gate (ENB = VDD) sits only 80 mV above its source (VREF = 1.0 V) at 1.08 V: the 4/0.13 sg13_lv
   PMOS leaked 2 nA into the divider and out through the V_B clamp.
-- Fix: MPS 8/0.3 (shorter channels of the lv PMOS leak more per square): 0.60 nA at that crossing, 1 kOhm on.
+- Fix: MPS 8/0.3 (shorter channels of the lv PMOS leak more per square): 0.60 nA at that crossing, 1 kOhm on (iref
+  bench, schematic; row iref_gated_current_low_supply).
+- Tried and dropped: the V_B and NG clamps (MNCB, MNCG) at 0.15/2 in place of 0.3/0.5, against a sag of 0.0615 at ff,
+  85 C with the slow HBT: the sag did not move (1.933 mV both ways), so their leakage is not its cause (long sg13_lv
+  NMOS have the lower Vt, F1); they are back at 0.3/0.5.
 
 
 ## F18. Mirror layout: misnamed top cell, a bench that never used {vdd}, a fault caught by a missing value (layout; fixed)
@@ -249,3 +255,14 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - State: open, listed in signoff/pending (calib_mismatch_0c). The locked row runs its 30 samples at 27 C, where all 30
   ran through. A next step: a defined gated state for VDDC (a clamp's leakage is sensed while enabled, so it needs
   care), or the tighter settings for this record only.
+
+## F21. Bench decks lost their first run's readings across a second transient (decide, vreftol; fixed)
+
+- Seen in: the first signoff sim of the decide bench at ss, 0 C and of vreftol at tt (extracted core): 'Error: RHS
+  "isl / 1.25 - icl" invalid', 'vector ... is not available', no decide_ok or vref_tol_mv printed, so the runs gave no
+  value (signoff counted them as unmeasured, not as passed).
+- Cause: each `tran` in a control block makes a plot of its own and makes it current; the `meas` results of the run
+  before it are no longer in scope.
+- Fix: each reading that a later run needs is kept as a control variable (`set name = $&vector`) and used as $name.
+  decide then gave decide_ok = 1 at ss, 0 C (nodes 237 mV clear of VCMP) and vreftol 9.5 to 18.5 mV at tt.
+
