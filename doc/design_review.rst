@@ -45,7 +45,8 @@ built yet; its row stands in ``signoff/pending``.
        fall instead: 25 equal rhigh units of 2u/24u give R_th of about 0.1 MOhm at 2.3 uA of divider current; the
        first cut's 0.26 MOhm sagged 0.12 (doc/failures.md F4).
      - Own row ``iref_base_sag`` (iref bench at ss, 85 C); ``decision_margin`` at ss, 85 C includes the sag;
-       ``model_agreement`` at 85 C: pending (no model yet).
+       ``model_agreement`` at 85 C (the model bench fits the sag term I_C / beta(T) R_th at 27, 45 and 65 C and meets
+       the extracted core within 0.021 at every corner and end; doc/failures.md F22).
    * - D4
      - serious
      - Gated at tt, 27 C with the clock running, 21-23 flip-flops and 40-60 gates leak 13-18 nA against a 6 nA
@@ -54,7 +55,7 @@ built yet; its row stands in ``signoff/pending``.
        (``temvis_core``: MPT, VDD to VDDT, off while SLEEP); the timer's outputs are held at their safe values by
        always-on gates while it sleeps.
      - ``standby_current`` with the clock running (power bench, the sum of two transistor-level runs); the logic
-       bench checks outputs held while the timer sleeps (pending as a signoff row).
+       bench and the sequence bench check that the outputs hold while the timer sleeps (``logic_bench``).
    * - D5
      - serious
      - ss, 0 C: I_A of 0.05-0.2 nA charges VDDC slowly, so the copies still carry excess current at the first strobe;
@@ -102,7 +103,8 @@ built yet; its row stands in ``signoff/pending``.
        always-on clock misses a one-cycle load pulse.
      - Every signal between ``temvis_aon`` and ``temvis_timer`` is launched on the falling clock edge and captured on
        the rising one: half a clock period of hold margin.
-     - The flow bench (both modules routed, timed together with reset removal): pending.
+     - The flow bench (flow/run.sh: both modules routed by the stock flow, timed apart and joined, slow and fast
+       corners, 5 % derate): ``flow_hold_slack``, own rows ``flow_joint_hold_slack`` and ``flow_reset_removal``.
    * - R4
      - serious
      - The decision was a race: each sense node was held at VSS until RLS and had to climb to VCMP (0.52 V) on about
@@ -141,7 +143,9 @@ built yet; its row stands in ``signoff/pending``.
        ln r about 0.15 to 0.18, mostly in I_L: the kit's npn13G2 carries a 10 % sigma on its emitter area, one draw per
        instance); see doc/failures.md F16.
      - Own row ``typical_die_mismatch_margin`` (``signoff/temvis_hbt.toml``: tt with each HBT, 0 and 85 C, the mean
-       less three sigma of 6 fixed-seed samples); ``mismatch_reads_typical`` (30 samples at tt, 27 C, ln_r beside).
+       less three sigma of 6 fixed-seed samples); ``mismatch_reads_typical`` (30 samples at tt, 27 C, ln_r beside);
+       the model carries the mean as exp(sm (T0/T)^2), and ``make model-yield`` records block mismatch sigmas and a
+       1000-draw classification yield (doc/model_yield.md).
    * - S1
      - serious
      - The 30 mismatch samples stopped at the enable edge (doc/failures.md F12): the cells resolved from their

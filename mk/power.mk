@@ -22,8 +22,10 @@ POWER_DECKS := benches/power_macro.sp benches/power_seq_cal.sp benches/power_seq
 POWER_LEVELS := spice/temvis_core.spice spice/temvis_sensor.spice spice/replica_array.spice
 POWER_ERR := '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit'
 
+# The sequencer's netlist in part (b): POWER_SEQ_NETLIST (default the Yosys-mapped one).
+POWER_SEQ_NETLIST ?= build/rtl/temvis_seq_cells.spice
 .PHONY: power-sum
-power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/temvis_seq_cells.spice build/rtl/cosim/temvis_seq.vvp
+power-sum: $(POWER_DECKS) $(POWER_LEVELS) $(POWER_SEQ_NETLIST) build/rtl/cosim/temvis_seq.vvp
 	@set -e; \
 	for v in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do \
 	  [ -n "$${!v}" ] || { echo "power-sum: $$v is not set (run it as signoff's command bench)" >&2; exit 1; }; done; \
@@ -32,7 +34,7 @@ power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/temvis_seq_cells.spice build
 	  { sed -n 1p benches/power_$$p.sp; \
 	    echo ".include $$SIGNOFF_HEADER"; echo ".include $$SIGNOFF_NETLIST"; \
 	    if [ $$p = macro ]; then for f in $(POWER_LEVELS); do echo ".include $$root/$$f"; done; \
-	    else echo ".include $$root/build/rtl/temvis_seq_cells.spice"; fi; \
+	    else echo ".include $$root/$(POWER_SEQ_NETLIST)"; fi; \
 	    sed -e 1d -e "s|\$$ROOT|$$root|g" benches/power_$$p.sp; } >"$$d/power_$$p.sp"; \
 	done; \
 	for p in macro seq_cal seq_gated; do \

@@ -17,9 +17,12 @@
 # order of the SPICE subcircuits, less VDD and VSS), so that write_spice lists
 # each cell's pins in the kit's order. Cells of u_timer get VDDT, all others VDD.
 #
-# What the benches cover: logic-bench runs the same two benches on the RTL and
+# What the benches cover: logic-bench runs the same three benches on the RTL and
 # on the mapped netlist with the kit's Verilog models at zero delay (no timing:
-# that is the flow's STA). seq-cells-tran is one transistor-level run at tt,
+# that is the flow's STA): the pattern-driven sequence bench, the reset test,
+# and the logic bench around the sensor's behavioural model (its equations and
+# each corner's parameters from model/temvis_params.svh; corners as parameter
+# sets, not as cell libraries). seq-cells-tran is one transistor-level run at tt,
 # 27 C, 1.2 V, with VDDT a source of its own (its current after DONE is what
 # the header removes); seq-cells-sleep is one more there, VREF missing, with
 # VDDT behind a PMOS header. No other corner is run here.
@@ -139,30 +142,40 @@ $(RTL_DIR)/sg13g2_stdcell_sim.v: $(SC_VLOG) $(SC_UDP)
 	    for (i = 1; i <= n; i++) { pin = w[i]; sub(/^delayed_/, "", pin); print "\tassign " w[i] " = " pin ";" } } \
 	  /^[ \t]*endspecify/ { skip = 0 }' >$@
 
-# ---- benches: RTL and mapped netlist, each with the sequence bench and
-#      the reset test ----
+# ---- benches: RTL and mapped netlist, each with the sequence bench, the
+#      reset test and the logic bench (sensor model, parameters included
+#      from model/temvis_params.svh, hence -I .) ----
 RTL_TB     := tb/temvis_seq_tb.sv
 RTL_RST_TB := tb/temvis_seq_reset_tb.sv
+LOGIC_TB   := tb/temvis_logic_tb.sv tb/temvis_sensor_model.sv
+LOGIC_INC  := model/temvis_params.svh
 GL_SRC     := $(RTL_DIR)/temvis_seq_cells.v $(RTL_DIR)/sg13g2_stdcell_sim.v
 
 $(RTL_DIR)/tb_rtl.vvp: $(RTL_TB) $(RTL_SRC)
 	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_rtl_reset.vvp: $(RTL_RST_TB) $(RTL_SRC)
 	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+$(RTL_DIR)/tb_rtl_logic.vvp: $(LOGIC_TB) $(RTL_SRC) $(LOGIC_INC)
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -I . -s temvis_logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC) >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_gl.vvp: $(RTL_TB) $(GL_SRC)
 	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
 $(RTL_DIR)/tb_gl_reset.vvp: $(RTL_RST_TB) $(GL_SRC)
 	@mkdir -p $(RTL_DIR); iverilog -g2012 -s temvis_seq_reset_tb -o $@ $^ >$@.log 2>&1 || { cat $@.log; exit 1; }
+$(RTL_DIR)/tb_gl_logic.vvp: $(LOGIC_TB) $(GL_SRC) $(LOGIC_INC)
+	@mkdir -p $(RTL_DIR); iverilog -g2012 -I . -s temvis_logic_tb -o $@ $(LOGIC_TB) $(GL_SRC) >$@.log 2>&1 || { cat $@.log; exit 1; }
 
-# Prints exactly "failures = N" and "unknown_outputs = N", each summed over the
-# RTL and the mapped netlist; the runs' details are in build/rtl/*.out.
-# Exits non-zero when a bench cannot be built or run or prints no result.
-logic-bench: $(RTL_DIR)/tb_rtl.vvp $(RTL_DIR)/tb_rtl_reset.vvp $(RTL_DIR)/tb_gl.vvp $(RTL_DIR)/tb_gl_reset.vvp
+# Prints exactly "failures = N" (sequence bench and logic bench) and
+# "unknown_outputs = N" (reset test), each summed over the RTL and the mapped
+# netlist; the runs' details are in build/rtl/*.out. Exits non-zero when a
+# bench cannot be built or run or prints no result.
+logic-bench: $(foreach b,tb_rtl tb_gl,$(RTL_DIR)/$(b).vvp $(RTL_DIR)/$(b)_reset.vvp $(RTL_DIR)/$(b)_logic.vvp)
 	@f=0; u=0; \
 	for b in tb_rtl tb_gl; do \
-	  vvp -n $(RTL_DIR)/$$b.vvp >$(RTL_DIR)/$$b.out 2>&1 || { echo "$$b did not run (see $(RTL_DIR)/$$b.out)" >&2; exit 1; }; \
-	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(RTL_DIR)/$$b.out | tail -1); \
-	  [ -n "$$n" ] || { echo "$$b printed no failure count" >&2; exit 1; }; f=$$((f + n)); \
+	  for r in $$b $${b}_logic; do \
+	    vvp -n $(RTL_DIR)/$$r.vvp >$(RTL_DIR)/$$r.out 2>&1 || { echo "$$r did not run (see $(RTL_DIR)/$$r.out)" >&2; exit 1; }; \
+	    n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(RTL_DIR)/$$r.out | tail -1); \
+	    [ -n "$$n" ] || { echo "$$r printed no failure count" >&2; exit 1; }; f=$$((f + n)); \
+	  done; \
 	  vvp -n $(RTL_DIR)/$${b}_reset.vvp >$(RTL_DIR)/$${b}_reset.out 2>&1 || { echo "$${b}_reset did not run" >&2; exit 1; }; \
 	  n=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $(RTL_DIR)/$${b}_reset.out | tail -1); \
 	  [ -n "$$n" ] || { echo "$${b}_reset printed no unknown count" >&2; exit 1; }; u=$$((u + n)); \

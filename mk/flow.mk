@@ -1,0 +1,26 @@
+# TEMVIS sequencer on the stock flow (ORFS, ihp-sg13g2): both macros placed and
+# routed under build/flow/, then timed at the slow and the fast corner.
+#
+#   make -s flow     flow/run.sh: prints setup_slack_ns, hold_slack_ns and
+#                    route_violations last (about 4 CPU-minutes, two threads)
+.PHONY: flow
+flow:
+	@flow/run.sh
+
+# The routed sequencer as one flat subcircuit of kit cells (the same name and ports as the Yosys-mapped
+# build/rtl/temvis_seq_cells.spice, so that the power bench's sequencer decks take either): the two routed netlists
+# of the flow (6_final.v: the mapped cells plus the flow's clock-tree, port, hold and resizing cells; no filler)
+# joined by rtl/temvis_seq.sv, cells of the timer on VDDT, the others on VDD (RTL_FLATTEN of mk/rtl.mk).
+FLOW_RES := build/flow/results/ihp-sg13g2
+ROUTED_YOSYS := read_verilog build/rtl/sg13g2_stubs.v; \
+  read_verilog $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v; \
+  read_verilog -sv rtl/temvis_seq.sv; hierarchy -check -top temvis_seq; proc; opt_clean -purge; check -assert; \
+  write_spice -big_endian build/rtl/temvis_seq_routed.hier.sp
+build/rtl/temvis_seq_routed.spice: $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v \
+    rtl/temvis_seq.sv build/rtl/sg13g2_stubs.v
+	@TMPDIR=/tmp TERM=xterm yosys -q -l build/rtl/temvis_seq_routed.yosys.log -p '$(ROUTED_YOSYS)' >/dev/null \
+	  || { tail -20 build/rtl/temvis_seq_routed.yosys.log; exit 1; }
+	@{ echo "* TEMVIS sequencer as routed by the stock flow (flow/run.sh, ORFS 6_final.v of temvis_aon and temvis_timer),"; \
+	   echo "* written by mk/flow.mk; subcircuit named as the Yosys-mapped one. Cells aon_* on VDD, tmr_* on VDDT."; \
+	   awk -v ports='$(RTL_PORTS)' "$$RTL_FLATTEN" build/rtl/temvis_seq_routed.hier.sp; } >$@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@

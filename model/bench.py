@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+"""TEMVIS model bench: block simulations at one corner, the fit, and the Verilog-A model against the extracted core.
+
+Run by signoff as the command bench `model` (signoff/temvis.toml), once for each corner and temperature of its rows,
+in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the corner's model cards) and $SIGNOFF_NETLIST (the cells: the drawn mirror
+and tracking load as extracted, the other blocks as schematics). Every simulation is ngspice on one thread.
+
+  1. Array: replica_array with VDDC forced (0.7, 0.8, 0.9 V) at 27, 45 and 65 C, once with the kit's sg13_lv cards
+     and once with a copy made here with gate tunnelling off (swigate = 0): channel and gate leakage apart.
+  2. Blocks (operating points, 27, 45 and 65 C): iref enabled into the tracking load (V_B, I_L, both sinks held
+     at VCMP); the npn13G2 alone at that V_B and collector voltage (I_C, I_B) and 10 mV above it (NF); the mirror
+     with its diode forced at 0.01 to 100 nA from VREF (V_SG and both copies held at VCMP).
+  3. The fit of model/temvis_lnr.va's parameters (its header has the equations); no point at 0 or 85 C is used.
+  4. The core: the margin bench's circuit (benches/held_sensor.inc: drivers, header, extracted mirror, array, iref,
+     extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A (the mirror diode's
+     two units) and I_L (the iref output device) at the first strobe, 1.725 ms, and its VREF node.
+  5. The model (build/model/temvis_lnr.osdi, from `make model`) in ngspice with the fitted parameters, at
+     $SIGNOFF_TEMP and the core's VREF node (its bench feeds VREF through 100 Ohm), and over 0 to 100 C in 1 C
+     steps at $SIGNOFF_VREF (the map).
+
+Prints (name = number): lnratio_err = |ln r (model) - ln r (core)| at $SIGNOFF_TEMP; lnr_core and lnr_model;
+margin_core (the core's copies against its sinks, worst of both on the corner's side) and margin_model (the same
+from the model); margin_map_min, the model's worst margin from 0 to 85 C in 1 C steps. The fitted parameters go to
+params.json in $SIGNOFF_DIR, the map to map.csv. Any simulation that fails, any missing reading or a fit that
+cannot be made exits non-zero.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "temvis_lnr.osdi"
+T0 = 300.15
+KQ = 1.380649e-23 / 1.602176634e-19
+FIT_TEMPS = (27.0, 45.0, 65.0)
+VC_LEVELS = (0.7, 0.8, 0.9)
+VC0 = 0.8
+MIRROR_CURRENTS = (1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
+T_STROBE = "1.725m"
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise BenchError(f"${name} is not set (the bench runs under signoff)")
+    return value
+
+
+def vt(temp_c: float) -> float:
+    return KQ * (temp_c + 273.15)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Decks and ngspice
+
+
+def header_without_temp(text: str) -> str:
+    """The corner's header with its .temp line removed: each deck sets its own temperature."""
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".temp")]
+    if len(lines) == len(text.splitlines()):
+        raise BenchError("the header has no .temp line")
+    return "\n".join(lines) + "\n"
+
+
+def gate_off_header(header: str, work: Path) -> str:
+    """The header with the sg13_lv MOS cards replaced by copies whose gate tunnelling is off (swigate = 0)."""
+    match = re.search(r"^\.lib\s+(\S*cornerMOSlv\.lib)\s+(\S+)", header, re.M)
+    if not match:
+        raise BenchError("the header loads no cornerMOSlv.lib")
+    kit = Path(match.group(1)).parent
+    out = work / "models_gate_off"
+    out.mkdir(exist_ok=True)
+    parm = (kit / "sg13g2_moslv_parm.lib").read_text()
+    parm_off, n = re.subn(r"(swigate\s*=\s*)1\.0", r"\g<1>0.0", parm)
+    if n == 0 or re.search(r"swigate\s*=\s*1", parm_off):
+        raise BenchError("swigate = 1.0 not found (or left) in the kit's sg13g2_moslv_parm.lib")
+    (out / "sg13g2_moslv_parm.lib").write_text(parm_off)
+    mod = (kit / "sg13g2_moslv_mod.lib").read_text()
+    mod = re.sub(r"^(\s*\.include\s+)sg13g2_moslv_parm\.lib", rf"\g<1>{out}/sg13g2_moslv_parm.lib", mod, flags=re.M)
+    (out / "sg13g2_moslv_mod.lib").write_text(mod)
+    corner = (kit / "cornerMOSlv.lib").read_text()
+    corner = re.sub(r"^(\s*\.include\s+)sg13g2_moslv_mod\.lib", rf"\g<1>{out}/sg13g2_moslv_mod.lib", corner, flags=re.M)
+    corner = re.sub(r"^(\s*\.include\s+)(sg13g2_moslv_(?!mod\.lib)[a-z_]*\.lib)", rf"\g<1>{kit}/\2", corner, flags=re.M)
+    (out / "cornerMOSlv.lib").write_text(corner)
+    return header.replace(match.group(0), f".lib {out}/cornerMOSlv.lib {match.group(2)}")
+
+
+def run_ngspice(deck: Path, work: Path) -> str:
+    """Runs one deck in batch mode on one thread; returns its output, or fails on any error."""
+    log = deck.with_suffix(".log")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=1800)
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    for line in text.splitlines():
+        if line.startswith("Total analysis time") or line.startswith("Total elapsed time"):
+            print(f"model: {deck.name}: {line}", file=sys.stderr)
+    bad = [l for l in text.splitlines() if re.search(r"\berror\b|timestep too small|simulation interrupted", l, re.I)
+           and "Error opening" not in l]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (see {log}): {bad[:3]}")
+    return text
+
+
+def records(text: str, tag: str) -> list[dict[str, float]]:
+    """Lines 'TAG k=v k=v ...' printed by a deck's echo commands."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith(tag + " "):
+            rec = {}
+            for item in line.split()[1:]:
+                key, _, value = item.partition("=")
+                try:
+                    rec[key] = float(value)
+                except ValueError as exc:
+                    raise BenchError(f"unparsed reading '{item}' in: {line}") from exc
+            out.append(rec)
+    return out
+
+
+ARRAY_DECK = """* model bench: replica array leakage against temperature and VDDC ({label})
+.include {header}
+.include {netlist}
+.include {root}/spice/replica_array.spice
+vdd vdd 0 {vdd}
+* VDDC rises with WR held (the array is written while it powers up, as in the core), then three plateaus
+vc vdc 0 pwl(0 0 2u {v0} 24u {v0} 24.1u {v1} 39u {v1} 39.1u {v2} 54u {v2})
+vwr wrs 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+rwr wrs wr 1k
+xa vdc wr vdd 0 replica_array
+.control
+set num_threads=1
+foreach t {temps}
+  option temp=$t
+  tran 0.1u 54u 0 1u
+  let ia = -i(vc)
+  meas tran i0 find ia at=23.5u
+  meas tran i1 find ia at=38.5u
+  meas tran i2 find ia at=53.5u
+  echo "A t=$t i0=$&i0 i1=$&i1 i2=$&i2"
+end
+rusage time
+.endc
+.end
+"""
+
+BLOCK_DECK = """* model bench: reference, tracking load, npn13G2 and mirror at their operating points
+.include {header}
+.include {netlist}
+vref vref 0 {vref}
+ven en 0 {vdd}
+venb enb 0 0
+* iref enabled into the tracking load; both sinks held at VCMP. I_L is the output device's current (as the core's
+* reading); vil reads what reaches the load, I_L less the leakage of the gated clamp MNCG at NG
+xref vref en enb ngo vcmp 0 iref
+vil ngo ng 0
+xld ng snk_lo snk_hi 0 trackload
+esl snk_lo 0 vcmp 0 1
+esh snk_hi 0 vcmp 0 1
+* the npn13G2 alone, as in iref (selft = 0, one emitter), at the base and collector voltages found there
+vbq bq 0 0.64
+vcq cq 0 0.5
+xq cq bq 0 0 npn13G2 selft=0 Nx=1
+* the mirror from VREF (the header's drop at nA is left out), its diode forced, its copies held at VCMP
+xm vref vdc cpy_lo cpy_hi 0 mirror
+ia vdc 0 1n
+ecl cpy_lo 0 vcmp 0 1
+ech cpy_hi 0 vcmp 0 1
+.control
+set num_threads=1
+foreach t {temps}
+  option temp=$t
+  op
+  let il = @n.xref.xmpo.nsg13_lv_pmos[ids]
+  let ild = i(vil)
+  let isl = -i(esl)
+  let ish = -i(esh)
+  let vb = v(xref.vb)
+  let vpdg = v(xref.pdg)
+  let vcm = v(vcmp)
+  echo "R t=$t vb=$&vb vc=$&vpdg vcmp=$&vcm il=$&il ild=$&ild isl=$&isl ish=$&ish"
+  set vbs = "$&vb"
+  set vcs = "$&vpdg"
+  alter vbq dc = $vbs
+  alter vcq dc = $vcs
+  op
+  let ic = -i(vcq)
+  let ib = -i(vbq)
+  let vbe = v(bq)
+  echo "Q t=$t vbe=$&vbe ic=$&ic ib=$&ib"
+  let vup = v(bq) + 0.01
+  set vus = "$&vup"
+  alter vbq dc = $vus
+  op
+  let ic = -i(vcq)
+  let vbe = v(bq)
+  echo "U t=$t vbe=$&vbe ic=$&ic"
+  foreach i {currents}
+    alter ia dc = $i
+    op
+    let vsg = v(vref) - v(vdc)
+    let icl = i(ecl)
+    let ich = i(ech)
+    echo "M t=$t i=$i vsg=$&vsg icl=$&icl ich=$&ich"
+  end
+end
+rusage time
+.endc
+.end
+"""
+
+MODEL_DECK = """* model bench: temvis_lnr (Verilog-A, OpenVAF) with the fitted parameters
+.model tvmodel temvis_lnr {params}
+vref vref 0 {vref}
+n1 vref lnr mlo mhi tvmodel
+.temp {temp}
+.control
+pre_osdi {osdi}
+set num_threads=1
+op
+echo "P t={temp} lnr=$&v(lnr) mlo=$&v(mlo) mhi=$&v(mhi)"
+alter vref dc = {vref_map}
+dc temp 0 100 1
+wrdata map.txt v(lnr) v(mlo) v(mhi)
+.endc
+.end
+"""
+
+
+def core_deck(header: str, netlist: str, vdd: float, vref: float, temp: float) -> str:
+    """The margin bench's circuit (benches/held_sensor.inc) with its cells from $SIGNOFF_NETLIST."""
+    inc = (ROOT / "benches" / "held_sensor.inc").read_text()
+    body = []
+    for line in inc.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".include"):
+            path = line.split()[1]
+            if "build/xschem/" in path:
+                continue  # the cells come from $SIGNOFF_NETLIST (drawn ones extracted)
+            line = f".include {(ROOT / 'benches' / path).resolve()}"
+        body.append(line)
+    return "\n".join([
+        "* model bench: the core of the margin bench at the corner's temperature and supply",
+        f".include {header}", f".include {netlist}", f".temp {temp}",
+        *body,
+        ".control", "set num_threads=1", "option reltol=1e-3",
+        "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) @n.xsens.xmir.x0.nsg13_lv_pmos[ids]"
+        " @n.xsens.xmir.x4.nsg13_lv_pmos[ids] @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
+        "tran 1u 1.73m 0 5u", "rusage time",
+        "let ia = abs(@n.xsens.xmir.x0.nsg13_lv_pmos[ids]) + abs(@n.xsens.xmir.x4.nsg13_lv_pmos[ids])",
+        "let il = @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
+        f"meas tran ia_s find ia at={T_STROBE}", f"meas tran il_s find il at={T_STROBE}",
+        f"meas tran cl_s find i(ecl) at={T_STROBE}", f"meas tran ch_s find i(ech) at={T_STROBE}",
+        f"meas tran sl_s find i(esl) at={T_STROBE}", f"meas tran sh_s find i(esh) at={T_STROBE}",
+        f"meas tran vc_s find v(xsens.vddc) at={T_STROBE}", f"meas tran vr_s find v(vref) at={T_STROBE}",
+        'echo "C ia=$&ia_s il=$&il_s cl=$&cl_s ch=$&ch_s sl=$&sl_s sh=$&sh_s vddc=$&vc_s vref=$&vr_s"',
+        ".endc", ".end", ""])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The fit (equations as in model/temvis_lnr.va)
+
+
+def solve3(temps, values, basis) -> np.ndarray:
+    a = np.array([basis(t) for t in temps])
+    return np.linalg.solve(a, np.asarray(values))
+
+
+def arrhenius_basis(temp_c: float) -> list[float]:
+    t = temp_c + 273.15
+    return [1.0, -(1.0 / t - 1.0 / T0), math.log(t / T0)]
+
+
+def fit(arr_full, arr_ch, blocks, npn, npn_up, mirror) -> dict[str, float]:
+    p: dict[str, float] = {"vc0": VC0}
+    temps = [r["t"] for r in arr_full]
+    if sorted(temps) != sorted(FIT_TEMPS) or sorted(r["t"] for r in arr_ch) != sorted(FIT_TEMPS):
+        raise BenchError(f"array runs at {temps}, expected {FIT_TEMPS}")
+    full = {r["t"]: np.array([r["i0"], r["i1"], r["i2"]]) for r in arr_full}
+    chan = {r["t"]: np.array([r["i0"], r["i1"], r["i2"]]) for r in arr_ch}
+    vcs = np.array(VC_LEVELS)
+    lnch_at0, lng_at0, dch, dg = [], [], [], []
+    for t in FIT_TEMPS:
+        ich, ig = chan[t], full[t] - chan[t]
+        if np.any(ich <= 0) or np.any(ig <= 0):
+            raise BenchError(f"array at {t} C: channel {ich} and gate {ig} leakage must both be positive")
+        s_ch, c_ch = np.polyfit(vcs - VC0, np.log(ich), 1)
+        s_g, c_g = np.polyfit(vcs - VC0, np.log(ig), 1)
+        lnch_at0.append(c_ch); lng_at0.append(c_g)
+        dch.append(s_ch * (t + 273.15) / T0); dg.append(s_g)
+    c = solve3(FIT_TEMPS, lnch_at0, arrhenius_basis)
+    p.update(lnich0=c[0], ea_ch=c[1], xt_ch=c[2], dch0=float(np.mean(dch)), d_g=float(np.mean(dg)))
+    g = np.polyfit(np.array(FIT_TEMPS) - (T0 - 273.15), lng_at0, 1)
+    p.update(lnig0=g[1], tc_g=g[0])
+
+    # mirror diode: V_SG = vsg0 + tc_sg (T - T0) + n_sg V_T [ln(I / 1 nA) - ln(1 - exp(-V_SG / V_T))]
+    rows, rhs, kc_lo, kc_hi = [], [], [], []
+    for r in mirror:
+        v_t = vt(r["t"])
+        sat = 1.0 - math.exp(-r["vsg"] / v_t)
+        rows.append([1.0, r["t"] + 273.15 - T0, v_t * (math.log(r["i"] / 1e-9) - math.log(sat))])
+        rhs.append(r["vsg"])
+        if 1e-10 <= r["i"] <= 1e-8:
+            kc_lo.append(r["icl"] / r["i"] * sat); kc_hi.append(r["ich"] / r["i"] * sat)
+    m = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)[0]
+    p.update(vsg0=m[0], tc_sg=m[1], n_sg=m[2], k_clo=float(np.mean(kc_lo)), k_chi=float(np.mean(kc_hi)))
+
+    # npn: ln I_C = ln IS(T) + V_BE / (nf V_T), with ln IS(T) in the VBIC form (three points, exact)
+    q = {r["t"]: r for r in npn}
+    u = {r["t"]: r for r in npn_up}
+    nfs = [(u[t]["vbe"] - q[t]["vbe"]) / (vt(t) * math.log(u[t]["ic"] / q[t]["ic"])) for t in FIT_TEMPS]
+    nf = float(np.mean(nfs))
+    lnis = [math.log(q[t]["ic"]) - q[t]["vbe"] / (nf * vt(t)) for t in FIT_TEMPS]
+    c = solve3(FIT_TEMPS, lnis, arrhenius_basis)
+    p.update(nf=nf, lnis0=c[0], ea_q=c[1], xt_q=c[2])
+    # beta(T) = beta0 (T / T0)^xt_b, least squares over the three points
+    lt = [math.log((t + 273.15) / T0) for t in FIT_TEMPS]
+    lb = [math.log(q[t]["ic"] / q[t]["ib"]) for t in FIT_TEMPS]
+    b = np.polyfit(lt, lb, 1)
+    p.update(beta0=math.exp(b[1]), xt_b=b[0])
+    # divider: V_B = kdiv VREF - rth I_B (least squares: the base current grows about tenfold over the fit)
+    vref = float(env("SIGNOFF_VREF"))
+    bl = {r["t"]: r for r in blocks}
+    a = np.array([[vref, -q[t]["ib"]] for t in FIT_TEMPS])
+    k = np.linalg.lstsq(a, np.array([bl[t]["vb"] for t in FIT_TEMPS]), rcond=None)[0]
+    if k[1] < 0:
+        # V_B does not sag with the npn's base current (the base is not on VB): no sag term
+        print(f"model: the divider's fitted Thevenin resistance is negative ({k[1]:.4g} Ohm); set to 0", file=sys.stderr)
+    p.update(kdiv=k[0], rth=max(k[1], 0.0))
+    # down-mirror and sinks
+    kd = np.polyfit(np.array(FIT_TEMPS) - (T0 - 273.15), [bl[t]["il"] / q[t]["ic"] for t in FIT_TEMPS], 1)
+    p.update(kd0=kd[1], kd1=kd[0] / kd[1])
+    p.update(k_slo=float(np.mean([bl[t]["isl"] / bl[t]["il"] for t in FIT_TEMPS])),
+             k_shi=float(np.mean([bl[t]["ish"] / bl[t]["il"] for t in FIT_TEMPS])))
+    if not p["k_shi"] > p["k_slo"] > 0:
+        raise BenchError(f"sinks out of order: LO {p['k_slo']:.4g}, HI {p['k_shi']:.4g} times I_L")
+    return {key: float(value) for key, value in p.items()}
+
+
+def margin(m_lo: float, m_hi: float, code: int) -> float:
+    """The worst decision margin on the corner's side (as tools/margin.py): m = ln(copy / sink)."""
+    lo = math.exp(m_lo) if code & 1 else math.exp(-m_lo)
+    hi = math.exp(m_hi) if (code >> 1) & 1 else math.exp(-m_hi)
+    return min(lo, hi)
+
+
+def main() -> int:
+    try:
+        work = Path(env("SIGNOFF_DIR"))
+        header_path, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        temp, vdd, vref = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VREF"))
+        code = int(env("SIGNOFF_CORNER_CODE"))
+        if not OSDI.is_file():
+            raise BenchError(f"{OSDI} is missing (make model)")
+        (work / ".spiceinit").write_text(
+            (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+            + "set num_threads=1\n")
+        header = header_without_temp(Path(header_path).read_text())
+        (work / "hdr.spice").write_text(header)
+        (work / "hdr_gate_off.spice").write_text(gate_off_header(header, work))
+        temps = " ".join(f"{t:g}" for t in FIT_TEMPS)
+        common = dict(netlist=netlist, root=ROOT, vdd=vdd, vref=vref, temps=temps)
+        decks = {
+            "arr_full": ARRAY_DECK.format(label="kit cards", header="hdr.spice", v0=VC_LEVELS[0], v1=VC_LEVELS[1],
+                                          v2=VC_LEVELS[2], **common),
+            "arr_chan": ARRAY_DECK.format(label="gate tunnelling off", header="hdr_gate_off.spice", v0=VC_LEVELS[0],
+                                          v1=VC_LEVELS[1], v2=VC_LEVELS[2], **common),
+            "blocks": BLOCK_DECK.format(header="hdr.spice", currents=" ".join(f"{i:g}" for i in MIRROR_CURRENTS),
+                                        **common),
+            "core": core_deck(f"{work}/hdr.spice", netlist, vdd, vref, temp),
+        }
+        out = {}
+        for name, text in decks.items():
+            deck = work / f"{name}.sp"
+            deck.write_text(text)
+            out[name] = run_ngspice(deck, work)
+        arr_full, arr_ch = records(out["arr_full"], "A"), records(out["arr_chan"], "A")
+        blocks, npn, npn_up = records(out["blocks"], "R"), records(out["blocks"], "Q"), records(out["blocks"], "U")
+        mirror = records(out["blocks"], "M")
+        core = records(out["core"], "C")
+        if len(blocks) != 3 or len(npn) != 3 or len(npn_up) != 3 or len(mirror) != 3 * len(MIRROR_CURRENTS):
+            raise BenchError("the block deck printed too few readings")
+        if len(core) != 1:
+            raise BenchError("the core deck printed no reading")
+        params = fit(arr_full, arr_ch, blocks, npn, npn_up, mirror)
+        (work / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+
+        # The model at the macro's VREF node: the core's bench feeds VREF through 100 Ohm of pin and wiring, whose
+        # drop (about 1 mV at ff, 85 C) belongs to the bench's source, not to the macro.
+        vref_chip = core[0]["vref"]
+        if not 0.9 * vref < vref_chip <= vref:
+            raise BenchError(f"the core's VREF node reads {vref_chip} V against {vref} V at its source")
+        model = work / "model.sp"
+        model.write_text(MODEL_DECK.format(params=" ".join(f"{k}={v:.10g}" for k, v in sorted(params.items())),
+                                           vref=vref_chip, vref_map=vref, temp=temp, osdi=OSDI))
+        rec = records(run_ngspice(model, work), "P")
+        if len(rec) != 1:
+            raise BenchError("the model deck printed no reading")
+        mp = rec[0]
+        data = np.loadtxt(work / "map.txt")
+        if data.ndim != 2 or data.shape[0] != 101:
+            raise BenchError("the model's map has not 101 points")
+        tcol, lnr_map, mlo_map, mhi_map = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+        with open(work / "map.csv", "w") as fh:
+            fh.write("temp_c,lnr,m_lo,m_hi\n")
+            for row in zip(tcol, lnr_map, mlo_map, mhi_map):
+                fh.write(",".join(f"{x:.6g}" for x in row) + "\n")
+        in_range = tcol <= 85.0 + 1e-9
+        map_min = min(margin(a, b, code) for a, b in zip(mlo_map[in_range], mhi_map[in_range]))
+
+        c = core[0]
+        if not (c["ia"] > 0 and c["il"] > 0 and c["cl"] > 0 and c["ch"] > 0 and c["sl"] < 0 and c["sh"] < 0):
+            raise BenchError(f"core currents of the wrong sign: {c}")
+        lnr_core = math.log(c["ia"] / c["il"])
+        margin_core = margin(math.log(c["cl"] / -c["sl"]), math.log(c["ch"] / -c["sh"]), code)
+        figures = [
+            ("lnratio_err", abs(mp["lnr"] - lnr_core)),
+            ("lnr_core", lnr_core), ("lnr_model", mp["lnr"]),
+            ("margin_core", margin_core), ("margin_model", margin(mp["mlo"], mp["mhi"], code)),
+            ("margin_map_min", map_min),
+            ("vddc_core_v", c["vddc"]), ("vref_chip_v", vref_chip),
+        ]
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is not finite")
+            print(f"{name} = {value:.6g}")
+    except (BenchError, OSError, ValueError, KeyError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -266,3 +266,19 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Fix: each reading that a later run needs is kept as a control variable (`set name = $&vector`) and used as $name.
   decide then gave decide_ok = 1 at ss, 0 C (nodes 237 mV clear of VCMP) and vreftol 9.5 to 18.5 mV at tt.
 
+
+## F22. The model's first fit missed the extracted core by 0.09 at ff, 0 C (model bench; fixed)
+
+- Seen in: the first runs of the model bench (signoff sim, each corner, 0 and 85 C): lnratio_err 0.015 / 0.001 at tt,
+  0.004 / 0.006 at ss, but 0.090 at ff, 0 C and 0.051 at ff, 85 C, against the limit of 0.1.
+- Cause, found by taking the error apart into ln I_A and ln I_L: ln I_A agreed within 0.015 everywhere; ln I_L was
+  0.095 low at ff, 0 C. The block deck read I_L as the current that reaches the load (a source in series with NG),
+  the core as the current of the iref output device (MPO); between them the gated clamp MNCG (0.3/0.5, off) leaks
+  about 50 pA at ff, 0 C, a tenth of I_L there. The remaining 0.024 at ff, 85 C was the bench's 100 Ohm VREF pin
+  resistance: 10 uA (divider and npn) drop 1 mV there, 0.64 mV at the base.
+- Fix: the block deck reads I_L at MPO, as the core and the calib bench do (ln r = ln I_A - ln I_L with I_L the
+  reference's output current), and the model is evaluated at the core's on-chip VREF node (the drop belongs to the
+  bench's source). Then: at most 0.021 (ff, 85 C).
+- Also from the first runs: a fit of ln I_A(T) alone (a + b/T + c ln T) misses by 0.28 at ss, 0 C, where gate
+  tunnelling is 0.7 of the array's leakage; the bench fits channel and gate leakage apart (the gate part from a copy of
+  the kit's lv MOS cards with swigate = 0), which brings ln I_A within 0.01 at every corner and end.
