@@ -1,6 +1,7 @@
 * TEMVIS power, part (b) of two, calibration: the sequencer's own supply current while it counts
 *
-* The sequencer mapped by Yosys to kit cells (build/rtl/temvis_seq_cells.spice), every cell on transistors with the
+* The sequencer as routed by the stock flow (build/rtl/temvis_seq_routed.spice, from flow/run.sh; the Yosys-mapped
+* build/rtl/temvis_seq_cells.spice has the same subcircuit), every cell on transistors with the
 * kit's models as the sign-off command supplies them (PSP gate tunnelling on): always-on cells on VDD, timer cells on
 * VDDT behind the kit PMOS header, as temvis_core's xmpt (4/0.13, gate SLEEP) with its 50 fF of timer rail.
 * The rest of the macro is part (a), benches/power_macro.sp (sensor, comparators and the core's kit cells on
@@ -26,10 +27,12 @@
 *
 * Convergence and accuracy aids (stated): the clock is a repeated PWL whose edge points (every 0.5 ns) are
 * breakpoints, so no step spans an edge; with a PULSE clock ngspice stopped at clock edges with the header on VDDT
-* (doc/failures.md F11). Largest step 20 ns: with 1 us the timer's flip-flops flipped between clock edges (F13); with
-* 100 ns ngspice stopped at the clock edge at 25 us ('timestep too small' on VDDT, with or without the rail's 1 Ohm).
+* (doc/failures.md F11). Largest step 10 ns: with 1 us the timer's flip-flops flipped between clock edges (F13); with
+* 100 ns ngspice stopped at the clock edge at 25 us ('timestep too small' on VDDT, with or without the rail's 1 Ohm);
+* with 20 ns the mapped netlist ran through (108.1 nA) but the routed one stopped at the clock edge at 65 us on the
+* header's node, also with cshunt = 1 fF (F23).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header (models, corner, temperature, .param vdd) and
-* the cells (kit standard cells) that the command bench lists, and the mapped netlist.
+* the cells (kit standard cells) that the command bench lists, and the sequencer's netlist (POWER_SEQ_NETLIST).
 
 * Supplies: VDD for the always-on cells and, through the header, the timer; the loads' own supply
 vvdd vdd 0 {vdd}
@@ -80,7 +83,7 @@ cwdn done 0 20f
 .save v(vdd) v(rst_n) v(en) v(wr) v(rls) v(stb) v(err) v(done) v(vddt) i(vvdd) @n.xmpt.nsg13_lv_pmos[ids]
 
 .control
-tran 0.5u 134u 0 20n
+tran 0.5u 134u 0 10n
 rusage time
 let vhalf = 0.5 * v(vdd)[0]
 let ivdd = -i(vvdd)

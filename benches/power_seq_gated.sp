@@ -1,6 +1,7 @@
 * TEMVIS power, part (b) of two, gated: the sequencer's own supply current once DONE has gated its timer
 *
-* The sequencer mapped by Yosys to kit cells (build/rtl/temvis_seq_cells.spice) on transistors with the kit's models
+* The sequencer as routed by the stock flow (build/rtl/temvis_seq_routed.spice; or the Yosys-mapped
+* build/rtl/temvis_seq_cells.spice, the same subcircuit) on transistors with the kit's models
 * as the sign-off command supplies them (PSP gate tunnelling on), VDDT behind the kit PMOS header as temvis_core's
 * xmpt, with the inputs and loads of benches/power_seq_cal.sp but for the comparators' (both 0 here, as the core
 * holds them while gated). The rest of the macro is part (a), benches/power_macro.sp; standby_current is the sum of
@@ -12,12 +13,13 @@
 * calibration: at tt, 27 C a kit dfrbpq_1 with two and2_1 on its output draws 0.71 nA holding 1 and 0.57 nA holding 0,
 * so this part reads about 0.14 nA high.
 * Window: four whole clock cycles from 40 us after DONE (VDDT has decayed to where the header's leakage feeds the
-* unpowered timer: at tt, 27 C a window from 50 to 110 us after DONE read 5.613 nA over its first two cycles and
-* 5.619 nA over its last two). Prints i_seq_gated_na (average VDD current, header included), i_first_na and
+* unpowered timer: at tt, 27 C, with the Yosys-mapped netlist, a window from 50 to 110 us after DONE read 5.613 nA over
+* its first two cycles and 5.619 nA over its last two). The routed netlist reads more (13.05 nA at tt, 27 C): the
+* flow's clock tree of temvis_aon sits on CLK ahead of the clock gate and keeps switching after DONE (F23). Prints i_seq_gated_na (average VDD current, header included), i_first_na and
 * i_last_na (the window's first and last two cycles: settled if they agree), vddt_end_v, and seq_ok = 1 when DONE,
 * ERR and CODE 01 hold at the end and EN, RLS, WR, STB stay low after DONE.
 * Convergence and accuracy aids as benches/power_seq_cal.sp: PWL clock with its edge points as breakpoints, 1 Ohm of
-* timer rail, largest step 20 ns (doc/failures.md F11, F13).
+* timer rail, largest step 20 ns (doc/failures.md F11, F13; the routed netlist runs through with it here).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header and the cells.
 
 * Supplies: VDD for the always-on cells and, through the header, the timer; the loads' own supply

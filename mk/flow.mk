@@ -3,6 +3,8 @@
 #
 #   make -s flow     flow/run.sh: prints setup_slack_ns, hold_slack_ns and
 #                    route_violations last (about 4 CPU-minutes, two threads)
+#   make build/rtl/temvis_seq_routed.spice   (part of `make all`) the routed netlist
+#                    as one subcircuit of kit cells, for the power bench
 .PHONY: flow
 flow:
 	@flow/run.sh
@@ -12,12 +14,18 @@ flow:
 # of the flow (6_final.v: the mapped cells plus the flow's clock-tree, port, hold and resizing cells; no filler)
 # joined by rtl/temvis_seq.sv, cells of the timer on VDDT, the others on VDD (RTL_FLATTEN of mk/rtl.mk).
 FLOW_RES := build/flow/results/ihp-sg13g2
+FLOW_FINAL := $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v
+# `make all` routes the sequencer once, for the power bench's netlist; the flow bench (signoff) routes it again from
+# scratch and times it. The power bench reads only build/rtl/temvis_seq_routed.spice, which no bench rewrites.
+all: build/rtl/temvis_seq_routed.spice
+$(FLOW_FINAL) &: $(RTL_SRC) $(filter-out %.log,$(wildcard flow/*))
+	@mkdir -p build/flow
+	@flow/run.sh >build/flow/build.log 2>&1 || { tail -20 build/flow/build.log; exit 1; }
 ROUTED_YOSYS := read_verilog build/rtl/sg13g2_stubs.v; \
   read_verilog $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v; \
   read_verilog -sv rtl/temvis_seq.sv; hierarchy -check -top temvis_seq; proc; opt_clean -purge; check -assert; \
   write_spice -big_endian build/rtl/temvis_seq_routed.hier.sp
-build/rtl/temvis_seq_routed.spice: $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v \
-    rtl/temvis_seq.sv build/rtl/sg13g2_stubs.v
+build/rtl/temvis_seq_routed.spice: $(FLOW_FINAL) rtl/temvis_seq.sv build/rtl/sg13g2_stubs.v
 	@TMPDIR=/tmp TERM=xterm yosys -q -l build/rtl/temvis_seq_routed.yosys.log -p '$(ROUTED_YOSYS)' >/dev/null \
 	  || { tail -20 build/rtl/temvis_seq_routed.yosys.log; exit 1; }
 	@{ echo "* TEMVIS sequencer as routed by the stock flow (flow/run.sh, ORFS 6_final.v of temvis_aon and temvis_timer),"; \

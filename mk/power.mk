@@ -5,7 +5,8 @@
 #
 # (a) benches/power_macro.sp: temvis_core on transistors, sequencer as RTL in d_cosim, run past DONE: the macro's
 #     VDD and VREF current through the calibration and once gated.
-# (b) the sequencer mapped to kit cells on transistors, VDDT behind the kit header, gate tunnelling on:
+# (b) the sequencer as routed by the stock flow (kit cells on transistors), VDDT behind the kit header, gate
+#     tunnelling on:
 #     benches/power_seq_cal.sp (reset, write, enable, VREF check and four counting cycles, scaled to the
 #     calibration's length with part (a)'s RST_N and DONE times) and benches/power_seq_gated.sp (gated, clock running).
 # Why two parts: the whole circuit in one run (benches/power.sp) needs the sequencer's 20 ns largest step across the
@@ -22,13 +23,18 @@ POWER_DECKS := benches/power_macro.sp benches/power_seq_cal.sp benches/power_seq
 POWER_LEVELS := spice/temvis_core.spice spice/temvis_sensor.spice spice/replica_array.spice
 POWER_ERR := '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit'
 
-# The sequencer's netlist in part (b): POWER_SEQ_NETLIST (default the Yosys-mapped one).
-POWER_SEQ_NETLIST ?= build/rtl/temvis_seq_cells.spice
+# The sequencer's netlist in part (b): POWER_SEQ_NETLIST, by default the routed one (the stock flow's cells: clock
+# trees, port, hold and resized cells beside the mapped logic), which `make all` writes. It is not a prerequisite here:
+# the flow bench reroutes build/flow while this bench runs, and must not set off a rebuild; a missing file fails.
+# With the Yosys-mapped netlist (build/rtl/temvis_seq_cells.spice) the sequencer's standby share read 5.61 nA against
+# the routed netlist's 13.05 nA (tt, 27 C; doc/failures.md F23), so the routed one stands in the figures.
+POWER_SEQ_NETLIST ?= build/rtl/temvis_seq_routed.spice
 .PHONY: power-sum
-power-sum: $(POWER_DECKS) $(POWER_LEVELS) $(POWER_SEQ_NETLIST) build/rtl/cosim/temvis_seq.vvp
+power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/cosim/temvis_seq.vvp
 	@set -e; \
 	for v in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do \
 	  [ -n "$${!v}" ] || { echo "power-sum: $$v is not set (run it as signoff's command bench)" >&2; exit 1; }; done; \
+	[ -s "$(POWER_SEQ_NETLIST)" ] || { echo "power-sum: $(POWER_SEQ_NETLIST) is missing (make all)" >&2; exit 1; }; \
 	root=$$(pwd); d="$$SIGNOFF_DIR"; \
 	for p in macro seq_cal seq_gated; do \
 	  { sed -n 1p benches/power_$$p.sp; \
@@ -62,7 +68,7 @@ power-sum: $(POWER_DECKS) $(POWER_LEVELS) $(POWER_SEQ_NETLIST) build/rtl/cosim/t
 	    if ((tr_b - tr) > 0.01 || (tr - tr_b) > 0.01 || (te_b - te) > 2.5 || (te - te_b) > 2.5) { \
 	      print "power-sum: parts (a) and (b) release reset (" tr ", " tr_b " us) or raise EN (" te ", " te_b " us) at different times" > "/dev/stderr"; exit 1 } \
 	    ics = (q0 * 1e-12 + ic * 1e-9 * (td - w0) * 1e-6) / ((td - tr) * 1e-6) * 1e6; \
-	    print "note: i_cal_avg_ua and i_standby_na are each the sum of two transistor-level runs: (a) the macro with its sequencer as RTL, (b) the sequencer mapped to kit cells"; \
+	    print "note: i_cal_avg_ua and i_standby_na are each the sum of two transistor-level runs: (a) the macro with its sequencer as RTL, (b) the sequencer routed by the stock flow, kit cells on transistors"; \
 	    print "note: part (b) of i_cal_avg_ua is four counting cycles scaled to the calibration; part (b) of i_standby_na is gated by the VREF-missing path"; \
 	    printf "i_cal_macro_ua = %.6g\ni_cal_seq_ua = %.6g\n", icm, ics; \
 	    printf "i_standby_macro_na = %.6g\ni_standby_seq_na = %.6g\n", ism, ig; \

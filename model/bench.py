@@ -20,8 +20,10 @@ and tracking load as extracted, the other blocks as schematics). Every simulatio
 
 Prints (name = number): lnratio_err = |ln r (model) - ln r (core)| at $SIGNOFF_TEMP; lnr_core and lnr_model;
 margin_core (the core's copies against its sinks, worst of both on the corner's side) and margin_model (the same
-from the model); margin_map_min, the model's worst margin from 0 to 85 C in 1 C steps. The fitted parameters go to
-params.json in $SIGNOFF_DIR, the map to map.csv. Any simulation that fails, any missing reading or a fit that
+from the model); margin_map_min, the model's worst margin from 0 to 85 C in 1 C steps; params_drift, the largest
+difference in ln r from 0 to 100 C between this fit and the corner's committed set in model/params.json (which the
+logic bench, the map and the yield use; `make model-params` renews it). The fitted parameters go to params.json in
+$SIGNOFF_DIR, the map to map.csv. Any simulation that fails, any missing reading or a fit that
 cannot be made exits non-zero.
 """
 from __future__ import annotations
@@ -38,6 +40,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "temvis_lnr.osdi"
+COMMITTED = ROOT / "model" / "params.json"
 T0 = 300.15
 KQ = 1.380649e-23 / 1.602176634e-19
 FIT_TEMPS = (27.0, 45.0, 65.0)
@@ -134,20 +137,21 @@ ARRAY_DECK = """* model bench: replica array leakage against temperature and VDD
 .include {netlist}
 .include {root}/spice/replica_array.spice
 vdd vdd 0 {vdd}
-* VDDC rises with WR held (the array is written while it powers up, as in the core), then three plateaus
-vc vdc 0 pwl(0 0 2u {v0} 24u {v0} 24.1u {v1} 39u {v1} 39.1u {v2} 54u {v2})
-vwr wrs 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+* VDDC rises with WR held (the array is written while it powers up, as in the core), then three plateaus of 8 us
+* (the cells' nodes settle within 1 us of each step: read 0.5 us before its end)
+vc vdc 0 pwl(0 0 2u {v0} 14u {v0} 14.1u {v1} 22u {v1} 22.1u {v2} 30u {v2})
+vwr wrs 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 rwr wrs wr 1k
 xa vdc wr vdd 0 replica_array
 .control
 set num_threads=1
 foreach t {temps}
   option temp=$t
-  tran 0.1u 54u 0 1u
+  tran 0.1u 30u 0 1u
   let ia = -i(vc)
-  meas tran i0 find ia at=23.5u
-  meas tran i1 find ia at=38.5u
-  meas tran i2 find ia at=53.5u
+  meas tran i0 find ia at=13.5u
+  meas tran i1 find ia at=21.5u
+  meas tran i2 find ia at=29.5u
   echo "A t=$t i0=$&i0 i1=$&i1 i2=$&i2"
 end
 rusage time
@@ -222,8 +226,11 @@ rusage time
 
 MODEL_DECK = """* model bench: temvis_lnr (Verilog-A, OpenVAF) with the fitted parameters
 .model tvmodel temvis_lnr {params}
+.model tvcommitted temvis_lnr {committed}
 vref vref 0 {vref}
 n1 vref lnr mlo mhi tvmodel
+* the committed parameter set of this corner (model/params.json, for the logic bench, map and yield)
+n2 vref lnr_c mlo_c mhi_c tvcommitted
 .temp {temp}
 .control
 pre_osdi {osdi}
@@ -232,7 +239,7 @@ op
 echo "P t={temp} lnr=$&v(lnr) mlo=$&v(mlo) mhi=$&v(mhi)"
 alter vref dc = {vref_map}
 dc temp 0 100 1
-wrdata map.txt v(lnr) v(mlo) v(mhi)
+wrdata map.txt v(lnr) v(mlo) v(mhi) v(lnr_c)
 .endc
 .end
 """
@@ -402,7 +409,11 @@ def main() -> int:
         if not 0.9 * vref < vref_chip <= vref:
             raise BenchError(f"the core's VREF node reads {vref_chip} V against {vref} V at its source")
         model = work / "model.sp"
+        committed = json.loads(COMMITTED.read_text())["corners"].get(env("SIGNOFF_CORNER"))
+        if committed is None or sorted(committed) != sorted(params):
+            raise BenchError(f"{COMMITTED} holds no parameter set for corner {env('SIGNOFF_CORNER')} with these names")
         model.write_text(MODEL_DECK.format(params=" ".join(f"{k}={v:.10g}" for k, v in sorted(params.items())),
+                                           committed=" ".join(f"{k}={v:.10g}" for k, v in sorted(committed.items())),
                                            vref=vref_chip, vref_map=vref, temp=temp, osdi=OSDI))
         rec = records(run_ngspice(model, work), "P")
         if len(rec) != 1:
@@ -411,7 +422,7 @@ def main() -> int:
         data = np.loadtxt(work / "map.txt")
         if data.ndim != 2 or data.shape[0] != 101:
             raise BenchError("the model's map has not 101 points")
-        tcol, lnr_map, mlo_map, mhi_map = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+        tcol, lnr_map, mlo_map, mhi_map, lnr_committed = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
         with open(work / "map.csv", "w") as fh:
             fh.write("temp_c,lnr,m_lo,m_hi\n")
             for row in zip(tcol, lnr_map, mlo_map, mhi_map):
@@ -429,6 +440,7 @@ def main() -> int:
             ("lnr_core", lnr_core), ("lnr_model", mp["lnr"]),
             ("margin_core", margin_core), ("margin_model", margin(mp["mlo"], mp["mhi"], code)),
             ("margin_map_min", map_min),
+            ("params_drift", float(np.max(np.abs(lnr_committed - lnr_map)))),
             ("vddc_core_v", c["vddc"]), ("vref_chip_v", vref_chip),
         ]
         for name, value in figures:

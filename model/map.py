@@ -74,13 +74,14 @@ def model_map(params: dict[str, float], work: Path, vref: float = VREF) -> np.nd
         + "set num_threads=1\n")
     (work / "map.txt").unlink(missing_ok=True)
     deck = work / "model.sp"
-    deck.write_text(MODEL_DECK.format(params=" ".join(f"{k}={v:.10g}" for k, v in sorted(params.items())),
-                                      vref=vref, vref_map=vref, temp=27, osdi=OSDI))
+    plist = " ".join(f"{k}={v:.10g}" for k, v in sorted(params.items()))
+    # the bench's deck carries a second instance for its committed set: here the same set
+    deck.write_text(MODEL_DECK.format(params=plist, committed=plist, vref=vref, vref_map=vref, temp=27, osdi=OSDI))
     if len(records(run_ngspice(deck, work), "P")) != 1:
         raise BenchError(f"the model deck in {work} printed no reading")
     data = np.loadtxt(work / "map.txt")
-    if data.ndim != 2 or data.shape[0] != 101 or data.shape[1] != 6:
-        raise BenchError(f"the model's map in {work} has not 101 rows of 6 columns")
+    if data.ndim != 2 or data.shape[0] != 101 or data.shape[1] != 8:
+        raise BenchError(f"the model's map in {work} has not 101 rows of 8 columns")
     out = np.column_stack([data[:, 0], data[:, 1], data[:, 3], data[:, 5]])
     if not np.allclose(out[:, 0], np.arange(101)) or not np.all(np.isfinite(out)):
         raise BenchError(f"the model's map in {work} is not 0..100 C in 1 C steps, or not finite")

@@ -11,7 +11,7 @@ function automatic real tvp_beta0(input integer corner);
 endfunction
 function automatic real tvp_d_g(input integer corner);
     case (corner)
-        0: tvp_d_g = 4.53250941;
+        0: tvp_d_g = 4.532560002;
         1: tvp_d_g = 4.251819475;
         2: tvp_d_g = 3.991744245;
         default: tvp_d_g = 0.0 / 0.0;
@@ -19,7 +19,7 @@ function automatic real tvp_d_g(input integer corner);
 endfunction
 function automatic real tvp_dch0(input integer corner);
     case (corner)
-        0: tvp_dch0 = 0.7044713324;
+        0: tvp_dch0 = 0.7044554202;
         1: tvp_dch0 = 0.6735925453;
         2: tvp_dch0 = 0.7005439157;
         default: tvp_dch0 = 0.0 / 0.0;
@@ -27,7 +27,7 @@ function automatic real tvp_dch0(input integer corner);
 endfunction
 function automatic real tvp_ea_ch(input integer corner);
     case (corner)
-        0: tvp_ea_ch = 2021.109392;
+        0: tvp_ea_ch = 2021.218981;
         1: tvp_ea_ch = 1874.681096;
         2: tvp_ea_ch = 1275.707738;
         default: tvp_ea_ch = 0.0 / 0.0;
@@ -99,7 +99,7 @@ function automatic real tvp_kdiv(input integer corner);
 endfunction
 function automatic real tvp_lnich0(input integer corner);
     case (corner)
-        0: tvp_lnich0 = -23.65801993;
+        0: tvp_lnich0 = -23.65801771;
         1: tvp_lnich0 = -20.14400803;
         2: tvp_lnich0 = -17.38812067;
         default: tvp_lnich0 = 0.0 / 0.0;
@@ -107,8 +107,8 @@ function automatic real tvp_lnich0(input integer corner);
 endfunction
 function automatic real tvp_lnig0(input integer corner);
     case (corner)
-        0: tvp_lnig0 = -24.02290778;
-        1: tvp_lnig0 = -22.69612531;
+        0: tvp_lnig0 = -24.02292405;
+        1: tvp_lnig0 = -22.69611802;
         2: tvp_lnig0 = -21.36765074;
         default: tvp_lnig0 = 0.0 / 0.0;
     endcase
@@ -147,8 +147,8 @@ function automatic real tvp_rth(input integer corner);
 endfunction
 function automatic real tvp_tc_g(input integer corner);
     case (corner)
-        0: tvp_tc_g = 0.007282381378;
-        1: tvp_tc_g = 0.007572242933;
+        0: tvp_tc_g = 0.00728284529;
+        1: tvp_tc_g = 0.007572223725;
         2: tvp_tc_g = 0.007809949419;
         default: tvp_tc_g = 0.0 / 0.0;
     endcase
@@ -187,7 +187,7 @@ function automatic real tvp_xt_b(input integer corner);
 endfunction
 function automatic real tvp_xt_ch(input integer corner);
     case (corner)
-        0: tvp_xt_ch = 14.29609901;
+        0: tvp_xt_ch = 14.29573621;
         1: tvp_xt_ch = 10.80870189;
         2: tvp_xt_ch = 10.1813105;
         default: tvp_xt_ch = 0.0 / 0.0;

@@ -36,6 +36,9 @@ al., ISSCC 11.4), leakage sensing and sample-and-compare against a reference.
                ─► EN, RLS, WR, STB, SLEEP            ─► CODE[1:0], ERR, DONE
 ```
 
+The datasheet for an engineer who integrates the macro is [doc/datasheet.md](doc/datasheet.md) (pins, conditions,
+sequence, characteristics with their runs and views, plots, area, limitations).
+
 Sequence (100 kHz clock, cycles after the two-stage reset synchroniser): WR (write the checkerboard) from cycle 0 to
 4, so that the array is written while its supply rises; EN at cycle 1; VREF_OK sampled at 2 (a kit NAND2 of VREF and
 EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; vote at 176; gate, DONE and SLEEP at
@@ -179,6 +182,53 @@ centres the typical HBT's mismatch mean to within about 0.15; with the slow HBT 
 mean sits at a margin of 1.13, and one of six samples reads fast. This is the open finding of R7: the rows that ask
 for three sigma stand unmet in `signoff/pending` (attempt 1 of 3; doc/failures.md F16 names the next attempt:
 several npn13G2 in parallel against the 10 % emitter-area sigma, and a flatter temperature curve).
+
+## The model of ln r
+
+`model/temvis_lnr.va` (Verilog-A, compiled by OpenVAF for ngspice's OSDI; continuous-time only) reads like its
+equations: the array's channel leakage (subthreshold, with a DIBL term in VDDC) and gate leakage apart, the mirror
+diode's V_SG (solved with I_A for VDDC), the npn's collector current in the VBIC saturation-current form at the V_BE
+that its own base current leaves (the sag of design review D3), the down-mirror, the copies and the sinks, and the
+array's mismatch mean, a shift of the channel part exp(sm (T0/T)^2) (design review R7). A corner is a parameter set.
+
+The model bench (`model/bench.py`, command bench `model` of `signoff/temvis.toml`) runs at each corner and at 0 and
+85 C: it simulates the blocks at that corner through the sign-off header and netlist (the array with VDDC forced, with
+the kit's lv cards and with a copy whose gate tunnelling is off; iref into the tracking load; the npn alone; the mirror
+with its diode forced), fits the parameters at 27, 45 and 65 C only, runs the margin bench's core (extracted mirror
+and load) at the row's temperature, and compares the model with it (lnratio_err). It also prints the model's worst
+margin over 0 to 85 C in 1 C steps (margin_map_min) and how far the committed parameter sets (model/params.json,
+model/temvis_params.svh; `make model-params` renews them) lie from its own fit (params_drift). About 95 CPU-s a run.
+The first fit missed by 0.09 at ff, 0 C (doc/failures.md F22).
+
+| corner | lnratio_err at 0 / 85 C | ln r core / model at 0 C | at 85 C | model's worst margin, 0-85 C |
+|---|---|---|---|---|
+| ss | 0.0009 / 0.0030 | -2.107 / -2.108 | -2.612 / -2.609 | 4.12 (0 C) |
+| tt | 0.0074 / 0.0049 | -0.006 / +0.002 | -0.166 / -0.161 | 1.505 (44 C) |
+| ff | 0.0048 / 0.0208 | +2.530 / +2.535 | +1.885 / +1.906 | 3.36 (85 C) |
+
+Records made from the model (make targets outside CI, generators committed beside their outputs):
+`make model-map` (`model/map.py`): the 1 C map of every corner, `doc/model_map.csv` and `doc/model_map.png`;
+`make model-yield` (`model/blocks_mm.py`, `model/mismatch.toml`, `model/yield.py`): block mismatch runs at tt (30
+fixed seeds, 857 CPU-s) and a 1000-draw classification yield, `doc/model_yield.md` and `.csv`; `make plots`
+(`model/plots.py`): `doc/margin_vs_temp.png`, the model's margin with the margin bench's points. Figures: the blocks'
+sigma of ln r is 0.096 at 27 C against the whole circuit's 0.117 (30 calib samples; within sampling); the array's
+mismatch mean is +0.24 in ln I_A and does not grow below 27 C (gate tunnelling, which carries none, grows in share);
+all 1000 model dies read typical at every 1 C from 0 to 85 C, and 97.8 % keep a margin of 1.25 at every temperature
+(the rest fall below it at 0 C, least 1.06).
+
+## Logic and the stock flow
+
+- Logic bench (`make logic-bench`, command bench `logic`): on the RTL and on the Yosys netlist with the kit's Verilog
+  models, the pattern-driven sequence bench (`tb/temvis_seq_tb.sv`), the reset test (`tb/temvis_seq_reset_tb.sv`,
+  any unknown output fails) and the logic bench around the sensor's model (`tb/temvis_logic_tb.sv` with
+  `tb/temvis_sensor_model.sv`, the Verilog-A model's equations and each corner's committed parameters): 48 counted
+  cases (three corners x 0/27/45/65/85 C x 1.08/1.32 V; missing VREF at each corner and supply; resets in the middle
+  of a calibration, each followed by a full one; a second calibration after DONE) and 6 cases at 100 C printed apart.
+- Flow bench (`flow/run.sh`, command bench `flow`): ORFS on ihp-sg13g2 for temvis_aon and temvis_timer (slang with
+  -D SYNTHESIS, so the isolation gates are the kit's and2), routed apart, then OpenSTA one corner at a time (slow
+  1.08 V, 125 C; fast 1.32 V, -40 C; 5 % derate): each module alone and both joined with the reset's removal check
+  (design review R3). About 4 CPU-minutes on two threads. `make all` also routes them once, for the power bench's
+  netlist (`build/rtl/temvis_seq_routed.spice`).
 
 ## Crossings (each block's shortest bench, outside CI)
 

@@ -2,7 +2,7 @@
 
 TEMVIS is a hard macro that, once after reset, tells the chip's adaptive-bias controller whether the die is slow,
 typical or fast, from the standby leakage of a replica SRAM array. It needs a 100 kHz clock and a 1.0 V reference,
-takes 1.80 ms, draws 3.0 uA while it works and 8 nA afterwards, and has no trim.
+takes 1.80 ms, draws 3.0 uA while it works and 15 nA afterwards, and has no trim.
 
 Every figure below names its run and its view. "Extracted core": the mirror and the tracking load are their extracted
 layouts (capacitance), every other block its schematic (xschem leaf cells with the kit's junction areas, estimated
@@ -89,14 +89,17 @@ Rows of the specification (locked limits), from CI on a fresh clone; views as st
 | time to code | ss, 0 C, 1.08 V | 1.800 ms | max 2.0 ms | calib; extracted core |
 | decision margin | every corner, 0 and 85 C, 1.08 and 1.32 V | worst 1.712 (tt, 85 C) | min 1.25 (stretch 1.6: met) | margin; extracted core |
 | decision margin between the ends | every corner, 27, 45, 65 C | worst 1.523 (tt, 45 C) | min 1.25 | margin; extracted core |
-| decision margin, 1 C steps | every corner, 0 to 85 C | worst MODEL_MAP_TT (tt, MODEL_MAP_TT_T C); ss MODEL_MAP_SS, ff MODEL_MAP_FF | min 1.25 | model (fitted at the corner, CI) |
+| decision margin, 1 C steps | every corner, 0 to 85 C | worst 1.505 (tt, 44 C); ss 4.12 (0 C), ff 3.36 (85 C) | min 1.25 | model (fitted at the corner, CI) |
 | classification at 100 C | every corner, 1.08 and 1.32 V | right | right (stretch) | calib; extracted core |
-| supply current during calibration | tt, 27 C, 1.2 V; VDD and VREF, reset release to gating | 3.011 uA | max 4.0 uA | power: sum of two transistor-level runs; extracted core |
-| standby current | tt, 27 C, gated, clock running | 7.95 nA (2.33 macro + 5.61 sequencer) | max 20 nA | power, the same runs; extracted core |
-| model against transistors | ln r at each corner, 0 and 85 C | worst MODEL_ERR | max 0.1 | model bench: model against the extracted core |
+| supply current during calibration | tt, 27 C, 1.2 V; VDD and VREF, reset release to gating | 3.026 uA (2.903 macro + 0.124 sequencer) | max 4.0 uA | power: sum of two transistor-level runs, the sequencer as routed; extracted core |
+| standby current | tt, 27 C, gated, clock running | 15.39 nA (2.33 macro + 13.05 sequencer) | max 20 nA | power, the same runs; extracted core |
+| model against transistors | ln r at each corner, 0 and 85 C | worst 0.021 (ff, 85 C); tt 0.0074 / 0.0049, ss 0.0009 / 0.0030, ff 0.0048 / 0.021 at 0 / 85 C | max 0.1 | model bench: model against the extracted core |
 
-The supply current at the other corners (outside CI, power bench): 2.02 uA and 0.58 nA at ss, 0 C, 1.08 V; 15.5 uA
-and 398 nA at ff, 85 C, 1.32 V (268 nA of it the gated timer's header leaking; no limit is set there).
+The sequencer's share comes from its netlist as routed by the stock flow (section 7): its always-on clock tree keeps
+switching after DONE (13.05 nA against 5.61 nA for the Yosys netlist before the flow; doc/failures.md F23). The
+supply current at the other corners (outside CI, power bench with the Yosys netlist, before the routed one stood
+in): 2.02 uA and 0.58 nA at ss, 0 C, 1.08 V; 15.5 uA and 398 nA at ff, 85 C, 1.32 V (268 nA of it the gated timer's
+header leaking; no limit is set there).
 
 ### Decision margin against temperature
 
@@ -113,7 +116,16 @@ corner from the model, with both thresholds and the bands of margin 1.25 either 
 
 ### Mismatch
 
-MODEL_YIELD_SUMMARY
+The kit's mismatch spreads the typical die's ln r with a sigma of about 0.1 and raises its mean (the array's sum of
+lognormal cell leakages). The reference is centred on that mean, not on the nominal netlist (design review R7).
+
+| figure | value | run, view |
+|---|---|---|
+| 30 whole-circuit samples, tt, 27 C, 1.2 V | all read typical; ln r -0.177 to +0.342, sigma 0.117 | calib, CI; extracted core |
+| block mismatch, tt, 30 samples | sigma of ln r 0.100 / 0.096 / 0.084 at 0 / 27 / 85 C (ln I_L 0.086, ln I_A 0.032 at 27 C); array mean +0.24 over the nominal | `make model-yield` (model/blocks_mm.py), outside CI; extracted mirror and load |
+| 1000 model dies, tt, 0 to 85 C in 1 C steps | all read typical at every temperature; 97.8 % keep a margin of 1.25 at every temperature, the rest fall below it at 0 C (least 1.06) | `make model-yield` (model/yield.py): model with the blocks' sigmas |
+
+`doc/model_yield.md` has the method, every term and what fails.
 
 ## 6. Area
 
@@ -121,8 +133,8 @@ MODEL_YIELD_SUMMARY
 |---|---|---|---|
 | mirror | drawn (layout/mirror.tcl) | 249 um2 | common centroid D A B C C B A D, 2/2.5 PMOS units; 17.6 fF of wiring (extracted) |
 | tracking load | drawn (layout/trackload.tcl) | 694 um2 | X H D H L H D H X, 2/4 units with 0.15/2 cascodes; 56.1 fF (extracted) |
-| temvis_aon | routed (flow/run.sh, stock OpenROAD flow) | FLOW_AON_AREA | always-on part of the sequencer |
-| temvis_timer | routed (flow/run.sh) | FLOW_TIMER_AREA | timer, behind its header |
+| temvis_aon | routed (flow/run.sh, stock OpenROAD flow) | 41.4 x 41.4 um (1,714 um2) | always-on part of the sequencer |
+| temvis_timer | routed (flow/run.sh) | 64.7 x 64.7 um (4,186 um2) | timer, behind its header |
 
 ![mirror layout](layout_mirror.png) ![tracking load layout](layout_trackload.png)
 
@@ -131,7 +143,19 @@ The replica array, the reference, the header and the comparators are not drawn: 
 ## 7. Digital timing (sequencer)
 
 The two sequencer modules through the kit's stock OpenROAD flow (flow/run.sh, CI's flow bench), timed one corner at
-a time with a 5 % derate (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C): FLOW_SUMMARY
+a time with a 5 % derate (slow Liberty: 1.08 V, 125 C, extracted capacitance +12 %; fast: 1.32 V, -40 C, -12 %),
+each module alone and the two joined as `rtl/temvis_seq.sv` joins them:
+
+| figure | value | limit | note |
+|---|---|---|---|
+| worst setup slack | 999.5 ns | min 0 | set by the 2,000 ns port budgets within one half period (every crossing between the modules is launched on the falling edge) |
+| worst hold slack | 0.139 ns | min 0 | the timer's code[1] flip-flop onto itself, fast corner; the same in the joined timing |
+| removal slack of the timer's reset (rst_sync_n from temvis_aon) | 5,000 ns | min 0 | released half a period before the timer's first rising edge |
+| routing and antenna violations | 0 | max 0 | detailed router, both modules |
+| slew, capacitance and fanout violations | 0 | max 0 | fanout limit 8 |
+
+The clock tree of temvis_aon sits on CLK ahead of its clock gate, so it keeps switching after DONE; the power bench
+runs this routed netlist, so section 5's standby figure includes it (about 7 nA).
 
 ## 8. Known limitations
 
@@ -143,6 +167,8 @@ a time with a 5 % derate (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C): FLOW_SUMMAR
 - The thresholds are fixed at 0.5 and 2 times I_L: a die between corners reads as its nearer side; the code says
   nothing about how far a die is from a threshold.
 - One calibration per reset. The code is valid only after DONE; CODE reads 01 before it.
+- Standby: the always-on part's clock tree (from the stock flow) sits ahead of its clock gate and keeps switching with
+  CLK after DONE, about 7 nA of the 15.4 nA; stopping CLK after DONE removes it.
 - The sequencer's figures of supply current come from two transistor-level runs summed (the whole circuit in one run
   needs about 17,000 CPU-s; doc/failures.md F11), checked against the whole circuit over its first 120 us.
 - The replica array, reference, header and comparators are schematic (estimated wire loads); only the mirror and the

@@ -200,6 +200,20 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Side effect on the nominal rows: with the fast HBT the nominal typical die now sits near 1.25 between 27 and 65 C
   (typical_die_any_hbt_margin_mid); the nominal die is no die that exists, since every die carries the array's
   mismatch shift, so the mismatch mean is what the ratio centres.
+- Analysis with the model and the block mismatch record (2026-12-21; `make model-yield`, doc/model_yield.md; margin
+  bench figures of the R7 rows): the typical window keeps 1.25 either way for ln r from -0.462 to +0.478 (m_lo =
+  ln r + 0.685, m_hi = ln r - 0.701). The R7 row needs, at once, the slow HBT at 0 C (mean ln r +0.573 through the LO
+  pair) 3 sigma of m_hi (0.112 from the blocks) inside the upper edge, and the fast HBT at 85 C (mean -0.159) 3 sigma of
+  m_lo (0.100) inside the lower edge: an allowed span of 0.94 - 3 (0.112 + 0.100) = 0.30 between the two means,
+  against 0.73 now (0.52 of it the kit's HBT corners, 0.20 the mean's own temperature curve). Halving every sigma
+  leaves 0.62, still short; the array's sigma alone (0.03) with the copies' (0.04) and the LO sink's (0.055-0.065)
+  leaves no sigma small enough with the HBT corners' 0.52 of span unless the reference loses the HBT's own corner
+  (a trim), which the specification rules out. No down-mirror ratio meets both R7 points: a ratio moves both means
+  together. R6's mid row (the nominal fast-HBT die at 45 C, 1.207) would be met at about 156:1 (+0.052 in ln r), which
+  moves the slow-HBT mismatch mean at 0 C from a margin of 1.13 to 1.08; 148:1 is kept, as the mismatch mean, not the
+  nominal netlist, is what a real die carries (the model's tt die with its mismatch mean keeps 1.58 at its worst).
+  These rows stay unmet and listed; attempts 2 and 3 (parallel npn instances with the divider re-tapped, and a second
+  LO sink unit) are not made, since by this analysis neither can close the 0.43 of span.
 
 ## F17. Top switch of the reference divider leaked at fast, hot, low supply (iref crossing; fixed)
 
@@ -282,3 +296,18 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Also from the first runs: a fit of ln I_A(T) alone (a + b/T + c ln T) misses by 0.28 at ss, 0 C, where gate
   tunnelling is 0.7 of the array's leakage; the bench fits channel and gate leakage apart (the gate part from a copy of
   the kit's lv MOS cards with swigate = 0), which brings ln I_A within 0.01 at every corner and end.
+
+## F23. The routed sequencer draws more in standby, and stopped the power bench at a clock edge (power; fixed)
+
+- Seen in: the power bench's sequencer decks run once with the netlist that the stock flow routed (flow/run.sh,
+  6_final.v of both modules, 163 kit cells against the Yosys netlist's 122), tt, 27 C: the gated part read 13.05 nA
+  against 5.61 nA with the Yosys-mapped netlist; the calibration part stopped at 65.003 us, at the clock's rising edge,
+  'timestep too small' on the header's node, with the bench's 20 ns largest step (also with cshunt = 1 fF).
+- Cause of the standby current: the flow's clock tree of temvis_aon (five buffers) sits on CLK ahead of the clock gate,
+  so it keeps switching at 100 kHz after DONE, where the Yosys netlist takes CLK straight into the gate; the Liberty
+  leakage of the added cells accounts for only about 2 nA. The calibration run's stop: not found beyond the larger
+  switching current of the routed timer's clock tree through the header at the edge.
+- Fix: the power bench runs the routed netlist (the figures come from it, and `make all` routes it), with a 10 ns
+  largest step in the calibration part, which runs through (123.3 nA over the counting window against 108.1 nA with
+  the Yosys netlist; 673 CPU-s). Standby stays inside its limit (about 15.4 nA of 20). A clock gate at the root of the
+  always-on clock tree would remove most of the difference; the RTL does not have one yet.
