@@ -18,7 +18,7 @@ FLOW_FINAL := $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/bas
 # `make all` routes the sequencer once, for the power bench's netlist; the flow bench (signoff) routes it again from
 # scratch and times it. The power bench reads only build/rtl/temvis_seq_routed.spice, which no bench rewrites.
 all: build/rtl/temvis_seq_routed.spice
-$(FLOW_FINAL) &: $(RTL_SRC) $(filter-out %.log,$(wildcard flow/*))
+$(FLOW_FINAL) &: rtl/temvis_aon.sv rtl/temvis_timer.sv rtl/temvis_seq.sv $(filter-out %.log,$(wildcard flow/*))
 	@mkdir -p build/flow
 	@flow/run.sh >build/flow/build.log 2>&1 || { tail -20 build/flow/build.log; exit 1; }
 ROUTED_YOSYS := read_verilog build/rtl/sg13g2_stubs.v; \

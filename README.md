@@ -65,8 +65,8 @@ Every locked row of `signoff/temvis.limits.toml`, with the project's own rows be
 clone (2026-12-21, this machine, 8 cores; `signoff run signoff/temvis.toml` and `signoff/temvis_hbt.toml`). View: the
 mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout` in the configurations), every
 other block is its schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with
-estimated wire loads between blocks). signoff labels such a run "schematic" since most cells are; no figure here is
-from the model, which is not built yet.
+estimated wire loads between blocks). signoff labels such a run "schematic" since most cells are. Figures of the
+model bench say so (model: the Verilog-A model fitted at the corner; core: the extracted core beside it).
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
@@ -79,12 +79,14 @@ from the model, which is not built yet.
 | decision_margin | margin_min = 1.712 (worst: tt, 85 C); tt 0 C 1.985, ss 4.11 / 6.75, ff 5.89 / 3.41 (0 / 85 C) | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
 | decision_margin_stretch | 1.712 | min 1.6 (stretch) | met | margin; extracted core |
 | classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib; extracted core |
-| calibration_current | i_cal_avg_ua = 3.011 (2.903 macro + 0.108 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs (below); extracted core |
-| standby_current | i_standby_na = 7.95 (2.33 macro + 5.61 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
-| model_agreement | model.lnratio_err | max 0.1 | not built: no model yet | pending |
-| logic_bench | logic.failures = 0 | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
+| calibration_current | i_cal_avg_ua = 3.026 (2.903 macro + 0.124 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs, the sequencer as routed (below); extracted core |
+| standby_current | i_standby_na = 15.39 (2.33 macro + 13.05 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
+| model_agreement | lnratio_err 0.021 at worst (ff, 85 C); every corner and end below | max 0.1 | met | model bench at each corner, 0 and 85 C: model against the extracted core |
+| logic_bench | logic.failures = 0 (sequence bench and the logic bench around the sensor's model, 48 cases) | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
 | logic_reset | logic.unknown_outputs = 0 | max 0 | met | logic (Icarus) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | not built | pending |
+| flow_setup_slack | 999.5 ns | min 0 | met | flow (ORFS, slow and fast Liberty, 5 % derate); routed netlists |
+| flow_hold_slack | 0.139 ns (timer, code[1] onto itself, fast corner) | min 0 | met | flow; routed netlists |
+| flow_violations | 0 | max 0 | met | flow; detailed router and antenna check |
 
 The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and the drawn blocks' own configurations):
 
@@ -100,6 +102,11 @@ The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and th
 | decide_free_node (R4) | decide_ok = 1 at ss, 0 C; nodes at least 237 mV from VCMP on the right side | min 1 | met | decide ss; extracted core |
 | vref_tolerance (R5) | 9.0 mV (tt, 45 C); 18.5 at 0 C, 16.9 at 85 C | min 5 mV | met | vreftol tt; extracted core |
 | vref_tolerance_corners (R5) | 51 (ss), 53 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
+| decision_margin_model_map | model.margin_map_min: 1.505 (tt, 44 C); ss 4.12, ff 3.36 | min 1.25 | met | model bench: the model's 1 C map, 0-85 C |
+| model_params_current | model.params_drift at most 2e-5 | max 0.01 | met | model bench: committed parameter sets against its own fit |
+| flow_joint_hold_slack (R3) | 0.139 ns | min 0 | met | flow: both routed modules joined |
+| flow_reset_removal (R3) | 5,000 ns | min 0 | met | flow: rst_sync_n into the timer, joined |
+| flow_electrical | 0 | max 0 | met | flow: slew, capacitance, fanout 8 |
 | typical_die_any_hbt_margin (R1) | 1.349 (fast HBT, 85 C); 1.578 (fast, 0 C), 1.496 / 1.718 (slow, 0 / 85 C) | min 1.25 | met | temvis_hbt margin; extracted core |
 | typical_die_any_hbt_margin_mid (R6) | 1.207 (fast HBT, 45 C); 1.238 / 1.247 at 27 / 65 C; slow HBT 1.87-1.94 | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin; extracted core |
 | decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 410 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
@@ -107,17 +114,27 @@ The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and th
 | mirror_copy_ratio | 0.0264 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
 | trackload_sink_ratio | 0.144 (ff); tt 0.034, ss 0.010 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb; extracted (DRC 0, LVS match, 56.1 fF, 694 um2) |
 
-Planted faults, each caught by `signoff run`: `tests/faults/divider_switch_at_foot.patch` (the divider's switch at its
-foot, D1) fails `iref_gated_current` (9.2 uA at ff); `tests/faults/mirror_lo_unit_on_hi.patch` (one LO unit of the
-common centroid wired to SNS_HI, signoff/mirror.toml) fails `mirror_copy_ratio` (0.69, ln 2).
+Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
+two in circuits, one in the layout, one in the logic.
 
-Supply current (F11): each figure is the sum of two transistor-level runs at the same corner, `make power-sum`
-(mk/power.mk): (a) the macro with its RTL in d_cosim, run past DONE; (b) the sequencer mapped by Yosys to kit cells on
-transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with 5 ns edges, 1 Ohm of VDDT rail, 20 ns largest
-step), over four counting cycles scaled to the calibration and in its gated state. No convergence aid adds
-capacitance. The whole circuit in one run (benches/power.sp) needs about 17,000 s of CPU; over its first 120 us it gave
-2102.39 nA against 2102.44 nA for the parts. Printed once outside CI at ss, 0 C, 1.08 V: 2.02 uA and 0.58 nA; at ff,
-85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the gated timer's header leaking; no row is set there).
+| fault | slip | fails | where |
+|---|---|---|---|
+| `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9.2 uA at ff) | signoff/temvis.toml |
+| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.345 at tt: the typical die reads slow) | signoff/temvis.toml |
+| `tests/faults/mirror_lo_unit_on_hi.patch` | one LO unit of the common centroid wired to SNS_HI | `mirror_copy_ratio` (0.69, ln 2) | signoff/mirror.toml |
+| `tests/faults/vref_ok_sampled_before_en.patch` | VREF_OK sampled one cycle early, before EN has risen | `logic_bench` (134 failures: every calibration ends with ERR) | signoff/temvis.toml |
+
+Supply current (F11, F23): each figure is the sum of two transistor-level runs at the same corner, `make power-sum`
+(mk/power.mk): (a) the macro with its RTL in d_cosim, run past DONE; (b) the sequencer as routed by the stock flow
+(`build/rtl/temvis_seq_routed.spice`, which `make all` writes from flow/run.sh's two netlists) as kit cells on
+transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with 5 ns edges, 1 Ohm of VDDT rail, 10 ns largest
+step while counting, 20 ns gated), over four counting cycles scaled to the calibration and in its gated state. No
+convergence aid adds capacitance. With the Yosys netlist before the flow, part (b) read 0.108 uA and 5.61 nA; the
+routed one reads 0.124 uA and 13.05 nA, as its always-on clock tree keeps switching with CLK after DONE (F23). The
+whole circuit in one run (benches/power.sp, Yosys netlist) needs about 17,000 s of CPU; over its first 120 us it gave
+2102.39 nA against 2102.44 nA for the parts. Printed once outside CI with the Yosys netlist at ss, 0 C, 1.08 V:
+2.02 uA and 0.58 nA; at ff, 85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the gated timer's header leaking; no row
+is set there).
 
 Settling (D5) and start-up: calib at ss, 0 C prints settle_excess = 0.0496 (the copies' excess current at the first
 strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py's --settled, 1e-3). I_L settles to
@@ -181,7 +198,10 @@ wider down-mirror shift favours one at the other's cost. 148:1 keeps every nomin
 centres the typical HBT's mismatch mean to within about 0.15; with the slow HBT at 0 C the typical die's mismatch
 mean sits at a margin of 1.13, and one of six samples reads fast. This is the open finding of R7: the rows that ask
 for three sigma stand unmet in `signoff/pending` (attempt 1 of 3; doc/failures.md F16 names the next attempt:
-several npn13G2 in parallel against the 10 % emitter-area sigma, and a flatter temperature curve).
+several npn13G2 in parallel against the 10 % emitter-area sigma, and a flatter temperature curve). The analysis with
+the model and the block mismatch record (F16, `doc/model_yield.md`) shows why neither would close it: the window
+leaves 0.30 of span between the slow-HBT mean at 0 C and the fast-HBT mean at 85 C at three sigma, against 0.73 now,
+0.52 of which are the kit's HBT corners.
 
 ## The model of ln r
 
@@ -263,6 +283,15 @@ alone:
     signoff sim signoff/temvis.toml calib --corner tt --samples 0
     signoff run signoff/mirror.toml
 
+The model, its records and the logic (`mk/model.mk`, `mk/model_records.mk`, `mk/rtl.mk`, `mk/flow.mk`):
+
+    make model            # build/model/temvis_lnr.osdi (OpenVAF), part of make all
+    make model-params     # the model bench at each corner; renews model/params.json and model/temvis_params.svh
+    make model-yield      # block mismatch runs at tt and the 1000-draw yield: doc/model_yield.md, .csv
+    make model-map plots  # doc/model_map.png, .csv and doc/margin_vs_temp.png (make margin-points for its points)
+    make logic-bench      # the Icarus benches on the RTL and the Yosys netlist
+    make flow             # flow/run.sh: the stock flow for both sequencer modules, timed
+
 Run the tests (pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then the
 open items of `signoff/pending`); this is what `.ci/run` calls:
 
@@ -309,8 +338,16 @@ run); on fewer it runs them one after another on every core. On a two-core machi
   `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, summed by
   `mk/power.mk`), iref, strongarm_tb, mirror_tb, trackload_tb.
 - `tools/`: raw-file reader and the benches' post scripts (margin, timing), with tests in `tests/`.
+- `model/`: the Verilog-A model `temvis_lnr.va`, its bench `bench.py` (block simulations, fit, comparison with the
+  extracted core), `params.py` and the committed parameter sets it writes (`params.json`, `temvis_params.svh`), and
+  the records' generators (`map.py`, `blocks_mm.py` with `mismatch.toml`, `yield.py`, `plots.py`); tests in
+  `tests/test_model.py`.
+- `flow/`: `run.sh` and the stock flow's configuration for the sequencer (`common.mk`, `aon.mk`, `timer.mk`,
+  `temvis.sdc`, `sta.tcl`, `pdn.tcl`, `tracks.tcl`, `fastroute.tcl`).
 - `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_hbt.toml`, `mirror.toml`,
   `trackload.toml`, `pending`.
-- `doc/`: `design_review.rst` (findings D1-D8, R1-R7, S1-S3, their fixes and runs), `failures.md` (each design
-  failure), the layout pictures.
-- `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench, layouts, power).
+- `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R7, S1-S3, their fixes and runs), `failures.md`
+  (each design failure), the model's records (`model_map.*`, `model_yield.*`, `margin_vs_temp.png`) and the layout
+  pictures.
+- `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench, layouts, power, model, model records,
+  flow).
