@@ -30,7 +30,7 @@
 * (doc/failures.md F11). Largest step 10 ns: with 1 us the timer's flip-flops flipped between clock edges (F13); with
 * 100 ns ngspice stopped at the clock edge at 25 us ('timestep too small' on VDDT, with or without the rail's 1 Ohm);
 * with 20 ns the mapped netlist ran through (108.1 nA) but the routed one stopped at the clock edge at 65 us on the
-* header's node, also with cshunt = 1 fF (F23).
+* header's node, also with cshunt = 1 fF; 15 ns stopped at 25 us, 20 ns with reltol 1e-3 at 10 us (F23).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header (models, corner, temperature, .param vdd) and
 * the cells (kit standard cells) that the command bench lists, and the sequencer's netlist (POWER_SEQ_NETLIST).
 

@@ -157,7 +157,8 @@ built yet; its row stands in ``signoff/pending``.
      - serious
      - The power bench stopped at clock edges (doc/failures.md F11), so the supply-current rows were unmeasured.
      - Each figure is the sum of two transistor-level runs at the same corner (the macro with its RTL in d_cosim; the
-       mapped sequencer behind its header over a counting window scaled to the calibration, and gated), checked
+       sequencer as routed by the stock flow behind its header over a counting window scaled to the calibration, and
+       gated; doc/failures.md F23), checked
        against the whole circuit over its first 120 us (doc/failures.md F11); the whole circuit in one run needs about
        17,000 s of CPU.
      - ``calibration_current``, ``standby_current`` (power bench, ``make power-sum``).

@@ -305,22 +305,13 @@ when one is missing.
 ## Simulation budget (CPU)
 
 A benchmark, not a timed test; figures from the last `.ci/run` on a fresh clone with an empty HOME (8 cores; ngspice's
-own analysis time, one thread a run). On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarters of
-them and the other configurations one after another on the rest, so that no core carries two runs (with all four
-configurations at once the same runs summed 14,242 s against 10,192 s one after another: a shared core lengthens each
-run); on fewer it runs them one after another on every core. On a two-core machine that is about 10,000 s / 2, some
-85 minutes of simulation (an estimate from the figures below; no two-core run was made).
+own analysis time, one thread a run). The sum now counts the command benches' own ngspice logs too (power, model:
+`.ci/run` greps every log under build/signoff); the fault runs, which signoff makes in copies elsewhere, are not in
+it. On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarters of them and the other
+configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
+another on every core.
 
-- calib: 51 runs (21 corner and temperature points, 30 mismatch samples), 5,994 s in all, 118 s a run (89-132 s) on
-  a loaded machine: `set xtrtol=7`, reltol 1e-3, a 2 us largest step (design review S3), against 350-480 s before.
-  The budget is 2.5 CPU-minutes a run on an unloaded core.
-- margin: 24-39 s a run (reltol 1e-3, a 5 us largest step: 0.57 of the CPU, margin_min unchanged to 1e-5), 21 runs in
-  temvis.toml and 51 (1,621 s) in temvis_hbt.toml; vreftol 56-71 s (two transients); decide 149 and 150 s (three
-  transients); vrefmiss 31 s (to 100 us only); iref under 1 s; the strongarm bench 64-74 s.
-- power: 1,169 s (three parts at once: 129 + 541 + 499 s).
-- The whole of `.ci/run`: 9,142 s of ngspice analysis time in 165 runs (budget 12,000 s, so that a two-core CI stays
-  inside its 120 minutes), 1,687 s of wall time on 8 cores (budget 30 minutes). The run before it, with the same
-  commands, took 9,947 s and 1,784 s: these figures move by about 10 % with the machine's other load.
+CI_BUDGET_TEXT
 
 ## Files
 

@@ -51,7 +51,7 @@ ERR and DONE hold until the next reset.
 |---|---|---|---|---|
 | VDD | 1.08 | 1.20 | 1.32 V | |
 | VREF | 0.995 | 1.000 | 1.005 V | condition of use from design review R5: the row `vref_tolerance` holds at least 5 mV either way at every corner (typical die, worst 9.0 mV at 45 C; CI, vreftol, extracted core) |
-| VREF source current | | 2.7 | 10 uA | while enabled (divider 2.35 uA, npn and down-mirror); 0.01 nA while gated |
+| VREF source current | | 2.7 | 10 uA | while enabled: divider 2.35 uA and the npn's collector current, 0.37 uA at tt, 27 C, 7.2 uA at ff, 85 C (the model bench's block runs, schematic); 0.01 nA while gated |
 | CLK | | 100 | | kHz; the timing below scales with its period |
 | Temperature | 0 | | 85 C | the classification also holds at 100 C (stretch row, CI) |
 
@@ -107,7 +107,7 @@ header leaking; no limit is set there).
 
 `doc/margin_vs_temp.png` (made by `make plots`, model/plots.py): the model's margin at each corner from 0 to 100 C,
 with the margin bench's transistor-level points (extracted core). The typical die has the least margin, at its
-curve's lowest point near 45 C; the slow and the fast die keep 3 to 7.
+curve's lowest point near 45 C; the slow and the fast die keep 3.4 to 10.
 
 ![ln r against temperature](model_map.png)
 

@@ -307,6 +307,8 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   so it keeps switching at 100 kHz after DONE, where the Yosys netlist takes CLK straight into the gate; the Liberty
   leakage of the added cells accounts for only about 2 nA. The calibration run's stop: not found beyond the larger
   switching current of the routed timer's clock tree through the header at the edge.
+- Tried on the routed netlist's calibration part: a 15 ns largest step stopped at 25 us, 20 ns with reltol 1e-3 at
+  10 us (both at clock edges, on the header's node).
 - Fix: the power bench runs the routed netlist (the figures come from it, and `make all` routes it), with a 10 ns
   largest step in the calibration part, which runs through (123.3 nA over the counting window against 108.1 nA with
   the Yosys netlist; 673 CPU-s). Standby stays inside its limit (about 15.4 nA of 20). A clock gate at the root of the
