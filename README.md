@@ -141,10 +141,9 @@ strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py
 1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, schematic, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not built or not met, and why. The last `.ci/run` ended:
-mirror SIGNOFF PASS, trackload SIGNOFF PASS, temvis SIGNOFF OPEN (22 of 26 spec items met, the other four not built;
-the planted fault caught), temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in
-`signoff/pending`).
+with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The last `.ci/run` ended: mirror SIGNOFF
+PASS, trackload SIGNOFF PASS, temvis SIGNOFF PASS (31 of 31 spec items, three planted faults caught), temvis_hbt
+SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis of F16).
 
 ## Measurements at the first strobe (extracted core)
 
@@ -311,7 +310,27 @@ it. On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarte
 configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
 another on every core.
 
-CI_BUDGET_TEXT
+Last `.ci/run` (fresh clone, empty HOME, 8 cores, commit 9064f54): green; **12,811 s** of ngspice analysis time in
+216 runs, over the 12,000 s budget by 7 %; **2,714 s** (45 min) of wall time, over the 30-minute aim (the hard limit
+on a two-core machine is 120 minutes). By bench (the faults' runs included):
+
+| bench | runs | analysis time | note |
+|---|---|---|---|
+| calib | 51 | 6,575 s | 129 s a run on the loaded machine (118 s in the CI before); 21 corner and temperature points, 30 mismatch samples |
+| power | 3 | 1,822 s | the three parts at once: sequencer counting 985 s (routed netlist, 10 ns step, F23), gated 697 s, macro 139 s |
+| margin (temvis_hbt) | 51 | 1,761 s | the R1, R6 and R7 rows with the kit's HBT corners and 6 mismatch samples |
+| margin | 21 | 733 s | |
+| model | 6 + 6 | 469 + 488 s | about 80 s a run: arrays with and without gate tunnelling at 27/45/65 C, the core at 0 or 85 C; the second 6 are the planted model fault's |
+| vreftol, strongarm, decide (x2), vrefmiss, iref, the divider fault | | 961 s | |
+
+The same decks as the CI before (calib, margin, vreftol, decide, strongarm, vrefmiss, iref) summed 10,033 s against
+9,142 s: these figures move by about 10 % with the machine's load. The sum now counts the command benches' own logs,
+which the CI before left out (its power bench, 1,169 s then, was not in its 9,142 s); what is new is the model bench
+(957 s) and the routed sequencer's power runs (+650 s). The overrun stands in `signoff/pending` (ci_cpu_budget).
+On a two-core machine the configurations run one after another on both cores: about 12,811 s / 2, 107 minutes of
+simulation plus about 8 minutes of builds and the two flow runs, if each run there is as slow as on this loaded
+machine (an estimate: no two-core run was made; the same runs alone on a core took 0.35 to 0.7 of these times here,
+e.g. a model run 55 s and the sequencer's counting part 673 s).
 
 ## Files
 

@@ -162,8 +162,9 @@ runs this routed netlist, so section 5's standby figure includes it (about 7 nA)
 - No trim: every figure is untrimmed. VREF must be within 5 mV of 1.000 V (section 3).
 - The typical die's margin is least near 45 C (1.52 nominal, transistors); with the kit's HBT corners the typical die
   with the fast HBT falls to 1.207 at 45 C (unmet own row, design review R6), and the typical die's mismatch spread
-  (sigma of ln r about 0.12 to 0.16, mostly the npn13G2's emitter-area mismatch) leaves a mean less three sigma below
-  1.25 (unmet own row, R7; doc/failures.md F16). Section 5's yield figures give the fraction that misreads.
+  (sigma of ln r about 0.10 to 0.16, mostly the npn13G2's emitter-area mismatch) leaves a mean less three sigma below
+  1.25 (unmet own row, R7; doc/failures.md F16). By section 5's mismatch figures (model with the blocks' sigmas, typical
+  HBT) none of 1000 dies misreads, and 2.2 % keep less than 1.25 at 0 C.
 - The thresholds are fixed at 0.5 and 2 times I_L: a die between corners reads as its nearer side; the code says
   nothing about how far a die is from a threshold.
 - One calibration per reset. The code is valid only after DONE; CODE reads 01 before it.
