@@ -103,7 +103,7 @@ The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and th
 | vref_tolerance (R5) | 9.0 mV (tt, 45 C); 18.5 at 0 C, 16.9 at 85 C | min 5 mV | met | vreftol tt; extracted core |
 | vref_tolerance_corners (R5) | 51 (ss), 53 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
 | decision_margin_model_map | model.margin_map_min: 1.505 (tt, 44 C); ss 4.12, ff 3.36 | min 1.25 | met | model bench: the model's 1 C map, 0-85 C |
-| model_params_current | model.params_drift at most 2e-5 | max 0.01 | met | model bench: committed parameter sets against its own fit |
+| model_params_current | model.params_drift at most 3.2e-5 (ss) | max 0.01 | met | model bench: committed parameter sets against its own fit |
 | flow_joint_hold_slack (R3) | 0.139 ns | min 0 | met | flow: both routed modules joined |
 | flow_reset_removal (R3) | 5,000 ns | min 0 | met | flow: rst_sync_n into the timer, joined |
 | flow_electrical | 0 | max 0 | met | flow: slew, capacitance, fanout 8 |
