@@ -325,7 +325,7 @@ on a two-core machine is 120 minutes). By bench (the faults' runs included):
 
 The same decks as the CI before (calib, margin, vreftol, decide, strongarm, vrefmiss, iref) summed 10,033 s against
 9,142 s: these figures move by about 10 % with the machine's load. The run before this one, on commit f983ddb (the
-same benches, the model's array decks at reltol 1e-4, so about 300 s dearer), summed 11,850 s and took 2,415 s: inside
+same benches, the model's array decks at reltol 1e-4: its model runs summed 1,089 s against 957 s), summed 11,850 s and took 2,415 s: inside
 the budget, the difference being the machine's load (its calib runs summed 5,962 s against 6,575 s here). The sum now counts the command benches' own logs,
 which the CI before left out (its power bench, 1,169 s then, was not in its 9,142 s); what is new is the model bench
 (957 s) and the routed sequencer's power runs (+650 s). The overrun stands in `signoff/pending` (ci_cpu_budget).
