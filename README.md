@@ -216,8 +216,11 @@ the kit's lv cards and with a copy whose gate tunnelling is off; iref into the t
 with its diode forced), fits the parameters at 27, 45 and 65 C only, runs the margin bench's core (extracted mirror
 and load) at the row's temperature, and compares the model with it (lnratio_err). It also prints the model's worst
 margin over 0 to 85 C in 1 C steps (margin_map_min) and how far the committed parameter sets (model/params.json,
-model/temvis_params.svh; `make model-params` renews them) lie from its own fit (params_drift). About 95 CPU-s a run.
+model/temvis_params.svh; `make model-params` renews them) lie from its own fit (params_drift). About 80 s of ngspice
+analysis time a run in the last CI.
 The first fit missed by 0.09 at ff, 0 C (doc/failures.md F22).
+
+From the last `.ci/run` (model bench at each corner; "core" is the extracted core, "model" the Verilog-A model):
 
 | corner | lnratio_err at 0 / 85 C | ln r core / model at 0 C | at 85 C | model's worst margin, 0-85 C |
 |---|---|---|---|---|

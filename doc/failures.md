@@ -313,3 +313,16 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   largest step in the calibration part, which runs through (123.3 nA over the counting window against 108.1 nA with
   the Yosys netlist; 673 CPU-s). Standby stays inside its limit (about 15.4 nA of 20). A clock gate at the root of the
   always-on clock tree would remove most of the difference; the RTL does not have one yet.
+
+## F24. The model's mismatch mean and its diode term disagreed with what the bench fitted (model; fixed)
+
+- Seen in: (a) the block mismatch record (`make model-yield`, 30 samples at tt): the array's mean shift of ln I_A is
+  +0.242 at 27 C and +0.243 at 0 C, where the model's first form, exp(sm (T0/T)^2) on the whole of I_A, gave +0.293 at
+  0 C (0.05 too far towards fast); (b) reading the first model against its bench: the fit took the mirror diode's
+  V_SG with its unsaturated factor ln(1 - exp(-V_SG/V_T)), the first .va left it out (ln r moved by under 0.01, so
+  model_agreement did not show it; the copies' gain at small V_SG was missing from m_lo and m_hi).
+- Cause: (a) gate tunnelling carries no Vt-mismatch shift and its share of I_A grows as the channel leakage falls
+  (0.25 of I_A at 0 C against 0.07 at 27 C at tt); (b) the .va was written before the fit's diode form was settled.
+- Fix: the .va shifts the channel part alone, I_ch exp(sm (T0/T)^2) + I_g (within 0.002 of the blocks at 0, 27 and
+  85 C), and carries the diode's factor in V_SG and in both decisions; the logic bench's sensor model follows it
+  term by term, and tests/test_model.py checks the compiled .va against these equations solved in Python.
