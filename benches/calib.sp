@@ -12,18 +12,17 @@
 * logic levels; every analog node is driven by transistors.
 * Figures (tools/timing.py, from calib.raw): code_ok (1 only if DONE = 1, ERR = 0 and CODE = corner_code at the end),
 * pattern_ok (every replica cell holds its written checkerboard value at the first strobe), t_done_ms (RST_N to DONE),
-* and beside them ln_r = ln(I_A / I_L) and settle_excess of I_A at the first strobe.
+* and beside them ln_r = ln(I_A / I_L) and settle_excess of I_A 1 us before the first strobe (the ammeters also carry
+* the displacement current that the strobe's edge couples into the array's supply, so they are read ahead of it).
 * Corner parameters: vdd, vref, corner_code (defaults below are tt's; the sign-off command sets its own).
 .param vdd=1.2 vref=1.0 corner_code=1
 .include calib_circuit.inc
 
-* Saved: pins, strobe, the sensor's currents and each cell's Q. I_A is the current of the mirror's two diode units: in the
-* extracted mirror (layout/mirror.tcl, the view that signoff simulates) they are its devices X0 and X4, drawn with source
-* and drain named the other way round, hence the magnitudes; a --schematic run names them xmp_in_a and xmp_in_b (edit
-* the two probes for such a run). I_L is the down-mirror's output MPO (iref, schematic).
+* Saved: pins, strobe, the sensor's currents and each cell's Q. I_A and I_L are read from the sensor's two 0 V ammeters
+* (spice/temvis_sensor.spice): vam_ia in series with the array's supply, vam_il between the reference's output and the
+* tracking load (I_L as it reaches the load). Both read the same in the schematic view and with any block drawn.
 .save v(rst_pin) v(done) v(err) v(code1) v(code0) v(xcore.stb_i) v(xcore.sns_lo) v(xcore.sns_hi) v(xcore.xsens.vddc)
-.save @n.xcore.xsens.xmir.x0.nsg13_lv_pmos[ids] @n.xcore.xsens.xmir.x4.nsg13_lv_pmos[ids]
-.save @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
+.save i(v.xcore.xsens.vam_ia) i(v.xcore.xsens.vam_il)
 .save v(xcore.xsens.xarr.xr0.xc0.q) v(xcore.xsens.xarr.xr0.xc1.q) v(xcore.xsens.xarr.xr0.xc2.q) v(xcore.xsens.xarr.xr0.xc3.q) v(xcore.xsens.xarr.xr0.xc4.q) v(xcore.xsens.xarr.xr0.xc5.q) v(xcore.xsens.xarr.xr0.xc6.q) v(xcore.xsens.xarr.xr0.xc7.q) v(xcore.xsens.xarr.xr0.xc8.q) v(xcore.xsens.xarr.xr0.xc9.q) v(xcore.xsens.xarr.xr0.xc10.q) v(xcore.xsens.xarr.xr0.xc11.q) v(xcore.xsens.xarr.xr0.xc12.q) v(xcore.xsens.xarr.xr0.xc13.q) v(xcore.xsens.xarr.xr0.xc14.q) v(xcore.xsens.xarr.xr0.xc15.q)
 .save v(xcore.xsens.xarr.xr1.xc0.q) v(xcore.xsens.xarr.xr1.xc1.q) v(xcore.xsens.xarr.xr1.xc2.q) v(xcore.xsens.xarr.xr1.xc3.q) v(xcore.xsens.xarr.xr1.xc4.q) v(xcore.xsens.xarr.xr1.xc5.q) v(xcore.xsens.xarr.xr1.xc6.q) v(xcore.xsens.xarr.xr1.xc7.q) v(xcore.xsens.xarr.xr1.xc8.q) v(xcore.xsens.xarr.xr1.xc9.q) v(xcore.xsens.xarr.xr1.xc10.q) v(xcore.xsens.xarr.xr1.xc11.q) v(xcore.xsens.xarr.xr1.xc12.q) v(xcore.xsens.xarr.xr1.xc13.q) v(xcore.xsens.xarr.xr1.xc14.q) v(xcore.xsens.xarr.xr1.xc15.q)
 .save v(xcore.xsens.xarr.xr2.xc0.q) v(xcore.xsens.xarr.xr2.xc1.q) v(xcore.xsens.xarr.xr2.xc2.q) v(xcore.xsens.xarr.xr2.xc3.q) v(xcore.xsens.xarr.xr2.xc4.q) v(xcore.xsens.xarr.xr2.xc5.q) v(xcore.xsens.xarr.xr2.xc6.q) v(xcore.xsens.xarr.xr2.xc7.q) v(xcore.xsens.xarr.xr2.xc8.q) v(xcore.xsens.xarr.xr2.xc9.q) v(xcore.xsens.xarr.xr2.xc10.q) v(xcore.xsens.xarr.xr2.xc11.q) v(xcore.xsens.xarr.xr2.xc12.q) v(xcore.xsens.xarr.xr2.xc13.q) v(xcore.xsens.xarr.xr2.xc14.q) v(xcore.xsens.xarr.xr2.xc15.q)
@@ -48,8 +47,6 @@
 set xtrtol=7
 option reltol=1e-3
 tran 0.5u 1.84m 0 2u
-let arr_cur = abs(@n.xcore.xsens.xmir.x0.nsg13_lv_pmos[ids]) + abs(@n.xcore.xsens.xmir.x4.nsg13_lv_pmos[ids])
-let ref_cur = @n.xcore.xsens.xref.xmpo.nsg13_lv_pmos[ids]
 write calib.raw all
 rusage time
 .endc

@@ -8,11 +8,17 @@
 * (reference to load), VCMP 20 fF (divider to the comparators); the sense-node routes are in temvis_compare.
 * Ports: VREF (1.0 V, bench reference), VDD (logic supply: word-line driver), VSS, EN/ENB/RLSB/WR (VDD-level controls),
 * CPY_LO CPY_HI (mirror copies), SNK_LO SNK_HI (load sinks), VCMP (comparator threshold from the divider).
+* I_A is read from the 0 V ammeter vam_ia in series with the array's supply (VDDC, the mirror's diode, to VDDA, the
+* array), and I_L from vam_il in series with the reference's output (NGR, the down-mirror's drain, to NG, the tracking
+* load): every bench reads i(v.<path>.xsens.vam_ia) and i(v.<path>.xsens.vam_il), the same in the schematic and in any
+* extracted view, and never a device of a block by its name.
 .subckt temvis_sensor VREF VDD VSS EN ENB RLSB WR CPY_LO CPY_HI SNK_LO SNK_HI VCMP
 xhdr VREF VS ENB RLSB CPY_LO CPY_HI VSS header
 xmir VS VDDC CPY_LO CPY_HI VSS mirror
-xarr VDDC WR VDD VSS replica_array
-xref VREF EN ENB NG VCMP VSS iref
+vam_ia VDDC VDDA 0
+xarr VDDA WR VDD VSS replica_array
+xref VREF EN ENB NGR VCMP VSS iref
+vam_il NGR NG 0
 xld NG SNK_LO SNK_HI VSS trackload
 cw_vs VS VSS 20f
 cw_ng NG VSS 3f

@@ -330,3 +330,18 @@ def test_command_line_refuses_damaged_file(tmp_path, damage):
     assert run.returncode != 0
     assert run.stdout == ""
     assert "timing.py: error:" in run.stderr
+
+
+def test_currents_read_before_the_strobe_edge(tmp_path, capsys):
+    # an ammeter in a supply line carries the strobe edge's displacement current: here I_A swings negative at the
+    # strobe itself and is flat otherwise; read 1 us before the crossing it is the steady current
+    spike = lambda t: I_INF * (1 - 3 * (np.abs(t - T_S) < 0.1 * US))  # noqa: E731
+    path = calib_file(tmp_path / "c.raw", ia=spike)
+    rc, fig, err = run(capsys, path, *CURRENTS)
+    assert rc != 0 and fig == {} and "positive" in err
+    rc, fig, err = run(capsys, path, *CURRENTS, "--read-before", "1u")
+    assert rc == 0, err
+    assert fig["ln_r"] == pytest.approx(math.log(I_INF / I_L), abs=1e-6)
+    assert fig["settle_excess"] == 0 and fig["pattern_ok"] == 1
+    rc, fig, err = run(capsys, path, *CURRENTS, "--read-before=-1u")
+    assert rc != 0 and fig == {}

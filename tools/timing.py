@@ -4,7 +4,7 @@
     python3 tools/timing.py --raw calib.raw [--vdd V] [--code N] \\
         --rst VEC --done VEC --err VEC --code1 VEC --code0 VEC --stb VEC \\
         --cells REGEX [--vcell V] [--ncells 256] \\
-        [--ia VEC --il VEC [--settle-step 100u]] [--tstop T]
+        [--ia VEC --il VEC [--settle-step 100u] [--read-before 0]] [--tstop T]
 
 Digital outputs are node voltages judged against vdd/2 (--vdd, else $SIGNOFF_VDD). A final level
 closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
@@ -25,9 +25,12 @@ closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
               (256) of them must match. Q counts as high above half the cells' supply, --vcell,
               else $SIGNOFF_VREF (the sensor and its replica array run on VREF), and low below.
   ln_r        with --ia and --il (currents, '-' to negate as in margin.py): ln(I_A / I_L) at the
-              strobe.
+              strobe, or --read-before ahead of it: an ammeter in a supply line also carries the
+              displacement current that the strobe's edge couples into that node, so a bench that
+              reads its currents from ammeters reads them just before the edge.
   settle_excess  I_A(t_s) / I_A(final) - 1, I_A(final) extrapolated from three samples before the
-              strobe, I_A(t_s - 2d), I_A(t_s - d), I_A(t_s), d = --settle-step, by Aitken's
+              strobe, I_A(t_s - 2d), I_A(t_s - d), I_A(t_s), d = --settle-step, t_s the reading time
+              above, by Aitken's
               delta-squared rule; 0 when both steps are below --settled (default 1e-3, the calib
               bench's reltol) of I_A: settled to the solver's resolution. It is an estimate, exact only for a single-exponential approach;
               when the three samples do not approach a limit geometrically (steps of opposite
@@ -180,13 +183,17 @@ def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: 
     figures.append(("pattern_ok", pattern_check(tran, args.cells, t_s, vcell, args.ncells)))
 
     if args.ia is not None:
+        before = rawfile.parse_number(args.read_before, "--read-before")
+        if not 0 <= before < 1e-4:
+            raise RawFileError(f"--read-before must lie between 0 and 100 us, not {before:g}")
+        t_s -= before
         ia = tran.value_at(args.ia, t_s, "strobe")
         il = tran.value_at(args.il, t_s, "strobe")
         for opt, value in (("--ia", ia), ("--il", il)):
             if not value > 0:
                 raise RawFileError(f"{opt} {getattr(args, opt[2:])} reads {value:.6g} A at the strobe; after"
                                    " its sign it must be positive (a swapped sign? prefix '-' to negate)")
-        note(f"at the strobe, {t_s:.6g} s: I_A {ia:.6g} A, I_L {il:.6g} A")
+        note(f"at the strobe less {before:.3g} s, {t_s:.6g} s: I_A {ia:.6g} A, I_L {il:.6g} A")
         figures.append(("ln_r", math.log(ia / il)))
         step = rawfile.parse_number(args.settle_step, "--settle-step")
         settled = rawfile.parse_number(args.settled, "--settled")
@@ -214,6 +221,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--ia", help="array current I_A ('-' to negate)")
     parser.add_argument("--il", help="reference current I_L ('-' to negate)")
     parser.add_argument("--tstop", help="the bench's stop time, s: the run must reach it")
+    parser.add_argument("--read-before", default="0",
+                        help="read I_A and I_L this long before the strobe's crossing, s (default 0)")
     parser.add_argument("--settle-step", default="100u", help="sample spacing d for settle_excess (default 100u)")
     parser.add_argument("--settled", default="1e-3",
                         help="I_A steps below this fraction of I_A count as settled (default 1e-3: the bench's reltol)")
