@@ -16,6 +16,8 @@
 * the comparator are the circuit's own.
 * Figures: decide_ok (1 when all four decisions are right), dv_min_mv (the smallest distance of a node from VCMP at
 * the strobe, on its right side; negative when wrong), and i_sink_lo_pa, i_sink_hi_pa (the thresholds, run 1).
+* Printed beside them (no row): vh_off_a_mv, vh_off_b_mv, the hold string's VH less VCMP just before release (1.22 ms)
+* in runs 2 and 3, where the held nodes' net currents (the copies less the sinks) land on VH.
 * Corner parameters: vdd, vref, corner_code (defaults below are tt's; the sign-off command sets its own).
 .param vdd=1.2 vref=1.0 corner_code=1
 .include ../spice/temvis_core.spice
@@ -107,6 +109,10 @@ meas tran dlo_a find dvlo at=1.7249m
 meas tran dhi_a find dvhi at=1.7249m
 meas tran lo_a find v(cmp_lo) at=1.738m
 meas tran hi_a find v(cmp_hi) at=1.738m
+meas tran vh_a find v(xsens.xhdr.vh) at=1.22m
+meas tran vc_a find v(vcmp) at=1.22m
+let vh_off_a = vh_a - vc_a
+set vh_off_a_v = $&vh_off_a
 set dlo_a_v = $&dlo_a
 set dhi_a_v = $&dhi_a
 set lo_a_v = $&lo_a
@@ -123,6 +129,8 @@ meas tran dlo_b find dvlo at=1.7249m
 meas tran dhi_b find dvhi at=1.7249m
 meas tran lo_b find v(cmp_lo) at=1.738m
 meas tran hi_b find v(cmp_hi) at=1.738m
+meas tran vh_b find v(xsens.xhdr.vh) at=1.22m
+meas tran vc_b find v(vcmp) at=1.22m
 let vh = $vh_v / 2
 let decide_ok = ($lo_a_v gt vh) * ($hi_a_v lt vh) * (lo_b lt vh) * (hi_b gt vh)
 * distance of each node from VCMP at the strobe, signed so that positive is the right side
@@ -131,7 +139,10 @@ let m_b = (dhi_b - dlo_b - abs(dhi_b + dlo_b)) / 2
 let dv_min_mv = 1e3 * (m_a + m_b - abs(m_a - m_b)) / 2
 let lo_a_out = $lo_a_v
 let hi_a_out = $hi_a_v
+let vh_off_a_mv = 1e3 * $vh_off_a_v
+let vh_off_b_mv = 1e3 * (vh_b - vc_b)
 print decide_ok dv_min_mv lo_a_out hi_a_out lo_b hi_b dlo_b dhi_b
+print vh_off_a_mv vh_off_b_mv
 echo "run a: dlo = $dlo_a_v V, dhi = $dhi_a_v V"
 rusage time
 .endc

@@ -7,10 +7,14 @@ E {}
 T {header: power gate of the sensor from VREF, and the sense-node holds at VH (about VCMP)} -220 -260 0 0 0.4 0.4 {}
 T {ENB and RLSB are VDD-level logic (1.08-1.32 V), at or above VREF (1.0 V), so the PMOS gate is fully off.
 Junction areas: left at 0, so the kit's subcircuit computes them from w and ng.} -220 -230 0 0 0.25 0.25 {}
-T {MPH: 2/0.13 carries the array current and both copies, at most
-about 1 uA (ff, 85 C: I_A = 0.32 uA) with mV of drop; its off-leakage with VSG < 0 is
-pA, inside the standby budget} -60 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPH: 4/0.5 carries the array current and both copies, at most about 1 uA (ff, 85 C:
+I_A = 0.32 uA, copies 0.64 uA while held) with 2.3 mV of drop (1.0 mV at 2/0.13).
+Gated, its gate (ENB = VDD) sits only 80 mV above its source (VREF) at 1.08 V, as the
+divider's top switch's did (doc/failures.md F17): the first cut's 2/0.13 leaked 1.1 nA
+at ff, 85 C, 1.08 V; at L = 0.5u the lv PMOS leaks 0.022 nA per square there, so 4/0.5
+leaks 0.17 nA (doc/failures.md F25). Counted in iref.i_vref_gated_na (the iref bench
+carries this header on the same VREF pin).} -60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPH l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} -20 -80 0 0 {name=l2 lab=ENB}
 C {lab_pin.sym} 20 -50 0 1 {name=l3 lab=VS}
@@ -38,12 +42,17 @@ C {lab_pin.sym} 720 -110 0 1 {name=l13 lab=VS}
 C {lab_pin.sym} 680 -80 0 0 {name=l14 lab=ENB}
 C {lab_pin.sym} 720 -50 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 -80 0 1 {name=l16 lab=VSS}
-T {Hold divider: MPHV top switch (ENB) and 25 equal rhigh units of 0.5/50 (about 0.14 MOhm each), 12 above VH and 13
+T {Hold divider: MPHV top switch (ENB; 1/0.5: 0.05 nA gated at ff, 85 C, 1.08 V against 0.41 nA at the first cut's 0.5/0.13,
+and about 8 kOhm on, 2.4 mV at the string's 0.29 uA, close to the reference divider's top switch's 2.5 mV, so VH and VCMP
+share the same top drop) and 25 equal rhigh units of 0.5/50 (about 0.14 MOhm each), 12 above VH and 13
 below, so VH = VREF * 13/25 = VCMP at every rhigh corner, with its own string: the held nodes' difference currents
 (up to about 0.6 uA at ff, 85 C) land on VH, not on the reference divider, whose tap V_B sets I_L.
 About 0.29 uA while enabled; R_th 0.85 MOhm, so a held node starts within mV of VCMP at tt and the offset is
-crossed in a few us (about 11 x 73 fF x R_th). Gated: switch off, VH at VSS through the lower string.} 900 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=MPHV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+crossed in a few us (about 11 x 73 fF x R_th). Gated: switch off, VH at VSS through the lower string.
+Both held nodes' net currents share this string: at ff, 85 C they lift VH to 0.85 V (0.5 uA more into the foot), at
+tt, 85 C they pull it 26 mV below VCMP. Kept: the node held on its wrong side crosses back within about 2 x C x R_th
+of release (doc/failures.md F27; decide_free_node_hot).} 900 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=MPHV l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -110 0 1 {name=lh1 lab=VREF}
 C {lab_pin.sym} 880 -80 0 0 {name=lh2 lab=ENB}
 C {lab_pin.sym} 920 -50 0 1 {name=lh3 lab=HTOP}

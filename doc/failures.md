@@ -326,3 +326,47 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Fix: the .va shifts the channel part alone, I_ch exp(sm (T0/T)^2) + I_g (within 0.002 of the blocks at 0, 27 and
   85 C), and carries the diode's factor in V_SG and in both decisions; the logic bench's sensor model follows it
   term by term, and tests/test_model.py checks the compiled .va against these equations solved in Python.
+
+## F25. Header switches leaked at fast, hot, low supply, as the divider's top switch had (header; fixed)
+
+- Seen in: design review R14, then the iref bench with the header on its VREF pin at ff, 85 C, 1.08 V (bcs passives):
+  the header drew 1.50 nA from VREF while gated (MPH 2/0.13 and MPHV 0.5/0.13), the whole pin 2.10 nA against the
+  row's 1 nA (iref_gated_current_low_supply); the reference's own share is 0.60 nA (F17).
+- Cause: F17's again. Gated, ENB = VDD sits only 80 mV above VREF at 1.08 V, and the short lv PMOS leaks most per
+  square (ff, 85 C: 0.072 nA per square at L = 0.13u, 0.022 at 0.5u).
+- Fix: MPH 4/0.5 and MPHV 1/0.5. Gated at ff, 85 C, 1.08 V the header draws 0.207 nA, the pin 0.81 nA (ff at 1.32 V:
+  0.039 and 0.22 nA; tt 0.0016 and 0.012 nA at 1.08 V). On, MPH drops 2.2 mV at the array's largest current (calib,
+  ff, 85 C, 1.32 V, extracted core: VREF - VS 0.97 mV before, 2.15 mV after; VDDC at the hold 0.7081 V before,
+  0.7070 V after), and MPHV 2.4 mV at the hold string's 0.29 uA, close to the divider's top switch's 2.5 mV. The
+  iref bench now carries the header on the same VREF pin, so that i_vref_gated_na counts both.
+
+## F26. Benches fed by typed-in values: the tracking load's I_L and the base-current sag (trackload_tb, iref; fixed)
+
+- Seen in: design review R15. trackload_tb drove NG from a fit of the typical I_L(T), 2.2 nA at 27 C (the reference
+  gives 2.47 nA at tt), 0.42 nA at 0 C (0.35 at ss) and 32.7 nA at 85 C (46.9 at ff); the iref bench took the sag
+  against the design ratio 16/25, which the rhigh units do not keep exactly (the unloaded divider's V_B / RTOP is
+  0.63973 at ff, 85 C, 0.63999 at tt and ss).
+- Fix: trackload_tb drives its x1 load from the iref cell itself (schematic, listed in signoff/trackload.toml) and the
+  x0.5 and x2 loads from bench sources that read that current; the sink error reads 0.030 (tt), 0.012 (ss) and
+  0.088 (ff) against 0.034, 0.010 and 0.144 with the fit (the ff figure fell because the fit's x0.5 was 0.35 of the
+  ff reference's current). The iref bench measures the sag against a second iref instance whose npn is scaled to
+  1e-6 by alter: sag_ln 0.0473 at ss, 85 C (0.0476 against 16/25) and 0.0145 at ff, 85 C (0.0230).
+
+## F27. The hold at VH does not hold at ff, 85 C (header; kept, with its reason and its current counted)
+
+- Seen in: design review R15, then calib at ff, 85 C, 1.32 V and tt, 85 C, 1.2 V (extracted core, the calib deck with
+  VH and HTOP saved): at ff the held nodes sit at 0.863 / 0.860 V and VH at 0.852 V, 335 mV above VCMP (0.517 V),
+  from the write to the release; at tt, 85 C VH sits 26 mV below VCMP (nodes 0.492 / 0.491 V).
+- Cause: both held nodes pour their net current (copy less sink) into the one hold string (R_th about 0.87 MOhm).
+  At ff, 85 C the copies give about 0.50 uA more than the sinks take; the string's foot then carries 0.62 uA
+  (0.11 uA from its top). At tt, 85 C the HI sink outweighs and VH sags.
+- Why it is kept: the offset is set by the same net currents that decide. A node held on its wrong side is the near
+  one, and VH is pushed there by the far one; with both scaled to I_L, the near node crosses back within about
+  2 x C x R_th (under 1 us) of release, against 500 us to the strobe, and where VH saturates (ff) both nodes are on
+  their right side. Holding 0.5 uA within 30 mV would need a string of about 5 uA, more than the calibration's whole
+  budget. The decide bench shows it on free nodes, with the copy at 1.25 and 1/1.25 of each threshold: tt, 85 C
+  decide_ok = 1, nodes at least 420 mV from VCMP at the strobe, VH 9 and 14 mV off VCMP at release (new row
+  decide_free_node_hot); ss, 0 C decide_ok = 1, 237 mV, as before the header's change. calib at ff and tt, 85 C reads
+  the nodes on their right side at the strobe (0.994 / 0.982 V; 0.970 / 0.025 V).
+- Current: the extra 0.5 uA flows only while held, at ff, 85 C (11.70 uA from VREF over the hold in calib there);
+  at tt, 27 C, where calibration_current is judged, the held net currents are nA and the power bench counts them.
