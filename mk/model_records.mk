@@ -4,7 +4,8 @@
 #   make model-yield   signoff sim model/mismatch.toml (model/blocks_mm.py: block terms of ln r for the nominal netlist
 #                      and 30 fixed-seed samples at tt, 27/0/85 C; about 17 CPU-minutes on 3 cores), then
 #                      model/yield.py: doc/model_yield.md, doc/model_yield.csv (the mismatch mean sm, the sigmas,
-#                      a 1000-draw classification yield from the model)
+#                      a 1000-draw classification yield from the model, alone and with the npn's process spread;
+#                      the calib samples of CALIB_MM beside the blocks when given)
 #   make model-map     model/map.py: the model at ss, tt, ff (model/params.json) and at tt with sm (from
 #                      doc/model_yield.csv), 0-100 C at VREF = 1.0 V: doc/model_map.csv, doc/model_map.png
 #   make margin-points the transistor-level margin bench (extracted mirror and load) at each corner and its own supply,
@@ -30,10 +31,23 @@ $(BLOCKS_MM_DIR)/spec/values.csv: model/blocks_mm.py model/mismatch.toml model/b
 	  echo "signoff sim exit status $$?" >>$(RECORDS_DIR)/blocks_mm.log; grep -E '^(row|blocks|signoff sim)' $(RECORDS_DIR)/blocks_mm.log
 	@test -s $@ || { echo "no values from signoff sim (see $(RECORDS_DIR)/blocks_mm.log)"; exit 1; }
 
+# The whole circuit's spread beside the blocks': the calib bench's mismatch samples at tt, 27 C, 1.2 V (the runs of
+# mismatch_reads_typical; `make calib-mm`, about 30 x 350 CPU-s), or CALIB_MM=<a calib run's spec/calib folder>. Without
+# one, model/yield.py writes that no calib run was compared; it never types a calib figure in.
+CALIB_MM_DIR := $(RECORDS_DIR)/calib_mm
+CALIB_MM ?= $(wildcard $(CALIB_MM_DIR)/spec/calib)
+.PHONY: calib-mm
+calib-mm: netlist $(LAYOUT_DIR)/mirror.gds $(TL_GDS)
+	@mkdir -p $(RECORDS_DIR)
+	signoff sim signoff/temvis.toml calib --corner tt --at temp=27 --at vdd=1.2 -j 3 --out $(CALIB_MM_DIR) \
+	  >$(RECORDS_DIR)/calib_mm.log 2>&1; grep -E '^row' $(RECORDS_DIR)/calib_mm.log
+
+# The yield also draws the npn's process spread (the process specification's window, 3 sigma at its edges) and
+# simulates the kit's HBT cards at the window's bias (model/yield.py).
 model-yield: $(BLOCKS_MM_DIR)/spec/values.csv model
 	@test -s $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing (make model-params)"; exit 1; }
 	python3 model/yield.py --runs $(BLOCKS_MM_DIR)/spec/blocks --params $(MODEL_PARAMS) \
-	  --work $(RECORDS_DIR)/yield --md doc/model_yield.md --csv doc/model_yield.csv
+	  --work $(RECORDS_DIR)/yield --md doc/model_yield.md --csv doc/model_yield.csv $(if $(CALIB_MM),--calib $(CALIB_MM))
 
 model-map: model
 	@test -s $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing (make model-params)"; exit 1; }

@@ -7,24 +7,35 @@ and tracking load as extracted, the other blocks as schematics). Every simulatio
 
   1. Array: replica_array with VDDC forced (0.7, 0.8, 0.9 V) at 27, 45 and 65 C, once with the kit's sg13_lv cards
      and once with a copy made here with gate tunnelling off (swigate = 0): channel and gate leakage apart.
+     The same array at 27 C with VDD (its word-line driver's supply) at 1.08 and 1.32 V: the supply term kv_a.
   2. Blocks (operating points, 27, 45 and 65 C): iref enabled into the tracking load (V_B, I_L, both sinks held
-     at VCMP); the npn13G2 alone at that V_B and collector voltage (I_C, I_B) and 10 mV above it (NF); the mirror
-     with its diode forced at 0.01 to 100 nA from VREF (V_SG and both copies held at VCMP).
+     at VCMP), with 0 V ammeters added in a copy of iref at the npn's base (I_B) and at the V_B clamp MNCB (its
+     leakage I_cl); a second copy whose npn base and clamp are fed from copies of V_B (voltage-controlled sources),
+     so that its V_B is the unloaded divider's V_B0, at VREF and VREF -/+ 10 mV (the slope kdiv); the npn13G2 alone
+     at the loaded V_B and collector voltage (I_C, I_B) and 10 mV above it (NF); the mirror with its diode forced at
+     0.01 to 100 nA from VREF (V_SG and both copies held at VCMP); at 27 C, iref with its controls (EN) at VDD =
+     1.08 and 1.32 V (the supply term kv_l).
   3. The fit of model/temvis_lnr.va's parameters (its header has the equations); no point at 0 or 85 C is used.
   4. The core: the margin bench's circuit (benches/held_sensor.inc: drivers, header, extracted mirror, array, iref,
-     extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A (the mirror diode's
-     two units) and I_L (the iref output device) at the first strobe, 1.725 ms, and its VREF node.
+     extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A (the sensor's ammeter
+     in series with the array) and I_L (the iref output device) at the first strobe, 1.725 ms, and its VREF node.
+     Again at the other end of the supply range (other_vdd: 1.32 V for ss, 1.08 V for tt and ff), and, at the
+     typical corner only (the row model_vref_slope's corner), at VREF -/+ 10 mV, as benches/vreftol.sp.
   5. The model (build/model/temvis_lnr.osdi, from `make model`) in ngspice with the fitted parameters, at
-     $SIGNOFF_TEMP and the core's VREF node (its bench feeds VREF through 100 Ohm), and over 0 to 100 C in 1 C
-     steps at $SIGNOFF_VREF (the map).
+     $SIGNOFF_TEMP and each core run's VREF node (its bench feeds VREF through 100 Ohm) and supply, and over 0 to
+     100 C in 1 C steps at $SIGNOFF_VREF and $SIGNOFF_VDD (the map).
 
 Prints (name = number): lnratio_err = |ln r (model) - ln r (core)| at $SIGNOFF_TEMP; lnr_core and lnr_model;
-margin_core (the core's copies against its sinks, worst of both on the corner's side) and margin_model (the same
-from the model); margin_map_min, the model's worst margin from 0 to 85 C in 1 C steps; params_drift, the largest
-difference in ln r from 0 to 100 C between this fit and the corner's committed set in model/params.json (which the
-logic bench, the map and the yield use; `make model-params` renews it). The fitted parameters go to params.json in
-$SIGNOFF_DIR, the map to map.csv. Any simulation that fails, any missing reading or a fit that
-cannot be made exits non-zero.
+lnratio_err_vdd, the worse of lnratio_err and the same at the other end of the supply range (lnr_core_vdd2,
+lnr_model_vdd2, vdd2_v); margin_core (the core's copies against its sinks, worst of both on the corner's side) and
+margin_model (the same from the model); margin_map_min, the model's worst margin from 0 to 85 C in 1 C steps;
+params_drift, the largest difference from 0 to 100 C between this fit and the corner's committed set in
+model/params.json (which the logic bench, the map and the yield use; `make model-params` renews it) in any of the
+three quantities that decide: ln r, m_lo and m_hi (each threshold's copy-to-sink term with ln r; apart as
+params_drift_lnr, params_drift_lo, params_drift_hi); at tt only, dlnr_dvref_core and dlnr_dvref_model (per volt at
+the macro's VREF node, from the runs at VREF -/+ 10 mV) and vref_slope_err = |model / core - 1|. The fitted
+parameters go to params.json in $SIGNOFF_DIR, the map to map.csv. Any simulation that fails, any missing reading or a
+fit that cannot be made exits non-zero.
 """
 from __future__ import annotations
 
@@ -48,6 +59,15 @@ VC_LEVELS = (0.7, 0.8, 0.9)
 VC0 = 0.8
 MIRROR_CURRENTS = (1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
 T_STROBE = "1.725m"
+VDD_ENDS = (1.08, 1.32)       # the specification's supply range
+DVREF = 0.01                  # V: the VREF steps of the slope (as benches/vreftol.sp)
+SLOPE_CORNERS = ("tt",)       # the corners of the row model_vref_slope: the core runs at VREF -/+ 10 mV only there
+
+
+def other_vdd(vdd: float) -> float:
+    """The end of the supply range farther from the corner's supply (1.08 V for tt at 1.2 V: the least headroom)."""
+    lo, hi = VDD_ENDS
+    return hi if abs(hi - vdd) > abs(lo - vdd) + 1e-9 else lo
 
 
 class BenchError(Exception):
@@ -98,6 +118,38 @@ def gate_off_header(header: str, work: Path) -> str:
     corner = re.sub(r"^(\s*\.include\s+)(sg13g2_moslv_(?!mod\.lib)[a-z_]*\.lib)", rf"\g<1>{kit}/\2", corner, flags=re.M)
     (out / "cornerMOSlv.lib").write_text(corner)
     return header.replace(match.group(0), f".lib {out}/cornerMOSlv.lib {match.group(2)}")
+
+
+def iref_variants(netlist_text: str) -> str:
+    """Two copies of the netlist's iref: iref_probe, with 0 V ammeters vqb at the npn's base and vcb at the V_B clamp
+    (electrically the same), and iref_open, whose npn base and clamp are fed from voltage-controlled copies of their
+    nodes, so that V_B is the divider's unloaded V_B0. The npn is the one npn13G2 instance; the clamp is the one MOS
+    with its drain or source on VB."""
+    m = re.search(r"^\.subckt\s+iref\s+([^\n]*)\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("the netlist holds no .subckt iref")
+    ports, body = m.group(1), m.group(2).splitlines()
+    out = {"probe": [], "open": []}
+    found_q = found_c = 0
+    for line in body:
+        f = line.split()
+        probe = open_ = line
+        if f and f[0].upper().startswith("X") and len(f) > 5 and f[5].lower() == "npn13g2":
+            found_q += 1
+            f[2] = "VBQ_"
+            probe = " ".join(f) + f"\nvqb {line.split()[2]} VBQ_ 0"
+            open_ = " ".join(f) + f"\neqb VBQ_ 0 {line.split()[2]} 0 1"
+        elif f and f[0].upper().startswith("X") and len(f) > 5 and "mos" in f[5].lower() and "VB" in (f[1], f[3]):
+            found_c += 1
+            k = 1 if f[1] == "VB" else 3
+            f[k] = "VBC_"
+            probe = " ".join(f) + "\nvcb VB VBC_ 0"
+            open_ = " ".join(f) + "\necb VBC_ 0 VB 0 1"
+        out["probe"].append(probe)
+        out["open"].append(open_)
+    if found_q != 1 or found_c != 1:
+        raise BenchError(f"iref: {found_q} npn13G2 instances and {found_c} MOS on VB, expected one of each")
+    return "".join(f".subckt iref_{k} {ports}\n" + "\n".join(v) + f"\n.ends iref_{k}\n" for k, v in out.items())
 
 
 def run_ngspice(deck: Path, work: Path) -> str:
@@ -164,12 +216,18 @@ rusage time
 BLOCK_DECK = """* model bench: reference, tracking load, npn13G2 and mirror at their operating points
 .include {header}
 .include {netlist}
+* iref with ammeters at the npn's base and the V_B clamp, and iref with both fed from copies of V_B (model/bench.py)
+{iref_variants}
 vref vref 0 {vref}
 ven en 0 {vdd}
 venb enb 0 0
 * iref enabled into the tracking load; both sinks held at VCMP. I_L is the output device's current (as the core's
 * reading); vil reads what reaches the load, I_L less the leakage of the gated clamp MNCG at NG
-xref vref en enb ngo vcmp 0 iref
+xref vref en enb ngo vcmp 0 iref_probe
+* the unloaded divider: its own VREF source (stepped -/+ 10 mV), its output into a 0 V source
+vro vro 0 {vref}
+xro vro en enb ngx vcmpx 0 iref_open
+vngx ngx 0 0
 vil ngo ng 0
 xld ng snk_lo snk_hi 0 trackload
 esl snk_lo 0 vcmp 0 1
@@ -198,6 +256,21 @@ foreach t {temps}
   echo "R t=$t vb=$&vb vc=$&vpdg vcmp=$&vcm il=$&il ild=$&ild isl=$&isl ish=$&ish"
   set vbs = "$&vb"
   set vcs = "$&vpdg"
+  * the base and clamp currents in iref, and the unloaded divider at VREF and VREF -/+ 10 mV (each op makes a plot
+  * of its own: readings are kept as strings)
+  let ibq = i(v.xref.vqb)
+  let icl = i(v.xref.vcb)
+  let vb0 = v(xro.vb)
+  set b1 = "ib=$&ibq icl=$&icl vb0=$&vb0"
+  alter vro dc = {vref_lo}
+  op
+  let vb0lo = v(xro.vb)
+  set b2 = "vb0lo=$&vb0lo"
+  alter vro dc = {vref_hi}
+  op
+  let vb0hi = v(xro.vb)
+  echo "B t=$t $b1 $b2 vb0hi=$&vb0hi"
+  alter vro dc = {vref}
   alter vbq dc = $vbs
   alter vcq dc = $vcs
   op
@@ -221,6 +294,15 @@ foreach t {temps}
     echo "M t=$t i=$i vsg=$&vsg icl=$&icl ich=$&ich"
   end
 end
+* the supply term of the reference: its controls at both ends of the supply range, 27 C
+option temp=27
+alter ia dc = 1n
+foreach v {vdd_ends}
+  alter ven dc = $v
+  op
+  let il = @n.xref.xmpo.nsg13_lv_pmos[ids]
+  echo "S v=$v il=$&il"
+end
 rusage time
 .endc
 .end
@@ -230,21 +312,40 @@ MODEL_DECK = """* model bench: temvis_lnr (Verilog-A, OpenVAF) with the fitted p
 .model tvmodel temvis_lnr {params}
 .model tvcommitted temvis_lnr {committed}
 vref vref 0 {vref}
-n1 vref lnr mlo mhi tvmodel
+vdd vdd 0 {vdd}
+n1 vref vdd lnr mlo mhi tvmodel
 * the committed parameter set of this corner (model/params.json, for the logic bench, map and yield)
-n2 vref lnr_c mlo_c mhi_c tvcommitted
+n2 vref vdd lnr_c mlo_c mhi_c tvcommitted
 .temp {temp}
 .control
 pre_osdi {osdi}
 set num_threads=1
-op
-echo "P t={temp} lnr=$&v(lnr) mlo=$&v(mlo) mhi=$&v(mhi)"
+{points}
 alter vref dc = {vref_map}
+alter vdd dc = {vdd_map}
 dc temp 0 100 1
-wrdata map.txt v(lnr) v(mlo) v(mhi) v(lnr_c)
+wrdata map.txt v(lnr) v(mlo) v(mhi) v(lnr_c) v(mlo_c) v(mhi_c)
 .endc
 .end
 """
+
+
+def model_points(points: list[tuple[float, float]]) -> str:
+    """An operating point of the model deck at each (VREF, VDD), printed as 'P k=INDEX lnr=... mlo=... mhi=...'."""
+    lines = []
+    for k, (v_ref, v_dd) in enumerate(points):
+        lines += [f"alter vref dc = {v_ref:.9g}", f"alter vdd dc = {v_dd:.9g}", "op",
+                  f'echo "P k={k} lnr=$&v(lnr) mlo=$&v(mlo) mhi=$&v(mhi)"']
+    return "\n".join(lines)
+
+
+def core_header(header: str, vdd: float, vref: float) -> str:
+    """The corner's header with its supply and reference parameters set to one core run's."""
+    out, n = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.6g}", header, flags=re.M | re.I)
+    out, m = re.subn(r"^\.param\s+vref\s*=\s*\S+", f".param vref={vref:.6g}", out, flags=re.M | re.I)
+    if n != 1 or m != 1:
+        raise BenchError("the header has not one .param vdd and one .param vref line")
+    return out
 
 
 def core_deck(header: str, netlist: str, vdd: float, vref: float, temp: float) -> str:
@@ -264,10 +365,12 @@ def core_deck(header: str, netlist: str, vdd: float, vref: float, temp: float) -
         f".include {header}", f".include {netlist}", f".temp {temp}",
         *body,
         ".control", "set num_threads=1", "option reltol=1e-3",
-        "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) @n.xsens.xmir.x0.nsg13_lv_pmos[ids]"
-        " @n.xsens.xmir.x4.nsg13_lv_pmos[ids] @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
+        # I_A from the sensor's ammeter in series with the array's supply (spice/temvis_sensor.spice), the same in
+        # every view of the mirror
+        "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) i(v.xsens.vam_ia)"
+        " @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
         "tran 1u 1.73m 0 5u", "rusage time",
-        "let ia = abs(@n.xsens.xmir.x0.nsg13_lv_pmos[ids]) + abs(@n.xsens.xmir.x4.nsg13_lv_pmos[ids])",
+        "let ia = i(v.xsens.vam_ia)",
         "let il = @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
         f"meas tran ia_s find ia at={T_STROBE}", f"meas tran il_s find il at={T_STROBE}",
         f"meas tran cl_s find i(ecl) at={T_STROBE}", f"meas tran ch_s find i(ech) at={T_STROBE}",
@@ -291,8 +394,9 @@ def arrhenius_basis(temp_c: float) -> list[float]:
     return [1.0, -(1.0 / t - 1.0 / T0), math.log(t / T0)]
 
 
-def fit(arr_full, arr_ch, blocks, npn, npn_up, mirror) -> dict[str, float]:
-    p: dict[str, float] = {"vc0": VC0}
+def fit(arr_full, arr_ch, blocks, npn, npn_up, mirror, div, arr_vdd, supply) -> dict[str, float]:
+    # vdd0: the supply of the fit's array and block runs (the corner's), about which the supply terms move
+    p: dict[str, float] = {"vc0": VC0, "vdd0": float(env("SIGNOFF_VDD"))}
     temps = [r["t"] for r in arr_full]
     if sorted(temps) != sorted(FIT_TEMPS) or sorted(r["t"] for r in arr_ch) != sorted(FIT_TEMPS):
         raise BenchError(f"array runs at {temps}, expected {FIT_TEMPS}")
@@ -338,15 +442,40 @@ def fit(arr_full, arr_ch, blocks, npn, npn_up, mirror) -> dict[str, float]:
     lb = [math.log(q[t]["ic"] / q[t]["ib"]) for t in FIT_TEMPS]
     b = np.polyfit(lt, lb, 1)
     p.update(beta0=math.exp(b[1]), xt_b=b[0])
-    # divider: V_B = kdiv VREF - rth I_B (least squares: the base current grows about tenfold over the fit)
+    # divider, each term from its own block point: the unloaded V_B0 (npn base and clamp fed from copies of V_B) at
+    # VREF -/+ 10 mV gives its slope kdiv, and at VREF its offset vbo and temperature term tc_vb; the sag V_B0 - V_B
+    # against the base and clamp currents read in iref gives rth(T) = rth0 (1 + tc_r (T - T0)); the clamp's leakage
+    # I_cl(T) is fitted in the VBIC-like form through its three points (exact)
     vref = float(env("SIGNOFF_VREF"))
     bl = {r["t"]: r for r in blocks}
-    a = np.array([[vref, -q[t]["ib"]] for t in FIT_TEMPS])
-    k = np.linalg.lstsq(a, np.array([bl[t]["vb"] for t in FIT_TEMPS]), rcond=None)[0]
-    if k[1] < 0:
-        # V_B does not sag with the npn's base current (the base is not on VB): no sag term
-        print(f"model: the divider's fitted Thevenin resistance is negative ({k[1]:.4g} Ohm); set to 0", file=sys.stderr)
-    p.update(kdiv=k[0], rth=max(k[1], 0.0))
+    dv = {r["t"]: r for r in div}
+    if sorted(dv) != sorted(FIT_TEMPS):
+        raise BenchError(f"divider points at {sorted(dv)}, expected {FIT_TEMPS}")
+    dts = np.array(FIT_TEMPS) - (T0 - 273.15)
+    kdiv = float(np.mean([(dv[t]["vb0hi"] - dv[t]["vb0lo"]) / (2 * DVREF) for t in FIT_TEMPS]))
+    g = np.polyfit(dts, [dv[t]["vb0"] - kdiv * vref for t in FIT_TEMPS], 1)
+    p.update(kdiv=kdiv, vbo=g[1], tc_vb=g[0])
+    if any(dv[t]["icl"] <= 0 for t in FIT_TEMPS):
+        raise BenchError(f"the V_B clamp's leakage is not positive: {[dv[t]['icl'] for t in FIT_TEMPS]}")
+    c = solve3(FIT_TEMPS, [math.log(dv[t]["icl"]) for t in FIT_TEMPS], arrhenius_basis)
+    p.update(lncl0=c[0], ea_cl=c[1], xt_cl=c[2])
+    load = [dv[t]["ib"] + dv[t]["icl"] for t in FIT_TEMPS]
+    if min(load) <= 0:
+        raise BenchError(f"the divider's load (base and clamp currents) is not positive: {load}")
+    r = np.polyfit(dts, [(dv[t]["vb0"] - bl[t]["vb"]) / ld for t, ld in zip(FIT_TEMPS, load)], 1)
+    if r[1] <= 0:
+        # V_B does not sag with its load (the npn's base is not on VB): no sag term
+        print(f"model: the divider's Thevenin resistance reads {r[1]:.4g} Ohm; set to 0", file=sys.stderr)
+        p.update(rth0=0.0, tc_r=0.0)
+    else:
+        p.update(rth0=r[1], tc_r=r[0] / r[1])
+    # supply terms (27 C): the array at VC0 (its middle plateau) and the reference's output at both ends of the range
+    av = {r["v"]: r for r in arr_vdd}
+    sv = {r["v"]: r for r in supply}
+    lo, hi = VDD_ENDS
+    if sorted(av) != sorted(VDD_ENDS) or sorted(sv) != sorted(VDD_ENDS):
+        raise BenchError(f"supply points at {sorted(av)} and {sorted(sv)}, expected {VDD_ENDS}")
+    p.update(kv_a=math.log(av[hi]["i1"] / av[lo]["i1"]) / (hi - lo), kv_l=math.log(sv[hi]["il"] / sv[lo]["il"]) / (hi - lo))
     # down-mirror and sinks
     kd = np.polyfit(np.array(FIT_TEMPS) - (T0 - 273.15), [bl[t]["il"] / q[t]["ic"] for t in FIT_TEMPS], 1)
     p.update(kd0=kd[1], kd1=kd[0] / kd[1])
@@ -370,6 +499,7 @@ def main() -> int:
         header_path, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         temp, vdd, vref = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VREF"))
         code = int(env("SIGNOFF_CORNER_CODE"))
+        corner = env("SIGNOFF_CORNER")
         if not OSDI.is_file():
             raise BenchError(f"{OSDI} is missing (make model)")
         (work / ".spiceinit").write_text(
@@ -379,52 +509,81 @@ def main() -> int:
         (work / "hdr.spice").write_text(header)
         (work / "hdr_gate_off.spice").write_text(gate_off_header(header, work))
         temps = " ".join(f"{t:g}" for t in FIT_TEMPS)
-        common = dict(netlist=netlist, root=ROOT, vdd=vdd, vref=vref, temps=temps)
+        common = dict(netlist=netlist, root=ROOT, vref=vref)
+        levels = dict(v0=VC_LEVELS[0], v1=VC_LEVELS[1], v2=VC_LEVELS[2])
+        # the core runs: (name, supply, reference at the bench's source)
+        vdd2 = other_vdd(vdd)
+        core_runs = [("core", vdd, vref), ("core_vdd2", vdd2, vref)]
+        if corner in SLOPE_CORNERS:
+            core_runs += [("core_vref_lo", vdd, vref - DVREF), ("core_vref_hi", vdd, vref + DVREF)]
         decks = {
-            "arr_full": ARRAY_DECK.format(label="kit cards", header="hdr.spice", v0=VC_LEVELS[0], v1=VC_LEVELS[1],
-                                          v2=VC_LEVELS[2], **common),
-            "arr_chan": ARRAY_DECK.format(label="gate tunnelling off", header="hdr_gate_off.spice", v0=VC_LEVELS[0],
-                                          v1=VC_LEVELS[1], v2=VC_LEVELS[2], **common),
+            "arr_full": ARRAY_DECK.format(label="kit cards", header="hdr.spice", temps=temps, vdd=vdd, **levels,
+                                          **common),
+            "arr_chan": ARRAY_DECK.format(label="gate tunnelling off", header="hdr_gate_off.spice", temps=temps,
+                                          vdd=vdd, **levels, **common),
+            "arr_vdd_lo": ARRAY_DECK.format(label=f"kit cards, VDD = {VDD_ENDS[0]} V", header="hdr.spice", temps="27",
+                                            vdd=VDD_ENDS[0], **levels, **common),
+            "arr_vdd_hi": ARRAY_DECK.format(label=f"kit cards, VDD = {VDD_ENDS[1]} V", header="hdr.spice", temps="27",
+                                            vdd=VDD_ENDS[1], **levels, **common),
             "blocks": BLOCK_DECK.format(header="hdr.spice", currents=" ".join(f"{i:g}" for i in MIRROR_CURRENTS),
-                                        **common),
-            "core": core_deck(f"{work}/hdr.spice", netlist, vdd, vref, temp),
+                                        temps=temps, vdd=vdd, iref_variants=iref_variants(Path(netlist).read_text()),
+                                        vref_lo=f"{vref - DVREF:.6g}", vref_hi=f"{vref + DVREF:.6g}",
+                                        vdd_ends=" ".join(f"{v:g}" for v in VDD_ENDS), **common),
         }
+        for name, v_dd, v_ref in core_runs:
+            (work / f"hdr_{name}.spice").write_text(core_header(header, v_dd, v_ref))
+            decks[name] = core_deck(f"{work}/hdr_{name}.spice", netlist, v_dd, v_ref, temp)
         out = {}
         for name, text in decks.items():
             deck = work / f"{name}.sp"
             deck.write_text(text)
             out[name] = run_ngspice(deck, work)
         arr_full, arr_ch = records(out["arr_full"], "A"), records(out["arr_chan"], "A")
+        arr_vdd = [{**records(out[n], "A")[0], "v": v} for n, v in (("arr_vdd_lo", VDD_ENDS[0]),
+                                                                      ("arr_vdd_hi", VDD_ENDS[1]))
+                   if len(records(out[n], "A")) == 1]
         blocks, npn, npn_up = records(out["blocks"], "R"), records(out["blocks"], "Q"), records(out["blocks"], "U")
-        mirror = records(out["blocks"], "M")
-        core = records(out["core"], "C")
-        if len(blocks) != 3 or len(npn) != 3 or len(npn_up) != 3 or len(mirror) != 3 * len(MIRROR_CURRENTS):
-            raise BenchError("the block deck printed too few readings")
-        if len(core) != 1:
-            raise BenchError("the core deck printed no reading")
-        params = fit(arr_full, arr_ch, blocks, npn, npn_up, mirror)
+        mirror, div, supply = records(out["blocks"], "M"), records(out["blocks"], "B"), records(out["blocks"], "S")
+        if len(blocks) != 3 or len(npn) != 3 or len(npn_up) != 3 or len(mirror) != 3 * len(MIRROR_CURRENTS) \
+                or len(div) != 3 or len(supply) != len(VDD_ENDS) or len(arr_vdd) != len(VDD_ENDS):
+            raise BenchError("the block or array decks printed too few readings")
+        cores = {}
+        for name, v_dd, v_ref in core_runs:
+            rec = records(out[name], "C")
+            if len(rec) != 1:
+                raise BenchError(f"the core deck {name} printed no reading")
+            c = rec[0]
+            if not (c["ia"] > 0 and c["il"] > 0 and c["cl"] > 0 and c["ch"] > 0 and c["sl"] < 0 and c["sh"] < 0):
+                raise BenchError(f"core currents of the wrong sign in {name}: {c}")
+            # the model at the macro's VREF node: the core's bench feeds VREF through 100 Ohm of pin and wiring, whose
+            # drop (about 1 mV at ff, 85 C) belongs to the bench's source, not to the macro
+            if not 0.9 * v_ref < c["vref"] <= v_ref:
+                raise BenchError(f"the core's VREF node reads {c['vref']} V against {v_ref} V at its source ({name})")
+            cores[name] = dict(c, vdd=v_dd, lnr=math.log(c["ia"] / c["il"]))
+        params = fit(arr_full, arr_ch, blocks, npn, npn_up, mirror, div, arr_vdd, supply)
         (work / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
 
-        # The model at the macro's VREF node: the core's bench feeds VREF through 100 Ohm of pin and wiring, whose
-        # drop (about 1 mV at ff, 85 C) belongs to the bench's source, not to the macro.
-        vref_chip = core[0]["vref"]
-        if not 0.9 * vref < vref_chip <= vref:
-            raise BenchError(f"the core's VREF node reads {vref_chip} V against {vref} V at its source")
         model = work / "model.sp"
-        committed = json.loads(COMMITTED.read_text())["corners"].get(env("SIGNOFF_CORNER"))
+        committed = json.loads(COMMITTED.read_text())["corners"].get(corner)
         if committed is None or sorted(committed) != sorted(params):
-            raise BenchError(f"{COMMITTED} holds no parameter set for corner {env('SIGNOFF_CORNER')} with these names")
+            raise BenchError(f"{COMMITTED} holds no parameter set for corner {corner} with these names"
+                             " (`make model-params` renews it)")
+        names = [n for n, _, _ in core_runs]
+        points = [(cores[n]["vref"], cores[n]["vdd"]) for n in names]
+        (work / "map.txt").unlink(missing_ok=True)
         model.write_text(MODEL_DECK.format(params=" ".join(f"{k}={v:.10g}" for k, v in sorted(params.items())),
                                            committed=" ".join(f"{k}={v:.10g}" for k, v in sorted(committed.items())),
-                                           vref=vref_chip, vref_map=vref, temp=temp, osdi=OSDI))
-        rec = records(run_ngspice(model, work), "P")
-        if len(rec) != 1:
-            raise BenchError("the model deck printed no reading")
-        mp = rec[0]
+                                           vref=points[0][0], vdd=vdd, points=model_points(points), vref_map=vref,
+                                           vdd_map=vdd, temp=temp, osdi=OSDI))
+        rec = {int(r["k"]): r for r in records(run_ngspice(model, work), "P")}
+        if sorted(rec) != list(range(len(points))):
+            raise BenchError("the model deck printed too few readings")
+        mod = {n: rec[k] for k, n in enumerate(names)}
         data = np.loadtxt(work / "map.txt")
-        if data.ndim != 2 or data.shape[0] != 101:
-            raise BenchError("the model's map has not 101 points")
-        tcol, lnr_map, mlo_map, mhi_map, lnr_committed = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+        if data.ndim != 2 or data.shape != (101, 12):
+            raise BenchError("the model's map has not 101 points of 6 quantities")
+        tcol, lnr_map, mlo_map, mhi_map = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+        lnr_c, mlo_c, mhi_c = data[:, 7], data[:, 9], data[:, 11]
         with open(work / "map.csv", "w") as fh:
             fh.write("temp_c,lnr,m_lo,m_hi\n")
             for row in zip(tcol, lnr_map, mlo_map, mhi_map):
@@ -432,19 +591,31 @@ def main() -> int:
         in_range = tcol <= 85.0 + 1e-9
         map_min = min(margin(a, b, code) for a, b in zip(mlo_map[in_range], mhi_map[in_range]))
 
-        c = core[0]
-        if not (c["ia"] > 0 and c["il"] > 0 and c["cl"] > 0 and c["ch"] > 0 and c["sl"] < 0 and c["sh"] < 0):
-            raise BenchError(f"core currents of the wrong sign: {c}")
-        lnr_core = math.log(c["ia"] / c["il"])
+        c, mp = cores["core"], mod["core"]
         margin_core = margin(math.log(c["cl"] / -c["sl"]), math.log(c["ch"] / -c["sh"]), code)
+        err = abs(mp["lnr"] - c["lnr"])
+        err2 = abs(mod["core_vdd2"]["lnr"] - cores["core_vdd2"]["lnr"])
+        drift = {"lnr": float(np.max(np.abs(lnr_c - lnr_map))), "lo": float(np.max(np.abs(mlo_c - mlo_map))),
+                 "hi": float(np.max(np.abs(mhi_c - mhi_map)))}
         figures = [
-            ("lnratio_err", abs(mp["lnr"] - lnr_core)),
-            ("lnr_core", lnr_core), ("lnr_model", mp["lnr"]),
+            ("lnratio_err", err),
+            ("lnr_core", c["lnr"]), ("lnr_model", mp["lnr"]),
+            ("lnratio_err_vdd", max(err, err2)),
+            ("lnr_core_vdd2", cores["core_vdd2"]["lnr"]), ("lnr_model_vdd2", mod["core_vdd2"]["lnr"]),
+            ("vdd2_v", vdd2),
             ("margin_core", margin_core), ("margin_model", margin(mp["mlo"], mp["mhi"], code)),
             ("margin_map_min", map_min),
-            ("params_drift", float(np.max(np.abs(lnr_committed - lnr_map)))),
-            ("vddc_core_v", c["vddc"]), ("vref_chip_v", vref_chip),
+            ("params_drift", max(drift.values())),
+            ("params_drift_lnr", drift["lnr"]), ("params_drift_lo", drift["lo"]), ("params_drift_hi", drift["hi"]),
+            ("vddc_core_v", c["vddc"]), ("vref_chip_v", c["vref"]),
         ]
+        if corner in SLOPE_CORNERS:
+            lo, hi = cores["core_vref_lo"], cores["core_vref_hi"]
+            dv = hi["vref"] - lo["vref"]
+            s_core = (hi["lnr"] - lo["lnr"]) / dv
+            s_model = (mod["core_vref_hi"]["lnr"] - mod["core_vref_lo"]["lnr"]) / dv
+            figures += [("dlnr_dvref_core", s_core), ("dlnr_dvref_model", s_model),
+                        ("vref_slope_err", abs(s_model / s_core - 1.0))]
         for name, value in figures:
             if not math.isfinite(value):
                 raise BenchError(f"{name} is not finite")

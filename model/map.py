@@ -26,10 +26,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import MODEL_DECK, OSDI, BenchError, margin, records, run_ngspice  # noqa: E402
+from bench import MODEL_DECK, OSDI, BenchError, margin, model_points, records, run_ngspice  # noqa: E402
 
 CORNERS = ("ss", "tt", "ff")
 CODES = {"ss": 0, "tt": 1, "ff": 3}
+SUPPLY = {"ss": 1.08, "tt": 1.2, "ff": 1.32}  # each corner at its own supply (the specification's corners)
 VREF = 1.0
 MARGIN_SPEC = 1.25
 T_SPEC_MAX = 85.0
@@ -64,8 +65,8 @@ def read_sm(path: Path) -> float:
     return float(found[0]["value"])
 
 
-def model_map(params: dict[str, float], work: Path, vref: float = VREF) -> np.ndarray:
-    """The model over 0..100 C in 1 C steps: rows of (temp_c, ln r, m_lo, m_hi)."""
+def model_map(params: dict[str, float], work: Path, vref: float = VREF, vdd: float = 1.2) -> np.ndarray:
+    """The model over 0..100 C in 1 C steps at VREF and VDD: rows of (temp_c, ln r, m_lo, m_hi)."""
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing (make model)")
     work.mkdir(parents=True, exist_ok=True)
@@ -76,12 +77,13 @@ def model_map(params: dict[str, float], work: Path, vref: float = VREF) -> np.nd
     deck = work / "model.sp"
     plist = " ".join(f"{k}={v:.10g}" for k, v in sorted(params.items()))
     # the bench's deck carries a second instance for its committed set: here the same set
-    deck.write_text(MODEL_DECK.format(params=plist, committed=plist, vref=vref, vref_map=vref, temp=27, osdi=OSDI))
+    deck.write_text(MODEL_DECK.format(params=plist, committed=plist, vref=vref, vdd=vdd, vref_map=vref, vdd_map=vdd,
+                                      points=model_points([(vref, vdd)]), temp=27, osdi=OSDI))
     if len(records(run_ngspice(deck, work), "P")) != 1:
         raise BenchError(f"the model deck in {work} printed no reading")
     data = np.loadtxt(work / "map.txt")
-    if data.ndim != 2 or data.shape[0] != 101 or data.shape[1] != 8:
-        raise BenchError(f"the model's map in {work} has not 101 rows of 8 columns")
+    if data.ndim != 2 or data.shape != (101, 12):
+        raise BenchError(f"the model's map in {work} has not 101 rows of 12 columns")
     out = np.column_stack([data[:, 0], data[:, 1], data[:, 3], data[:, 5]])
     if not np.allclose(out[:, 0], np.arange(101)) or not np.all(np.isfinite(out)):
         raise BenchError(f"the model's map in {work} is not 0..100 C in 1 C steps, or not finite")
@@ -102,7 +104,7 @@ def worst(mp: np.ndarray, code: int, t_max: float) -> tuple[float, float]:
 
 def curves(params: dict[str, dict[str, float]], sm: float, work: Path) -> list[tuple[str, str, float, np.ndarray]]:
     """(corner, case, sm, map) for each corner's nominal netlist, and tt with the mismatch mean."""
-    out = [(c, "nominal", 0.0, model_map({**params[c], "sm": 0.0}, work / c)) for c in CORNERS]
+    out = [(c, "nominal", 0.0, model_map({**params[c], "sm": 0.0}, work / c, vdd=SUPPLY[c])) for c in CORNERS]
     out.append(("tt", "mismatch_mean", sm, model_map({**params["tt"], "sm": sm}, work / "tt_sm")))
     return out
 

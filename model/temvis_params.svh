@@ -11,7 +11,7 @@ function automatic real tvp_beta0(input integer corner);
 endfunction
 function automatic real tvp_d_g(input integer corner);
     case (corner)
-        0: tvp_d_g = 4.532560002;
+        0: tvp_d_g = 4.532577038;
         1: tvp_d_g = 4.251819475;
         2: tvp_d_g = 3.991744245;
         default: tvp_d_g = 0.0 / 0.0;
@@ -19,7 +19,7 @@ function automatic real tvp_d_g(input integer corner);
 endfunction
 function automatic real tvp_dch0(input integer corner);
     case (corner)
-        0: tvp_dch0 = 0.7044554202;
+        0: tvp_dch0 = 0.7044592022;
         1: tvp_dch0 = 0.6735925453;
         2: tvp_dch0 = 0.7005439157;
         default: tvp_dch0 = 0.0 / 0.0;
@@ -27,10 +27,18 @@ function automatic real tvp_dch0(input integer corner);
 endfunction
 function automatic real tvp_ea_ch(input integer corner);
     case (corner)
-        0: tvp_ea_ch = 2021.218981;
-        1: tvp_ea_ch = 1874.681096;
+        0: tvp_ea_ch = 2021.625706;
+        1: tvp_ea_ch = 1874.510065;
         2: tvp_ea_ch = 1275.707738;
         default: tvp_ea_ch = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_ea_cl(input integer corner);
+    case (corner)
+        0: tvp_ea_cl = 3690.520266;
+        1: tvp_ea_cl = 3003.551455;
+        2: tvp_ea_cl = 2525.117472;
+        default: tvp_ea_cl = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_ea_q(input integer corner);
@@ -43,17 +51,17 @@ function automatic real tvp_ea_q(input integer corner);
 endfunction
 function automatic real tvp_k_chi(input integer corner);
     case (corner)
-        0: tvp_k_chi = 1.00377793;
-        1: tvp_k_chi = 1.00443413;
-        2: tvp_k_chi = 1.013681551;
+        0: tvp_k_chi = 1.003774843;
+        1: tvp_k_chi = 1.004439594;
+        2: tvp_k_chi = 1.013766381;
         default: tvp_k_chi = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_k_clo(input integer corner);
     case (corner)
-        0: tvp_k_clo = 1.00377793;
-        1: tvp_k_clo = 1.00443413;
-        2: tvp_k_clo = 1.013681551;
+        0: tvp_k_clo = 1.003774843;
+        1: tvp_k_clo = 1.004439594;
+        2: tvp_k_clo = 1.013766381;
         default: tvp_k_clo = 0.0 / 0.0;
     endcase
 endfunction
@@ -91,24 +99,48 @@ function automatic real tvp_kd1(input integer corner);
 endfunction
 function automatic real tvp_kdiv(input integer corner);
     case (corner)
-        0: tvp_kdiv = 0.6390364705;
-        1: tvp_kdiv = 0.6389071569;
-        2: tvp_kdiv = 0.6386949084;
+        0: tvp_kdiv = 0.64055;
+        1: tvp_kdiv = 0.6404166667;
+        2: tvp_kdiv = 0.6402833333;
         default: tvp_kdiv = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_kv_a(input integer corner);
+    case (corner)
+        0: tvp_kv_a = 1.849484512e-05;
+        1: tvp_kv_a = 0;
+        2: tvp_kv_a = 0;
+        default: tvp_kv_a = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_kv_l(input integer corner);
+    case (corner)
+        0: tvp_kv_l = 0;
+        1: tvp_kv_l = 1.666883362e-05;
+        2: tvp_kv_l = 0.0001329529815;
+        default: tvp_kv_l = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_lncl0(input integer corner);
+    case (corner)
+        0: tvp_lncl0 = -26.07631187;
+        1: tvp_lncl0 = -23.7287798;
+        2: tvp_lncl0 = -21.60826141;
+        default: tvp_lncl0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_lnich0(input integer corner);
     case (corner)
-        0: tvp_lnich0 = -23.65801771;
-        1: tvp_lnich0 = -20.14400803;
+        0: tvp_lnich0 = -23.65802214;
+        1: tvp_lnich0 = -20.14400617;
         2: tvp_lnich0 = -17.38812067;
         default: tvp_lnich0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_lnig0(input integer corner);
     case (corner)
-        0: tvp_lnig0 = -24.02292405;
-        1: tvp_lnig0 = -22.69611802;
+        0: tvp_lnig0 = -24.02290485;
+        1: tvp_lnig0 = -22.69613756;
         2: tvp_lnig0 = -21.36765074;
         default: tvp_lnig0 = 0.0 / 0.0;
     endcase
@@ -123,9 +155,9 @@ function automatic real tvp_lnis0(input integer corner);
 endfunction
 function automatic real tvp_n_sg(input integer corner);
     case (corner)
-        0: tvp_n_sg = 1.242353156;
-        1: tvp_n_sg = 1.236906678;
-        2: tvp_n_sg = 1.212870104;
+        0: tvp_n_sg = 1.242078246;
+        1: tvp_n_sg = 1.236833864;
+        2: tvp_n_sg = 1.212513888;
         default: tvp_n_sg = 0.0 / 0.0;
     endcase
 endfunction
@@ -137,28 +169,52 @@ function automatic real tvp_nf(input integer corner);
         default: tvp_nf = 0.0 / 0.0;
     endcase
 endfunction
-function automatic real tvp_rth(input integer corner);
+function automatic real tvp_rth0(input integer corner);
     case (corner)
-        0: tvp_rth = 141534.8266;
-        1: tvp_rth = 138526.6285;
-        2: tvp_rth = 183725.6789;
-        default: tvp_rth = 0.0 / 0.0;
+        0: tvp_rth0 = 123462.1819;
+        1: tvp_rth0 = 99454.43977;
+        2: tvp_rth0 = 73674.33305;
+        default: tvp_rth0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_tc_g(input integer corner);
     case (corner)
-        0: tvp_tc_g = 0.00728284529;
-        1: tvp_tc_g = 0.007572223725;
+        0: tvp_tc_g = 0.007281793748;
+        1: tvp_tc_g = 0.007572842866;
         2: tvp_tc_g = 0.007809949419;
         default: tvp_tc_g = 0.0 / 0.0;
     endcase
 endfunction
+function automatic real tvp_tc_r(input integer corner);
+    case (corner)
+        0: tvp_tc_r = -0.002249358019;
+        1: tvp_tc_r = -0.002456310499;
+        2: tvp_tc_r = -0.002048167573;
+        default: tvp_tc_r = 0.0 / 0.0;
+    endcase
+endfunction
 function automatic real tvp_tc_sg(input integer corner);
     case (corner)
-        0: tvp_tc_sg = -0.001287125334;
-        1: tvp_tc_sg = -0.001286660737;
-        2: tvp_tc_sg = -0.001268392827;
+        0: tvp_tc_sg = -0.001286400889;
+        1: tvp_tc_sg = -0.001286691839;
+        2: tvp_tc_sg = -0.001266400996;
         default: tvp_tc_sg = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_tc_vb(input integer corner);
+    case (corner)
+        0: tvp_tc_vb = -4.132841328e-06;
+        1: tvp_tc_vb = -4.60701107e-06;
+        2: tvp_tc_vb = -5.344095941e-06;
+        default: tvp_tc_vb = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_vbo(input integer corner);
+    case (corner)
+        0: tvp_vbo = -0.001509520295;
+        1: tvp_vbo = -0.00150900246;
+        2: tvp_vbo = -0.001578576876;
+        default: tvp_vbo = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_vc0(input integer corner);
@@ -169,11 +225,19 @@ function automatic real tvp_vc0(input integer corner);
         default: tvp_vc0 = 0.0 / 0.0;
     endcase
 endfunction
+function automatic real tvp_vdd0(input integer corner);
+    case (corner)
+        0: tvp_vdd0 = 1.08;
+        1: tvp_vdd0 = 1.2;
+        2: tvp_vdd0 = 1.32;
+        default: tvp_vdd0 = 0.0 / 0.0;
+    endcase
+endfunction
 function automatic real tvp_vsg0(input integer corner);
     case (corner)
-        0: tvp_vsg0 = 0.2264897695;
-        1: tvp_vsg0 = 0.1789595413;
-        2: tvp_vsg0 = 0.1302475805;
+        0: tvp_vsg0 = 0.2264977652;
+        1: tvp_vsg0 = 0.178966679;
+        2: tvp_vsg0 = 0.1302386767;
         default: tvp_vsg0 = 0.0 / 0.0;
     endcase
 endfunction
@@ -187,10 +251,18 @@ function automatic real tvp_xt_b(input integer corner);
 endfunction
 function automatic real tvp_xt_ch(input integer corner);
     case (corner)
-        0: tvp_xt_ch = 14.29573621;
-        1: tvp_xt_ch = 10.80870189;
+        0: tvp_xt_ch = 14.29449599;
+        1: tvp_xt_ch = 10.80922341;
         2: tvp_xt_ch = 10.1813105;
         default: tvp_xt_ch = 0.0 / 0.0;
+    endcase
+endfunction
+function automatic real tvp_xt_cl(input integer corner);
+    case (corner)
+        0: tvp_xt_cl = 5.967615714;
+        1: tvp_xt_cl = 5.829403146;
+        2: tvp_xt_cl = 5.351522401;
+        default: tvp_xt_cl = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_xt_q(input integer corner);

@@ -29,7 +29,9 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -37,7 +39,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import T0, BenchError  # noqa: E402
+from bench import T0, BenchError, records, run_ngspice  # noqa: E402
 from map import file_tag, load_params, model_map  # noqa: E402
 
 SEED = 20240613
@@ -48,8 +50,13 @@ RUN_TEMPS = (0.0, 27.0, 85.0)
 YIELD_TEMPS = (0.0, 27.0, 45.0, 65.0, 85.0)
 T_SPEC_MAX = 85.0
 MARGIN_SPEC = 1.25
-CALIB_SIGMA = 0.117  # the calib bench's 30 samples at tt, 27 C (README: mismatch_reads_typical)
-CALIB_MEAN, CALIB_NOMINAL = 0.012, -0.257
+# The npn13G2's collector current at V_BE = 0.7 V, V_CB = 0 (SG13G2 Process Specification, section 3.1): min, target
+# and max in uA. The die-to-die spread is drawn lognormal about the window's log-centre, its 3 sigma at the window's
+# edges: sigma = ln(max / min) / 6. The kit's own cards (hbt_wcs, hbt_typ, hbt_bcs) are simulated here at the same bias.
+HBT_WINDOW_UA = (2.6, 3.8, 5.2)
+HBT_SIGMA_AT = 3.0
+HBT_CARDS = ("hbt_wcs", "hbt_typ", "hbt_bcs")
+HBT_SEED = SEED + 1
 F_29_29_95 = (0.476, 2.101)  # two-sided 95 % range of the ratio of two variances of 30 samples each (F table, 29/29)
 TYPICAL = 1
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,6 +93,73 @@ def read_run(folder: Path) -> dict:
     return {"figs": figs, "seed": seed, "cpu": cpu}
 
 
+def read_calib(folder: Path, n: int) -> dict:
+    """ln r of the calib bench's nominal run and of its n mismatch samples (post.log of each run, 'ln_r = x')."""
+    def one(run: Path) -> float:
+        log = run / "post.log"
+        if not log.is_file():
+            raise BenchError(f"{log} is missing")
+        found = re.findall(r"^ln_r = (\S+)$", log.read_text(), re.M)
+        if len(found) != 1:
+            raise BenchError(f"{log} holds no single ln_r")
+        return float(found[0])
+    if not folder.is_dir():
+        raise BenchError(f"{folder} is not a folder of calib runs")
+    runs = [p for p in folder.iterdir() if p.is_dir()]
+    samples = {int(m.group(2)): p for p in runs if (m := re.match(r"^(.*)_sample_(\d+)$", p.name))}
+    prefixes = {re.match(r"^(.*)_sample_\d+$", p.name).group(1) for p in samples.values()}
+    if sorted(samples) != list(range(1, n + 1)) or len(prefixes) != 1:
+        raise BenchError(f"{folder} holds samples {sorted(samples)} of {sorted(prefixes)}, expected 1 to {n} of one run")
+    nominal = one(folder / prefixes.pop())
+    lnr = np.array([one(samples[i]) for i in range(1, n + 1)])
+    return {"nominal": nominal, "mean": float(lnr.mean()), "sd": float(lnr.std(ddof=1)), "n": n, "dir": folder}
+
+
+HBT_DECK = """* yield: npn13G2 collector current at V_BE = 0.7 V, V_CB = 0, 27 C ({card})
+.lib {lib} {card}
+vb b 0 0.7
+vc c 0 0.7
+xq c b 0 0 npn13G2 selft=0 Nx=1
+.control
+set num_threads=1
+option temp=27
+op
+let ic = -i(vc)
+echo "H ic=$&ic"
+.endc
+.end
+"""
+
+
+def hbt_cards(hdr: Path, work: Path) -> dict[str, float]:
+    """The kit's npn13G2 cards at the process specification's monitor bias: I_C in A for each HBT corner card."""
+    m = re.search(r"^\.lib\s+(\S*cornerHBT\.lib)\s+\S+", hdr.read_text(), re.M)
+    if not m:
+        raise BenchError(f"{hdr} loads no cornerHBT.lib")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(
+        (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+        + "set num_threads=1\n")
+    out = {}
+    for card in HBT_CARDS:
+        deck = work / f"hbt_{card}.sp"
+        deck.write_text(HBT_DECK.format(lib=m.group(1), card=card))
+        rec = records(run_ngspice(deck, work), "H")
+        if len(rec) != 1 or not rec[0]["ic"] > 0:
+            raise BenchError(f"no collector current from {deck}")
+        out[card] = rec[0]["ic"]
+    return out
+
+
+def quad_in(d: np.ndarray, ds: tuple[float, float, float], ys: tuple) -> np.ndarray:
+    """The quadratic through (ds[k], ys[k]) evaluated at d (each ys[k] an array over the draws' shape or a number)."""
+    (x0, x1, x2), (y0, y1, y2) = ds, ys
+    l0 = (d - x1) * (d - x2) / ((x0 - x1) * (x0 - x2))
+    l1 = (d - x0) * (d - x2) / ((x1 - x0) * (x1 - x2))
+    l2 = (d - x0) * (d - x1) / ((x2 - x0) * (x2 - x1))
+    return l0 * y0 + l1 * y1 + l2 * y2
+
+
 def samples_of_config() -> int:
     rows = tomllib.loads(CONFIG.read_text()).get("spec", [])
     counts = {r["samples"] for r in rows if "samples" in r}
@@ -107,6 +181,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--work", type=Path, required=True)
     ap.add_argument("--md", type=Path, required=True)
     ap.add_argument("--csv", type=Path, required=True)
+    ap.add_argument("--calib", type=Path, default=None,
+                    help="signoff's spec/calib folder of a calib mismatch run at tt (tt and tt_sample_N, each with"
+                         " post.log): the whole circuit's ln r, beside the blocks'")
     args = ap.parse_args(argv)
     try:
         return run(args)
@@ -294,6 +371,78 @@ def run(args) -> int:
         rec(f"yield_reads_typical{tag}_0_85c_all", None, whole[shifted][0], "fraction", src_draw + ", every 1 C step")
         rec(f"yield_margin_ge_1p25{tag}_0_85c_all", None, whole[shifted][1], "fraction", src_draw + ", every 1 C step")
 
+    # 5. the HBT's process spread (die to die, the process specification's window) beside the block mismatch: each die
+    # draws a shift d of ln I_C at a fixed V_BE (of the npn's saturation current, lnis0), lognormal about the window's
+    # log-centre with its 3 sigma at the window's edges; the model's curves with sm at d = d_lo, 0 and d_hi (the
+    # window's edges against the kit's typical card) are joined by a quadratic in d at each temperature
+    kit = hbt_cards(args.runs / "tt" / "hdr.spice", args.work / "hbt")
+    i_typ = kit["hbt_typ"]
+    w_lo, w_tgt, w_hi = (x * 1e-6 for x in HBT_WINDOW_UA)
+    d_lo, d_hi, d_tgt = math.log(w_lo / i_typ), math.log(w_hi / i_typ), math.log(w_tgt / i_typ)
+    d_c = 0.5 * (d_lo + d_hi)
+    sig_h = (d_hi - d_lo) / (2 * HBT_SIGMA_AT)
+    for card in HBT_CARDS:
+        rec(f"kit_ic_0p7v_{card}", 27, kit[card] * 1e6, "uA", "the kit's card, npn13G2 Nx = 1, V_BE = 0.7 V, V_CB = 0")
+        rec(f"kit_d_{card}", 27, math.log(kit[card] / i_typ), "ln units", "ln I_C against the typical card")
+    rec("hbt_d_window_min", 27, d_lo, "ln units", "ln(2.6 uA / typical card)")
+    rec("hbt_d_window_max", 27, d_hi, "ln units", "ln(5.2 uA / typical card)")
+    rec("hbt_d_centre", 27, d_c, "ln units", "the window's log-centre against the typical card")
+    rec("hbt_sigma", 27, sig_h, "ln units", "ln(5.2 / 2.6) / 6: 3 sigma at the window's edges")
+    mp_edge = {"min": model_map({**params, "sm": sm, "lnis0": params["lnis0"] + d_lo}, args.work / "tt_sm_hbt_min"),
+               "max": model_map({**params, "sm": sm, "lnis0": params["lnis0"] + d_hi}, args.work / "tt_sm_hbt_max")}
+    ds = (d_lo, 0.0, d_hi)
+    dh = d_c + sig_h * np.random.default_rng(HBT_SEED).standard_normal(DRAWS)
+    edges = {}
+    for k, mp in mp_edge.items():
+        mg = model_margin(mp)
+        for t in (0.0, 85.0):
+            i = int(round(t))
+            edges[(k, t)] = (float(mp[i, 1]), float(mg[i]), int(mp[i, 2] > 0) + 2 * int(mp[i, 3] > 0))
+            rec(f"hbt_{k}_edge_ln_r", t, float(mp[i, 1]), "ln units", src_model + " with sm, the npn at the window's edge")
+            rec(f"hbt_{k}_edge_margin", t, float(mg[i]), "ratio", src_model + " with sm, the npn at the window's edge")
+        sel = mp[:, 0] <= T_SPEC_MAX + 1e-9
+        j = int(np.argmin(np.where(sel, mg, np.inf)))
+        edges[(k, "worst")] = (float(mp[j, 0]), float(mg[j]))
+        rec(f"hbt_{k}_edge_worst_margin", float(mp[j, 0]), float(mg[j]), "ratio",
+            src_model + " with sm, the npn at the window's edge, 0-85 C")
+
+    def draw_hbt(temp: float):
+        i = int(round(temp))
+        s = np.array([interp_t(sig[n], temp) for n in TERMS])
+        d_ia, d_il, d_clo, d_chi, d_slo, d_shi = (z * s).T
+        lnr_c, mlo_c, mhi_c = (quad_in(dh, ds, (mp_edge["min"][i, k], mp_sm[i, k], mp_edge["max"][i, k]))
+                               for k in (1, 2, 3))
+        m_lo = mlo_c + d_ia - d_il + d_clo - d_slo
+        m_hi = mhi_c + d_ia - d_il + d_chi - d_shi
+        return m_lo, m_hi, np.minimum(np.exp(m_lo), np.exp(-m_hi))
+
+    src_hbt = src_draw + f", and the npn's process spread (seed {HBT_SEED}, sigma {sig_h:.4f} in ln I_C)"
+    hbt_rows = []
+    for t in YIELD_TEMPS:
+        m_lo, m_hi, mg = draw_hbt(t)
+        typ = float(np.mean((m_lo > 0) & (m_hi < 0)))
+        m125 = float(np.mean(mg >= MARGIN_SPEC))
+        hbt_rows.append(dict(t=t, typ=typ, m125=m125, fast=int(np.sum((m_lo > 0) & (m_hi > 0))),
+                             slow=int(np.sum((m_lo <= 0) & (m_hi <= 0))), mg_min=float(mg.min())))
+        rec("yield_hbt_reads_typical", t, typ, "fraction", src_hbt)
+        rec("yield_hbt_margin_ge_1p25", t, m125, "fraction", src_hbt)
+    all_typ_h, all_m_h = np.ones(DRAWS, bool), np.ones(DRAWS, bool)
+    for t in range(0, int(T_SPEC_MAX) + 1):
+        m_lo, m_hi, mg = draw_hbt(float(t))
+        all_typ_h &= (m_lo > 0) & (m_hi < 0)
+        all_m_h &= mg >= MARGIN_SPEC
+    whole_h = (float(all_typ_h.mean()), float(all_m_h.mean()))
+    rec("yield_hbt_reads_typical_0_85c_all", None, whole_h[0], "fraction", src_hbt + ", every 1 C step")
+    rec("yield_hbt_margin_ge_1p25_0_85c_all", None, whole_h[1], "fraction", src_hbt + ", every 1 C step")
+    hbt = dict(kit=kit, d_lo=d_lo, d_hi=d_hi, d_tgt=d_tgt, d_c=d_c, sig=sig_h, edges=edges, rows=hbt_rows,
+               whole=whole_h)
+
+    calib = read_calib(args.calib, n_samples) if args.calib is not None else None
+    if calib is not None:
+        rec("calib_ln_r_sigma", 27, calib["sd"], "ln units", f"calib: {calib['dir']}, {n_samples} samples")
+        rec("calib_ln_r_mean", 27, calib["mean"], "ln units", f"calib: {calib['dir']}, {n_samples} samples")
+        rec("calib_ln_r_nominal", 27, calib["nominal"], "ln units", f"calib: {calib['dir']}, the nominal netlist")
+
     # the records
     gen = (f"Generated by model/yield.py (make model-yield) from the runs in {args.runs} and {file_tag(args.params)};"
            " do not edit.")
@@ -306,10 +455,19 @@ def run(args) -> int:
 
     md = write_md(args, gen, n_samples, seeds, cpu_total, stats, sm, sm_netlist, se_ia, ln_ia_model, shift_check,
                   blk_margin, blk_typ, mp_nom, mp_sm, t_worst, t_worst_nom, mg_sm, mg_nom, i_w, i_wn, pairs,
-                  yield_rows, whole, nominal, s_ch)
+                  yield_rows, whole, nominal, s_ch, hbt, calib)
     args.md.write_text(md)
     print(f"yield: sm = {sm:+.4f} (over the nominal netlist {sm_netlist:+.4f}); sigma ln r (blocks, 27 C)"
-          f" {stats[('ln_r', 27.0)]['sd']:.4f} against the calib samples' {CALIB_SIGMA}")
+          f" {stats[('ln_r', 27.0)]['sd']:.4f}"
+          + (f" against the calib samples' {calib['sd']:.4f}" if calib else " (no calib run given)"))
+    for y in hbt_rows:
+        print(f"yield with the npn's process spread at {y['t']:g} C: reads typical {y['typ']:.3f},"
+              f" margin >= 1.25 {y['m125']:.3f}")
+    print(f"yield with the npn's process spread over 0-85 C at every 1 C: typical {whole_h[0]:.3f},"
+          f" margin >= 1.25 {whole_h[1]:.3f}")
+    for (k, t), v in edges.items():
+        if t != "worst":
+            print(f"typical die, npn at the window's {k} edge, {t:g} C: ln r {v[0]:+.3f}, margin {v[1]:.3f}, code {v[2]:02b}")
     for y in yield_rows:
         print(f"yield at {y['t']:g} C{' (' + y['label'] + ')' if y['label'] else ''}: reads typical {y['typ']:.3f},"
               f" margin >= 1.25 {y['m125']:.3f}, codes {y['codes']}")
@@ -321,7 +479,7 @@ def run(args) -> int:
 
 def write_md(args, gen, n, seeds, cpu, stats, sm, sm_netlist, se_ia, ln_ia_model, shift_check, blk_margin, blk_typ,
              mp_nom, mp_sm, t_worst, t_worst_nom, mg_sm, mg_nom, i_w, i_wn, pairs, yrows, whole,
-             nominal, s_ch) -> str:
+             nominal, s_ch, hbt, calib) -> str:
     all_typ, all_m = whole[False]
     L = []
     a = L.append
@@ -336,7 +494,7 @@ def write_md(args, gen, n, seeds, cpu, stats, sm, sm_netlist, se_ia, ln_ia_model
     a("")
     a("## Method")
     a("")
-    a(f"- Runs: `signoff sim model/mismatch.toml blocks -j 3` ran `model/blocks_mm.py` once on the nominal netlist and")
+    a(f"- Runs: `signoff sim model/mismatch.toml blocks` ran `model/blocks_mm.py` once on the nominal netlist and")
     a(f"  once for each of {n} fixed-seed samples at tt, 1.2 V (seeds {min(seeds)} to {max(seeds)}; a run keeps its")
     a("  mismatch at every temperature of its decks). Per run: the replica array's leakage with VDDC forced to 0.8 V")
     a("  (the model's reference supply; checkerboard written while VDDC rises), then operating points of the reference")
@@ -403,16 +561,23 @@ def write_md(args, gen, n, seeds, cpu, stats, sm, sm_netlist, se_ia, ln_ia_model
     a("## Spread of ln r and of the decisions (blocks), beside the whole circuit")
     a("")
     s27 = stats[("ln_r", 27.0)]
-    a(f"- sigma of ln r = ln I_A - ln I_L at 27 C: **{s27['sd']:.4f}** from the blocks, against **{CALIB_SIGMA}** from")
-    a("  the calib bench's 30 whole-circuit samples at tt, 27 C, 1.2 V (row mismatch_reads_typical; extracted mirror and")
-    a(f"  load). Mean of ln r: blocks {s27['mean']:+.4f} (nominal netlist {s27['nom']:+.4f}); calib {CALIB_MEAN:+.3f}"
-      f" (nominal {CALIB_NOMINAL:+.3f}); model with sm {mp_sm[27, 1]:+.4f} (nominal {mp_nom[27, 1]:+.4f}).")
-    ratio = (CALIB_SIGMA / s27["sd"]) ** 2
-    inside = F_29_29_95[0] <= ratio <= F_29_29_95[1]
-    a(f"  The ratio of the two variances, {ratio:.2f}, lies {'inside' if inside else 'outside'} the 95 % range of two"
-      f" 30-sample estimates of one variance ({F_29_29_95[0]} to {F_29_29_95[1]}): the blocks"
-      + (" account for the whole circuit's spread within sampling." if inside
-         else " miss part of the whole circuit's spread."))
+    if calib is None:
+        a(f"- sigma of ln r = ln I_A - ln I_L at 27 C: **{s27['sd']:.4f}** from the blocks. Mean of ln r: blocks"
+          f" {s27['mean']:+.4f} (nominal netlist {s27['nom']:+.4f}); model with sm {mp_sm[27, 1]:+.4f} (nominal"
+          f" {mp_nom[27, 1]:+.4f}). No calib mismatch run was given to this record (`--calib`), so the whole circuit's"
+          " spread is not compared here.")
+    else:
+        a(f"- sigma of ln r = ln I_A - ln I_L at 27 C: **{s27['sd']:.4f}** from the blocks, against"
+          f" **{calib['sd']:.4f}** from the calib bench's {calib['n']} whole-circuit samples at tt, 27 C, 1.2 V (read from")
+        a(f"  the runs in {calib['dir']}; row mismatch_reads_typical; extracted mirror and load). Mean of ln r: blocks"
+          f" {s27['mean']:+.4f} (nominal netlist {s27['nom']:+.4f}); calib {calib['mean']:+.4f} (nominal"
+          f" {calib['nominal']:+.4f}); model with sm {mp_sm[27, 1]:+.4f} (nominal {mp_nom[27, 1]:+.4f}).")
+        ratio = (calib["sd"] / s27["sd"]) ** 2
+        inside = F_29_29_95[0] <= ratio <= F_29_29_95[1]
+        a(f"  The ratio of the two variances, {ratio:.2f}, lies {'inside' if inside else 'outside'} the 95 % range of two"
+          f" 30-sample estimates of one variance ({F_29_29_95[0]} to {F_29_29_95[1]}): the blocks"
+          + (" account for the whole circuit's spread within sampling." if inside
+             else " miss part of the whole circuit's spread."))
     for t in RUN_TEMPS:
         a(f"- {t:g} C: sigma of ln r {stats[('ln_r', t)]['sd']:.4f}, of m_lo {stats[('m_lo', t)]['sd']:.4f}, of m_hi"
           f" {stats[('m_hi', t)]['sd']:.4f}; of ln I_L alone {stats[('ln_il', t)]['sd']:.4f}, of ln I_A"
@@ -444,6 +609,41 @@ def write_md(args, gen, n, seeds, cpu, stats, sm, sm_netlist, se_ia, ln_ia_model
     a(f"typical at every step, {all_m:.3f} keep a margin of 1.25 or more at every step; with the measured shift,"
       f" {whole[True][0]:.3f} and {whole[True][1]:.3f}.")
     a("")
+    a("## The HBT's process spread (draws, model)")
+    a("")
+    k = hbt["kit"]
+    a(f"The process specification's window for the npn13G2's collector current at V_BE = 0.7 V, V_CB = 0 is"
+      f" {HBT_WINDOW_UA[0]} / {HBT_WINDOW_UA[1]} / {HBT_WINDOW_UA[2]} uA min / target / max (SG13G2 Process"
+      " Specification, section 3.1). The kit's cards at that bias (ngspice, 27 C, Nx = 1, run here): "
+      + ", ".join(f"{c} {k[c] * 1e6:.3f} uA" for c in HBT_CARDS) + ".")
+    a(f"Against the typical card the window's edges lie at {hbt['d_lo']:+.3f} and {hbt['d_hi']:+.3f} in ln I_C (the kit's"
+      f" wcs and bcs cards at {math.log(k['hbt_wcs'] / k['hbt_typ']):+.3f} and"
+      f" {math.log(k['hbt_bcs'] / k['hbt_typ']):+.3f}), the target at {hbt['d_tgt']:+.3f}.")
+    a("")
+    a(f"- Drawn: each die's shift of ln I_C at a fixed V_BE (the model's lnis0) is normal about the window's log-centre"
+      f" ({hbt['d_c']:+.4f}) with sigma {hbt['sig']:.4f} = ln({HBT_WINDOW_UA[2]} / {HBT_WINDOW_UA[0]}) / 6: **its 3 sigma"
+      f" lie at the window's edges** (a statement of the window as a 3 sigma range, not a measured distribution).")
+    a(f"  numpy `default_rng({HBT_SEED})`, one draw a die, beside the same {DRAWS} block-mismatch draws as above; the")
+    a("  model's curves with sm at the window's edges and at the typical card are joined by a quadratic in the shift at")
+    a("  each temperature. Only the saturation current moves (beta, the temperature terms and the MOS stay typical).")
+    a("")
+    a("A typical die (tt MOS, its mismatch mean sm, no block mismatch) with its npn at the window's edges (model):")
+    a("")
+    a("| npn at | ln r at 0 C | margin at 0 C | code | ln r at 85 C | margin at 85 C | code | worst margin 0-85 C (at) |")
+    a("|---|---|---|---|---|---|---|---|")
+    for e in ("min", "max"):
+        v0, v85, w = hbt["edges"][(e, 0.0)], hbt["edges"][(e, 85.0)], hbt["edges"][(e, "worst")]
+        a(f"| {e} ({HBT_WINDOW_UA[0 if e == 'min' else 2]} uA) | {v0[0]:+.3f} | {v0[1]:.3f} | {v0[2]:02b} |"
+          f" {v85[0]:+.3f} | {v85[1]:.3f} | {v85[2]:02b} | {w[1]:.3f} ({w[0]:g} C) |")
+    a("")
+    a("| T (C) | reads typical | margin >= 1.25 | read fast / slow | least margin |")
+    a("|---|---|---|---|---|")
+    for y in hbt["rows"]:
+        a(f"| {y['t']:g} | {y['typ']:.3f} | {y['m125']:.3f} | {y['fast']} / {y['slow']} | {y['mg_min']:.3f} |")
+    a("")
+    a(f"Over the whole range (every 1 C step from 0 to 85 C, the same die throughout): {hbt['whole'][0]:.3f} of the dies"
+      f" read typical at every step, {hbt['whole'][1]:.3f} keep a margin of 1.25 or more at every step.")
+    a("")
     a("## What fails")
     a("")
     fails = []
@@ -464,6 +664,16 @@ def write_md(args, gen, n, seeds, cpu, stats, sm, sm_netlist, se_ia, ln_ia_model
                          f" {blk_margin[t].min():.3f}); {n - int(blk_typ[t].sum())} misread.")
     if all_m < 1.0:
         fails.append(f"- Over 0-85 C (draws): {1 - all_m:.3f} of the dies fall below 1.25 at some temperature.")
+    if hbt["whole"][0] < 1.0:
+        fails.append(f"- With the npn's process spread over 0-85 C (draws): {1 - hbt['whole'][0]:.3f} of the dies"
+                     " misread at some temperature.")
+    if hbt["whole"][1] < 1.0:
+        fails.append(f"- With the npn's process spread over 0-85 C (draws): {1 - hbt['whole'][1]:.3f} of the dies fall"
+                     " below 1.25 at some temperature.")
+    for e in ("min", "max"):
+        if hbt["edges"][(e, "worst")][1] < MARGIN_SPEC:
+            fails.append(f"- A typical die with its npn at the window's {e} edge (model): margin"
+                         f" {hbt['edges'][(e, 'worst')][1]:.3f} at {hbt['edges'][(e, 'worst')][0]:g} C.")
     L.extend(fails or ["- Nothing: every draw and every sample reads typical with a margin of 1.25 or more."])
     a("")
     a("## Limits of the method")

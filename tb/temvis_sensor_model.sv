@@ -8,12 +8,14 @@
 //
 //   ln I_ch = lnich0 - ea_ch (1/T - 1/T0) + xt_ch ln(T/T0) + dch0 (T0/T) (V_C - vc0)
 //   ln I_g  = lnig0 + tc_g (T - T0) + d_g (V_C - vc0)
-//   I_A     = I_ch exp(sm (T0/T)^2) + I_g
+//   I_A     = [I_ch exp(sm (T0/T)^2) + I_g] exp(kv_a (VDD - vdd0))
 //   V_SG    = vsg0 + tc_sg (T - T0) + n_sg V_T [ln(I_A / 1 nA) - ln(1 - exp(-V_SG / V_T))],
 //             V_SG = VREF - V_C                                               (1) implicit in V_C
 //   ln I_C  = lnis0 - ea_q (1/T - 1/T0) + xt_q ln(T/T0) + V_BE / (nf V_T)
-//   V_BE    = kdiv VREF - rth I_C / beta(T),  beta(T) = beta0 (T/T0)^xt_b   (2) implicit in V_BE
-//   I_L     = kd0 (1 + kd1 (T - T0)) I_C
+//   V_BE    = V_B0 - rth(T) [I_C / beta(T) + I_cl(T)]                       (2) implicit in V_BE
+//   V_B0    = kdiv VREF + vbo + tc_vb (T - T0),  rth(T) = rth0 (1 + tc_r (T - T0)),
+//   beta(T) = beta0 (T/T0)^xt_b,  ln I_cl = lncl0 - ea_cl (1/T - 1/T0) + xt_cl ln(T/T0)
+//   I_L     = kd0 (1 + kd1 (T - T0)) I_C exp(kv_l (VDD - vdd0))
 //   ln r    = ln I_A - ln I_L
 //   m_lo    = ln r + ln(k_clo / k_slo) - ln(1 - exp(-V_SG / V_T))
 //   m_hi    = ln r + ln(k_chi / k_shi) - ln(1 - exp(-V_SG / V_T))
@@ -70,7 +72,7 @@ module temvis_sensor_model #(
     input  integer corner,   // 0 = ss, 1 = tt, 2 = ff
     input  real    temp_c,   // die temperature, C
     input  real    vref,     // reference, V (0 = missing)
-    input  real    vdd,      // logic supply, V (only the VREF check sees it)
+    input  real    vdd,      // logic supply, V (the VREF check and the supply terms kv_a, kv_l)
     input  real    sm,       // mismatch mean of ln I_A at T0 (0 = nominal)
     output reg     cmp_lo,   // LO comparator's latch
     output reg     cmp_hi,   // HI comparator's latch
@@ -93,13 +95,14 @@ module temvis_sensor_model #(
         vt_of = P_K * T / P_Q;
     endfunction
 
-    // array leakage at supply v_c
+    // array leakage at supply v_c (and the logic supply vdd)
     function automatic real ia_of(input integer c, input real T, input real v_c, input real sm_in);
         real lnich, lnig;
         lnich = tvp_lnich0(c) - tvp_ea_ch(c) * (1.0 / T - 1.0 / T0) + tvp_xt_ch(c) * $ln(T / T0)
                 + tvp_dch0(c) * (T0 / T) * (v_c - tvp_vc0(c));
         lnig  = tvp_lnig0(c) + tvp_tc_g(c) * (T - T0) + tvp_d_g(c) * (v_c - tvp_vc0(c));
-        ia_of = $exp(lnich) * $exp(sm_in * (T0 / T) * (T0 / T)) + $exp(lnig);
+        ia_of = ($exp(lnich) * $exp(sm_in * (T0 / T) * (T0 / T)) + $exp(lnig))
+                * $exp(tvp_kv_a(c) * (vdd - tvp_vdd0(c)));
     endfunction
 
     // ln(1 - exp(-V_SG / V_T)): the mirror diode's unsaturated deficit (V_SG floored at 1 uV, as in the .va)
@@ -126,11 +129,18 @@ module temvis_sensor_model #(
         ic_of = $exp(lnic);
     endfunction
 
-    // residual of (2): V_BE - (kdiv VREF - rth I_C / beta), rising with V_BE
+    // the unloaded divider's V_B0
+    function automatic real vb0_of(input integer c, input real T, input real v_ref);
+        vb0_of = tvp_kdiv(c) * v_ref + tvp_vbo(c) + tvp_tc_vb(c) * (T - T0);
+    endfunction
+
+    // residual of (2): V_BE - (V_B0 - rth (I_C / beta + I_cl)), rising with V_BE
     function automatic real res_vbe(input integer c, input real T, input real v_ref, input real v_be);
-        real beta;
+        real beta, icl, rth;
         beta    = tvp_beta0(c) * $pow(T / T0, tvp_xt_b(c));
-        res_vbe = v_be - (tvp_kdiv(c) * v_ref - tvp_rth(c) * ic_of(c, T, v_be) / beta);
+        icl     = $exp(tvp_lncl0(c) - tvp_ea_cl(c) * (1.0 / T - 1.0 / T0) + tvp_xt_cl(c) * $ln(T / T0));
+        rth     = tvp_rth0(c) * (1.0 + tvp_tc_r(c) * (T - T0));
+        res_vbe = v_be - (vb0_of(c, T, v_ref) - rth * (ic_of(c, T, v_be) / beta + icl));
     endfunction
 
     // a real that is not a number fails every comparison
@@ -161,9 +171,9 @@ module temvis_sensor_model #(
         f_mid = res_vc(c, T, vref, vc, sm);
         ok_vc = ok_vc && finite(f_mid) && (f_mid < RES_TOL) && (f_mid > -RES_TOL);
 
-        // (2): V_BE between 0 (I_C negligible: residual -kdiv VREF) and
-        // kdiv VREF (residual +rth I_C / beta).
-        lo = 0.0; hi = tvp_kdiv(c) * vref;
+        // (2): V_BE between 0 (I_C negligible: residual about -V_B0) and
+        // V_B0 (residual +rth (I_C / beta + I_cl)).
+        lo = 0.0; hi = vb0_of(c, T, vref);
         f_lo = res_vbe(c, T, vref, lo); f_hi = res_vbe(c, T, vref, hi);
         ok_vbe = finite(f_lo) && finite(f_hi) && f_lo < 0.0 && f_hi > 0.0;
         for (i = 0; i < N_BISECT; i = i + 1) begin
@@ -177,7 +187,7 @@ module temvis_sensor_model #(
 
         ia   = ia_of(c, T, vc, sm);
         ic   = ic_of(c, T, vbe);
-        il   = tvp_kd0(c) * (1.0 + tvp_kd1(c) * (T - T0)) * ic;
+        il   = tvp_kd0(c) * (1.0 + tvp_kd1(c) * (T - T0)) * ic * $exp(tvp_kv_l(c) * (vdd - tvp_vdd0(c)));
         lnr  = $ln(ia) - $ln(il);
         m_lo = lnr + $ln(tvp_k_clo(c) / tvp_k_slo(c)) - unsat_of(T, vref - vc);
         m_hi = lnr + $ln(tvp_k_chi(c) / tvp_k_shi(c)) - unsat_of(T, vref - vc);
