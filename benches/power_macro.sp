@@ -13,6 +13,8 @@
 * Prints (currents of VDD and VREF together, positive into the macro):
 *   i_cal_macro_ua      average from reset release (RST_N pin at VDD/2) to DONE at VDD/2
 *   i_standby_macro_na  average once gated, from 100 us after DONE to the end (2.02 ms), clock running
+*   i_sb_first_na, i_sb_last_na  the same over the first and the last half of that window: tools/power_sum.py
+*                       fails the sum when they differ (the gated state has not settled)
 *   i_vref_gated_na     VREF's part of it (D1)
 *   i_pre_strobe_ua     average from reset release to the first strobe (D8: no latch crowbar)
 *   t_rst_us, t_en_us, t_done_us, t_done_ms (RST_N to DONE), code_end, err_end: part (b) takes t_rst_us and t_done_us
@@ -85,6 +87,9 @@ meas tran i_cal avg itot from=$&t_rst to=$&t_done
 meas tran i_pre avg itot from=$&t_rst to=$&t_stb
 meas tran i_sb avg itot from=$&t_sb to=2.02m
 meas tran ir_sb avg iref from=$&t_sb to=2.02m
+let t_sbm = (t_sb + 2.02m) / 2
+meas tran i_sb1 avg itot from=$&t_sb to=$&t_sbm
+meas tran i_sb2 avg itot from=$&t_sbm to=2.02m
 meas tran v_c1 find v(code1) at=2.01m
 meas tran v_c0 find v(code0) at=2.01m
 meas tran v_er find v(err) at=2.01m
@@ -92,13 +97,15 @@ let i_cal_macro_ua = i_cal * 1e6
 let i_pre_strobe_ua = i_pre * 1e6
 let i_standby_macro_na = i_sb * 1e9
 let i_vref_gated_na = ir_sb * 1e9
+let i_sb_first_na = i_sb1 * 1e9
+let i_sb_last_na = i_sb2 * 1e9
 let t_rst_us = t_rst * 1e6
 let t_en_us = t_en * 1e6
 let t_done_us = t_done * 1e6
 let t_done_ms = (t_done - t_rst) * 1e3
 let code_end = 2 * (v_c1 gt vhalf) + (v_c0 gt vhalf)
 let err_end = v_er gt vhalf
-print i_cal_macro_ua i_standby_macro_na i_vref_gated_na i_pre_strobe_ua t_rst_us t_en_us t_done_us t_done_ms code_end err_end
+print i_cal_macro_ua i_standby_macro_na i_sb_first_na i_sb_last_na i_vref_gated_na i_pre_strobe_ua t_rst_us t_en_us t_done_us t_done_ms code_end err_end
 write power_macro.raw
 .endc
 .end

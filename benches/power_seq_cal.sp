@@ -28,9 +28,14 @@
 * Convergence and accuracy aids (stated): the clock is a repeated PWL whose edge points (every 0.5 ns) are
 * breakpoints, so no step spans an edge; with a PULSE clock ngspice stopped at clock edges with the header on VDDT
 * (doc/failures.md F11). Largest step 10 ns: with 1 us the timer's flip-flops flipped between clock edges (F13); with
-* 100 ns ngspice stopped at the clock edge at 25 us ('timestep too small' on VDDT, with or without the rail's 1 Ohm);
+* 100 ns ngspice stopped at the clock edge at 25 us ('timestep too small' on VDDT, with or without a rail's 1 Ohm);
 * with 20 ns the mapped netlist ran through (108.1 nA) but the routed one stopped at the clock edge at 65 us on the
 * header's node, also with cshunt = 1 fF; 15 ns stopped at 25 us, 20 ns with reltol 1e-3 at 10 us (F23).
+* With the root clock gate (R9) the routed netlist stopped at 30.00028 us, the falling clock edge that releases the
+* timer's reset, 'timestep too small' on the header's node, at a largest step of 10 ns and of 5 ns alike, while 1 Ohm
+* of rail stood between the header's drain (with the rail's 50 fF) and the cells; with the 50 fF on the cells' rail
+* and no resistor, as in temvis_core, it runs through, and moving the 50 fF behind the 1 Ohm gave the same count
+* current to 3e-5 (doc/failures.md F29).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header (models, corner, temperature, .param vdd) and
 * the cells (kit standard cells) that the command bench lists, and the sequencer's netlist (POWER_SEQ_NETLIST).
 
@@ -38,11 +43,11 @@
 vvdd vdd 0 {vdd}
 vld vld 0 {vdd}
 
-* Timer header as temvis_core's xmpt (sg13_lv PMOS 4/0.13, off while SLEEP = 1) with its 50 fF of timer rail, and
-* 1 Ohm of that rail to the timer's cells (the layout has it; tb/seq_cells_sleep.sp needed it at clock edges)
-xmpt vddt_h sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-cw_vddt vddt_h 0 50f
-rrail vddt_h vddt 1
+* Timer header as temvis_core's xmpt (sg13_lv PMOS 4/0.13, off while SLEEP = 1) with its 50 fF of timer rail on the
+* timer's cells' rail, as temvis_core has it (the 1 Ohm of rail that stood between them, 50 fs with the 50 fF, stopped
+* ngspice at the root clock gate's edge, doc/failures.md F29)
+xmpt vddt sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+cw_vddt vddt 0 50f
 
 * Clock: rising edges (5 ns, points every 0.5 ns) at 5 us + k x 10 us, falling at 10 us + k x 10 us
 vclk clks 0 pwl(0 0 5u 0 5.0005u {0.1*vdd} 5.001u {0.2*vdd} 5.0015u {0.3*vdd} 5.002u {0.4*vdd} 5.0025u {0.5*vdd}

@@ -14,23 +14,25 @@
 * so this part reads about 0.14 nA high.
 * Window: four whole clock cycles from 40 us after DONE (VDDT has decayed to where the header's leakage feeds the
 * unpowered timer: at tt, 27 C, with the Yosys-mapped netlist, a window from 50 to 110 us after DONE read 5.613 nA over
-* its first two cycles and 5.619 nA over its last two). The routed netlist reads more (13.05 nA at tt, 27 C): the
-* flow's clock tree of temvis_aon sits on CLK ahead of the clock gate and keeps switching after DONE (F23). Prints i_seq_gated_na (average VDD current, header included), i_first_na and
-* i_last_na (the window's first and last two cycles: settled if they agree), vddt_end_v, and seq_ok = 1 when DONE,
-* ERR and CODE 01 hold at the end and EN, RLS, WR, STB stay low after DONE.
-* Convergence and accuracy aids as benches/power_seq_cal.sp: PWL clock with its edge points as breakpoints, 1 Ohm of
-* timer rail, largest step 20 ns (doc/failures.md F11, F13; the routed netlist runs through with it here).
+* its first two cycles and 5.619 nA over its last two). The routed netlist read more (13.05 nA at tt, 27 C) while the
+* flow's clock tree of temvis_aon sat on CLK ahead of an OR clock gate and kept switching after DONE (F23); with the
+* kit's latch-based gate at the root (R9) only the gate's CLK pin sees the clock after DONE. Prints i_seq_gated_na
+* (average VDD current, header included), i_first_na and i_last_na (the window's first and last two cycles:
+* tools/power_sum.py fails the sum when they disagree), vddt_end_v, and seq_ok = 1 when DONE, ERR and CODE 01 hold at
+* the end and EN, RLS, WR, STB stay low after DONE.
+* Convergence and accuracy aids as benches/power_seq_cal.sp: PWL clock with its edge points as breakpoints, largest
+* step 20 ns (doc/failures.md F11, F13, F29).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header and the cells.
 
 * Supplies: VDD for the always-on cells and, through the header, the timer; the loads' own supply
 vvdd vdd 0 {vdd}
 vld vld 0 {vdd}
 
-* Timer header as temvis_core's xmpt (sg13_lv PMOS 4/0.13, off while SLEEP = 1) with its 50 fF of timer rail, and
-* 1 Ohm of that rail to the timer's cells (the layout has it; tb/seq_cells_sleep.sp needed it at clock edges)
-xmpt vddt_h sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-cw_vddt vddt_h 0 50f
-rrail vddt_h vddt 1
+* Timer header as temvis_core's xmpt (sg13_lv PMOS 4/0.13, off while SLEEP = 1) with its 50 fF of timer rail on the
+* timer's cells' rail, as temvis_core has it (the 1 Ohm of rail that stood between them, 50 fs with the 50 fF, stopped
+* ngspice at the root clock gate's edge, doc/failures.md F29)
+xmpt vddt sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+cw_vddt vddt 0 50f
 
 * Clock: rising edges (5 ns, points every 0.5 ns) at 5 us + k x 10 us, falling at 10 us + k x 10 us
 vclk clks 0 pwl(0 0 5u 0 5.0005u {0.1*vdd} 5.001u {0.2*vdd} 5.0015u {0.3*vdd} 5.002u {0.4*vdd} 5.0025u {0.5*vdd}
@@ -71,7 +73,12 @@ cwdn done 0 20f
 
 .save v(vdd) v(rst_n) v(en) v(wr) v(rls) v(stb) v(err) v(done) v(code1) v(code0) v(vddt) i(vvdd)
 
+* Tighter absolute tolerances than the sign-off header's defaults (abstol 1e-12 A, vntol 1e-6 V): with them ngspice
+* stopped at 30.00028 us, the falling edge that releases the timer's reset ('timestep too small' on VDDT) with the
+* routed netlist of the root clock gate; with these it runs through. In the calibration part, which runs through
+* either way, they leave i_count and q_start as they were to 2e-5 (doc/failures.md F29).
 .control
+option abstol=1e-14 vntol=1e-7
 tran 0.5u 147u 0 20n
 rusage time
 let vhalf = 0.5 * v(vdd)[0]
@@ -89,7 +96,9 @@ meas tran v_en max v(en) from=$&t_done to=$&t_w1
 meas tran v_rls max v(rls) from=$&t_done to=$&t_w1
 meas tran v_wr max v(wr) from=$&t_done to=$&t_w1
 meas tran v_stb max v(stb) from=$&t_done to=$&t_w1
-meas tran v_dn min v(done) from=$&t_done to=$&t_w1
+* DONE must hold from 1 us after its crossing (from the crossing itself, the window can take the point before it)
+let t_dh = t_done + 1u
+meas tran v_dn min v(done) from=$&t_dh to=$&t_w1
 meas tran v_er find v(err) at=$&t_w1
 meas tran v_c1 find v(code1) at=$&t_w1
 meas tran v_c0 find v(code0) at=$&t_w1

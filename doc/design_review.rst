@@ -4,7 +4,8 @@ TEMVIS design review
 The plan (architecture, blocks, budgets) was reviewed before any design work by reviewers who had no part in it, each
 hunting one kind of failure by reading and hand calculation: ordinary operation; limits, errors and mode changes;
 budgets. A second review of the plan added cases R1-R3; a review of the first circuit as built added R4-R7 and the
-simulation findings S1-S3. Each row keeps the failing case, its severity, the fix as
+simulation findings S1-S3; a review of the built macro (after the model, the logic bench, the flow and the
+datasheet) added R8-R15 and S4. Each row keeps the failing case, its severity, the fix as
 built in this design (or the reason for none), and the test or run that covers it. A run named "pending" is not
 built yet; its row stands in ``signoff/pending``.
 
@@ -168,3 +169,96 @@ built yet; its row stands in ``signoff/pending``.
      - calib: ``set xtrtol=7``, reltol 1e-3, a 2 us largest step; vrefmiss runs to 100 us only.
      - The CPU budget in README: the sum of ngspice's analysis times over ``.ci/run``.
 
+   * - R8
+     - serious
+     - The specification's code row holds "schematic and with the extracted core", but CI ran only the extracted core,
+       and calib and the model bench read I_A by the extracted mirror's device numbers (X0, X4): a schematic run
+       voided, and a change of the layout script's order would have probed a copy without a word.
+     - ``temvis_sensor``: 0 V ammeters in series with the array's supply (``vam_ia``) and with the reference's output
+       into the tracking load (``vam_il``); calib and the model bench read them, in every view. An ammeter in a
+       supply line also carries the displacement current that the strobe's edge couples into the array's supply
+       (I_A read -0.5 uA for a few ns at tt, 27 C), so calib reads both 1 us before the strobe's crossing
+       (``tools/timing.py --read-before``, tested).
+     - Own row ``code_matches_corner_schematic`` (``signoff/temvis_schematic.toml``: calib with every block from its
+       schematic, no layout key, at the 12 points of ``code_matches_corner``), in CI.
+   * - R9
+     - serious
+     - After DONE the raw clock still drove the clock tree: gclk = clk OR done_q sat after five clock-tree buffers that
+       kept switching (13.05 of the 15.39 nA of standby on the routed netlist), and OpenSTA timed no gating check on
+       the OR.
+     - ``temvis_aon``: the kit's latch-based gate ``sg13g2_lgcp_1`` at the root, GATE = ~done_q, placed by name under
+       SYNTHESIS (a latch and an AND in simulation); every always-on flop and the timer after it. The flow now puts
+       no clock-tree buffer ahead of it (CLK reaches the gate alone). The gate's own clock inverters still switch with
+       CLK after DONE: with the Yosys netlist the sequencer's standby share rose from 5.61 to 8.26 nA. The power
+       bench's decks stopped at the edge that releases the timer until the timer rail's 1 Ohm aid was removed
+       (doc/failures.md F29).
+     - Own rows ``flow_clock_gate_setup`` and ``flow_clock_gate_hold`` (flow bench: GATE against CLK of the lgcp, slow
+       and fast corners; the flow fails when it finds no gate or no timed path at GATE); ``standby_current`` and
+       ``calibration_current`` on the routed netlist (power bench).
+   * - R10
+     - serious
+     - ``model_params_current`` compared only ln r, which holds none of the copies' or sinks' ratios: a tracking-load
+       change that moves the LO sink by 10 % left the row at 0.
+     - ``params_drift`` is the worst of ln r, m_lo and m_hi (ln r with each copy-to-sink ratio) over 0 to 100 C.
+     - ``model_params_current``; the planted layout slip ``tests/faults/trackload_lo_unit_wide.patch`` (the LO sink's
+       unit drawn at w = 2.2 um) reads 0.108 at tt, where ln r alone moves by 4e-6.
+   * - R11
+     - serious
+     - The model had no supply term and never fitted or checked its VREF slope; its base-sag resistance (138 to
+       184 kOhm) lumped the top switch's and the V_B clamp's temperature effects and stood against the resistor
+       corners' order.
+     - The divider's terms from their own block points: the unloaded V_B at VREF and VREF -/+ 10 mV (a copy of iref
+       whose base and clamp are fed from copies of V_B), the base and clamp currents by 0 V ammeters, the clamp's
+       leakage fitted over temperature, rth(T) from V_B0 - V_B (123 / 99 / 74 kOhm at ss / tt / ff); supply terms
+       from block points at 1.08 and 1.32 V (at most 1.3e-4 per volt).
+     - Own rows ``model_vref_slope`` (the model's d(ln r)/d(VREF) within 10 % of the held core's, tt, 0/45/85 C) and
+       ``model_agreement_supply`` (the model against the core at the other end of the supply range, 0 and 85 C).
+   * - R12
+     - serious
+     - The 1000-draw yield drew mismatch about the typical HBT only, and the kit's HBT corners span less than the
+       process specification's window for the npn13G2 (2.6 / 3.8 / 5.2 uA at V_BE = 0.7 V; the cards give 2.73 /
+       3.69 / 4.65 uA); the yield's calib figures were typed in.
+     - ``make model-yield`` simulates the cards at the window's bias and draws the npn's own process spread (3 sigma
+       at the window's edges) beside the block mismatch; it prints the classification and 1.25-margin yields from 0 to
+       85 C and what a typical die at each edge reads; calib figures come from a calib run's folder (``--calib``). The
+       datasheet states the window and the mixed corners sf and fs.
+     - ``doc/model_yield.md`` (generated, recorded).
+   * - R13
+     - moderate
+     - The two binding supply-current figures came from an awk sum with no test; its settling check was printed, not
+       enforced; the pending reason of ``calib_clock`` was untrue; the whole-circuit reference used the unrouted
+       netlist over 120 us only.
+     - ``tools/power_sum.py`` (fails on a missing log or key, an unparsed value, parts whose reset or EN times differ,
+       a standby part whose first and last cycles differ by more than 2 % or 0.05 nA, a wrong code), its tests in
+       ``tests/test_power_sum.py``; the parts run one after another; ``calib_clock`` and ``power_whole_circuit``
+       restated; ``make power-whole-gated`` runs the whole circuit with the routed netlist into its gated state.
+     - ``calibration_current``, ``standby_current``; pytest; the gated whole-circuit run recorded in README.
+   * - R14
+     - moderate
+     - The header's switches MPH (2/0.13) and MPHV (0.5/0.13) held their gates at VDD = 1.08 V against VREF = 1.0 V
+       while gated: 1.50 nA together at ff, 85 C, 1.08 V, beyond the reference's 1 nA share.
+     - MPH 4/0.5 and MPHV 1/0.5 (0.207 nA together there; MPH's on-drop 2.2 mV at the largest current, VDDC 1.1 mV
+       lower); the iref bench carries the header on the same VREF pin (doc/failures.md F25).
+     - ``iref_gated_current`` and ``iref_gated_current_low_supply`` (reference and header together; 0.81 nA at ff,
+       85 C, 1.08 V).
+   * - R15
+     - moderate
+     - trackload_tb fed NG from a typed-in I_L(T) fit; the iref bench took the sag against the design ratio; the hold
+       at VH sits off VCMP at 85 C and the decision was run only at 0 C; VREF_OK was sampled once, so a reference lost
+       during the 1.7 ms wait was not flagged; in calib at ff, 85 C the held sense nodes sit at 0.86 V, not at VH.
+     - trackload_tb driven by the real iref cell (ff: 0.144 became 0.088); the sag against an unloaded copy of the
+       divider as simulated (F26); VREF_OK sampled again at the vote (cycle 176: ERR, CODE 01); the hold kept as it
+       is at ff, 85 C with its reason and its current (F27: each node is already on its right side; holding 0.5 uA
+       within 30 mV would need a string of about 5 uA). The tracking load's cascodes against their share of the LO
+       sink's mismatch are part of the second attempt on F16 (not in this change).
+     - ``trackload_sink_ratio`` (signoff/trackload.toml), ``iref_base_sag``, own row ``decide_free_node_hot`` (tt,
+       85 C), two logic-bench cases (VREF lost and VREF sagged to 0.55 V at 1 ms, each followed by a calibration).
+   * - S4
+     - serious
+     - CI on a two-core machine: a fresh clone's ``.ci/run`` held to two cores was green in 93 minutes against CI's
+       120, and R8's schematic row adds about 9 minutes there.
+     - The power bench's three parts run one after another instead of three at once in one sign-off slot; the
+       model rows whose figure does not depend on the run's temperature (``decision_margin_model_map``,
+       ``model_params_current``) read its 85 C runs only, so each model fault costs three runs, not six; the routed
+       sequencer's calibration part takes about 425 CPU-s against 985 (F29).
+     - The two-core ``.ci/run`` on a fresh clone, recorded in README (wall time and analysis time).

@@ -19,6 +19,12 @@
 #                        path delay): each macro and the joined, both corners
 #   hold_slack_ns        worst hold-type slack (hold, removal, gating, ports):
 #                        each macro and the joined, both corners
+#   clock_gate_setup_slack_ns, clock_gate_hold_slack_ns
+#                        setup and hold slack of the root clock gate's
+#                        enable (GATE of the kit's sg13g2_lgcp_1 against the
+#                        rising edge of CLK), temvis_aon alone and joined,
+#                        both corners; a session that finds not exactly one
+#                        gate, or no timed path at its GATE pin, fails
 #   route_violations     the detailed router's DRC errors left after its last
 #                        iteration plus the nets that break the antenna rule,
 #                        both macros summed (ORFS metrics 5_2_route.json)
@@ -26,18 +32,25 @@
 # and2 isolation gate and nothing else. Any failed step, check or unread
 # figure exits non-zero. At most two threads: each macro's flow on one.
 #
-# Last run (make -s flow, 8-core machine shared with other jobs):
+# Last run (make -s flow, 8-core machine shared with other jobs), with the
+# root clock gate:
 #   electrical_violations = 0
-#   joint_hold_slack_ns = 0.139  (u_timer code[1] onto itself, fast corner)
-#   removal_slack_ns = 5000.091  (rst_sync_n into the timer, fast corner)
-#   setup_slack_ns = 999.516     (temvis_aon t_en -> en, both 2,000 ns port
+#   joint_hold_slack_ns = 0.133  (fast corner)
+#   removal_slack_ns = 5000.173  (rst_sync_n into the timer, fast corner)
+#   setup_slack_ns = 999.522     (temvis_aon, a port path: both 2,000 ns port
 #                                 budgets in one half period)
-#   hold_slack_ns = 0.139        (the same path as the joint figure; the timer
+#   hold_slack_ns = 0.133        (the same path as the joint figure; the timer
 #                                 alone gives it too)
+#   clock_gate_setup_slack_ns = 9998.864  (slow corner: GATE has the whole
+#                                 period, from the rising edge that sets
+#                                 done_q to the next)
+#   clock_gate_hold_slack_ns = 0.248      (fast corner: done_q, clocked after
+#                                 the gate, through its inverter to GATE)
 #   route_violations = 0
-# CPU time of that run (/usr/bin/time): 200 s user + 43 s system, 140 s wall.
-# Dies: temvis_aon 41.4 x 41.4 um, temvis_timer 64.7 x 64.7 um, both about
-# 70 % full after the flow's buffers.
+# CPU time of that run (bash time): 116 s user + 36 s system, 84 s wall.
+# temvis_aon's clock tree now lies wholly after the gate: CLK reaches only
+# the gate's CLK pin; after it, two inverters for the falling-edge
+# synchroniser and the output buffer of gclk (no tree buffer: 7 sinks).
 set -euo pipefail
 export TMPDIR=/tmp TERM=xterm
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow} PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -109,7 +122,14 @@ run_sta() {  # corner top verilog spef
     grep -Eq "^slack $k -?[0-9]+\.[0-9]+$" "$sta_dir/$3_$1.log" || fail "no $k slack from $3 at $1"
   done
   grep -Eq "^violations electrical [0-9]+$" "$sta_dir/$3_$1.log" || fail "no electrical check from $3 at $1"
-  sed -n "s/^slack \([a-z]*\) \(.*\)$/$1 $3 \1 \2/p" "$sta_dir/$3_$1.log" >>"$sta_dir/slacks.txt"
+  # the root clock gate (temvis_aon alone and joined): one gate, its setup and hold at GATE
+  if [ "$3" != temvis_timer ]; then
+    grep -Eq "^clock_gates 1$" "$sta_dir/$3_$1.log" || fail "not one root clock gate (sg13g2_lgcp) in $3 at $1"
+    for k in gate_setup gate_hold; do
+      grep -Eq "^slack $k -?[0-9]+\.[0-9]+$" "$sta_dir/$3_$1.log" || fail "no $k slack (no timed path to the clock gate) from $3 at $1"
+    done
+  fi
+  sed -n "s/^slack \([a-z_]*\) \(.*\)$/$1 $3 \1 \2/p" "$sta_dir/$3_$1.log" >>"$sta_dir/slacks.txt"
   electrical=$((electrical + $(sed -n 's/^violations electrical //p' "$sta_dir/$3_$1.log")))
 }
 electrical=0
@@ -137,11 +157,19 @@ awk -v v="$violations" -v e="$electrical" '
     for (k in s) { split(k, p, " ")
       if (p[2] == "setup" || p[2] == "recovery") setup = (setup == "") ? s[k] : lo(setup, s[k])
       if (p[2] == "hold" || p[2] == "removal") hold = (hold == "") ? s[k] : lo(hold, s[k]) }
+    gs = ""; gh = ""
+    for (k in s) { split(k, p, " ")
+      if (p[2] == "gate_setup") gs = (gs == "") ? s[k] : lo(gs, s[k])
+      if (p[2] == "gate_hold") gh = (gh == "") ? s[k] : lo(gh, s[k]) }
     if (!("temvis_seq hold" in s) || !("temvis_seq removal" in s) || setup == "" || hold == "") exit 1
+    if (!("temvis_aon gate_setup" in s) || !("temvis_seq gate_setup" in s) || \
+        !("temvis_aon gate_hold" in s) || !("temvis_seq gate_hold" in s)) exit 1
     printf "electrical_violations = %d\n", e
     printf "joint_hold_slack_ns = %.3f\n", s["temvis_seq hold"]
     printf "removal_slack_ns = %.3f\n", s["temvis_seq removal"]
     printf "setup_slack_ns = %.3f\n", setup
     printf "hold_slack_ns = %.3f\n", hold
+    printf "clock_gate_setup_slack_ns = %.3f\n", gs
+    printf "clock_gate_hold_slack_ns = %.3f\n", gh
     printf "route_violations = %d\n", v
   }' "$sta_dir/slacks.txt" || fail "slacks could not be read from $sta_dir/slacks.txt"

@@ -11,9 +11,14 @@
 #   STA_REPORT   file for the worst paths
 # Prints "slack KIND NS" for setup, hold, recovery and removal: the worst
 # over all path ends of that kind (setup takes output and path-delay ends
-# too, hold the output ends; the gating checks on the clock's OR gate count
-# as setup and hold); "violations electrical N", the pins past a slew,
-# capacitance or fanout limit; for temvis_aon, how each timer output enters.
+# too, hold the output ends; the checks of the root clock gate count as setup
+# and hold); "violations electrical N", the pins past a slew, capacitance or
+# fanout limit; for temvis_aon, how each timer output enters; for temvis_aon
+# and temvis_seq, "slack gate_setup NS" and "slack gate_hold NS": the worst
+# setup and hold slack at the GATE pin of the root clock gate (the kit's
+# sg13g2_lgcp_1, whose latch takes GATE against the rising edge of CLK), and
+# "clock_gates N", how many such gates the netlist holds. A netlist with no
+# gate, or a gate with no timed path at its GATE pin, prints no gate slack.
 
 read_liberty $::env(STA_LIB)
 foreach file $::env(STA_VERILOG) { read_verilog $file }
@@ -78,6 +83,39 @@ foreach {kind delay roles} {
 } {
   set slack [worst $delay $roles]
   if {$slack ne ""} { puts [format "slack %s %.4f" $kind $slack] }
+}
+
+# Root clock gate: the kit's sg13g2_lgcp_1 (any instance name: the flow may
+# rename it), setup and hold of its latch at GATE against CLK, worst over the
+# path ends at that pin. None found, or no path end at GATE: no line printed.
+proc gate_pin {cell} {
+  foreach pin [get_pins -of_objects $cell] {
+    if {[get_property $pin lib_pin_name] eq "GATE"} { return $pin }
+  }
+  return {}
+}
+if {$::env(STA_TOP) ne "temvis_timer"} {
+  set gates {}
+  foreach cell [get_cells -hierarchical *] {
+    if {[string match sg13g2_lgcp_* [get_property $cell ref_name]]} { lappend gates $cell }
+  }
+  puts "clock_gates [llength $gates]"
+  foreach {kind delay} {gate_setup max gate_hold min} {
+    set found {}
+    foreach cell $gates {
+      set pin [gate_pin $cell]
+      foreach end [find_timing_paths -to $pin -path_delay $delay -group_path_count 10 -endpoint_path_count 10] {
+        if {![$end is_check]} continue
+        set slack [get_property $end slack]
+        if {$found eq "" || $slack < $found} { set found $slack }
+      }
+    }
+    if {$found ne ""} { puts [format "slack %s %.4f" $kind $found] }
+  }
+  if {[llength $gates]} {
+    report_checks -to [gate_pin [lindex $gates 0]] -path_delay min_max \
+      -fields {slew capacitance} -digits 3 >> $::env(STA_REPORT)
+  }
 }
 
 # temvis_aon: each timer output must reach the logic through one input of its

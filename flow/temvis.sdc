@@ -2,12 +2,13 @@
 # its own macro, and of the two joined as temvis_seq (rtl/temvis_seq.sv) for
 # the STA across them. Units are the Liberty's: ns, pF.
 #
-# One clock, 100 kHz. Inside temvis_aon it passes the OR gate gclk = clk |
-# done_q and leaves as port gclk, which clocks the timer. No generated clock
-# is needed: the OR is a combinational gate on the clock's own path (OpenSTA
-# propagates clk through it, and checks done_q against clk there as a gating
-# check), nothing divides the clock. Port gclk of temvis_aon, the timer's
-# clock, is no data endpoint: the joined STA times what it clocks.
+# One clock, 100 kHz. Inside temvis_aon it passes the root clock gate (the
+# kit's sg13g2_lgcp_1, enabled by ~done_q) and leaves as port gclk, which
+# clocks the timer. No generated clock is needed: the gate passes the clock
+# unchanged while enabled (OpenSTA propagates clk through its CLK -> GCLK
+# arc, and checks GATE against the rising edge of CLK with the cell's own
+# setup and hold), nothing divides the clock. Port gclk of temvis_aon, the
+# timer's clock, is no data endpoint: the joined STA times what it clocks.
 #
 # Every signal between the two modules is launched on the falling edge and
 # captured on the rising edge: half a period, 5,000 ns. Each side of a

@@ -1,8 +1,10 @@
 # TEMVIS sequencer on the stock flow (ORFS, ihp-sg13g2): both macros placed and
 # routed under build/flow/, then timed at the slow and the fast corner.
 #
-#   make -s flow     flow/run.sh: prints setup_slack_ns, hold_slack_ns and
-#                    route_violations last (about 4 CPU-minutes, two threads)
+#   make -s flow     flow/run.sh: prints setup_slack_ns, hold_slack_ns, the root
+#                    clock gate's clock_gate_setup_slack_ns and
+#                    clock_gate_hold_slack_ns, and route_violations last (about
+#                    3 CPU-minutes, two threads)
 #   make build/rtl/temvis_seq_routed.spice   (part of `make all`) the routed netlist
 #                    as one subcircuit of kit cells, for the power bench
 .PHONY: flow

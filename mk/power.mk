@@ -15,9 +15,11 @@
 # enable, four counting cycles; 969 s): VDD and VREF drew 2102.39 nA there and 2102.44 nA in the parts (a) + (b);
 # 3081.49 and 3081.73 nA over 60-120 us.
 # Each part is a plain deck; this recipe puts the sign-off header, the cells and the project's hand-written levels in
-# front of it, runs the three at once (they are independent until the sum) in SIGNOFF_DIR (one ngspice thread each,
-# from signoff's start-up file), and fails when a run
-# reports an error, a measure is missing, or a run's sequence is not the RTL's.
+# front of it, runs the three one after another in SIGNOFF_DIR (one ngspice thread, from signoff's start-up file: the
+# bench holds one sign-off slot, so it runs one simulation at a time), and fails when a run reports an error. The sum
+# is tools/power_sum.py (tests/test_power_sum.py), which fails when a measure is missing or not a number, a run's
+# sequence is not the RTL's, the parts release reset or raise EN at different times, or a standby part has not
+# settled (its window's first and last parts disagree).
 
 POWER_DECKS := benches/power_macro.sp benches/power_seq_cal.sp benches/power_seq_gated.sp
 POWER_LEVELS := spice/temvis_core.spice spice/temvis_sensor.spice spice/replica_array.spice
@@ -30,7 +32,7 @@ POWER_ERR := '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:|simul
 # the routed netlist's 13.05 nA (tt, 27 C; doc/failures.md F23), so the routed one stands in the figures.
 POWER_SEQ_NETLIST ?= build/rtl/temvis_seq_routed.spice
 .PHONY: power-sum
-power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/cosim/temvis_seq.vvp
+power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/cosim/temvis_seq.vvp tools/power_sum.py
 	@set -e; \
 	for v in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do \
 	  [ -n "$${!v}" ] || { echo "power-sum: $$v is not set (run it as signoff's command bench)" >&2; exit 1; }; done; \
@@ -44,35 +46,36 @@ power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/cosim/temvis_seq.vvp
 	    sed -e 1d -e "s|\$$ROOT|$$root|g" benches/power_$$p.sp; } >"$$d/power_$$p.sp"; \
 	done; \
 	for p in macro seq_cal seq_gated; do \
-	  ( cd "$$d" && stdbuf -oL ngspice -b power_$$p.sp >power_$$p.log 2>&1; echo $$? >power_$$p.rc ) & \
-	done; wait; \
-	for p in macro seq_cal seq_gated; do \
-	  [ "$$(cat "$$d/power_$$p.rc" 2>/dev/null)" = 0 ] \
-	    || { echo "power-sum: ngspice failed on part $$p (see $$d/power_$$p.log)" >&2; exit 1; }; \
+	  rc=0; ( cd "$$d" && stdbuf -oL ngspice -b power_$$p.sp >power_$$p.log 2>&1 ) || rc=$$?; \
+	  [ $$rc = 0 ] || { echo "power-sum: ngspice failed on part $$p (exit $$rc, see $$d/power_$$p.log)" >&2; exit 1; }; \
 	  if grep -E -m3 $(POWER_ERR) "$$d/power_$$p.log" >&2; then \
 	    echo "power-sum: part $$p did not run through (see $$d/power_$$p.log)" >&2; exit 1; fi; \
 	done; \
-	cd "$$d" && awk -v code="$$SIGNOFF_CORNER_CODE" ' \
-	  /^[a-z_0-9]+ = [-+0-9.eE]+$$/ { p = FILENAME; sub(/^power_/, "", p); sub(/\.log$$/, "", p); v[p "." $$1] = $$3 } \
-	  /^Total analysis time/ { p = FILENAME; sub(/^power_/, "", p); sub(/\.log$$/, "", p); cpu[p] = $$NF } \
-	  function need(k) { if (!(k in v)) { print "power-sum: " k " not printed" > "/dev/stderr"; bad = 1 } return v[k] } \
-	  END { \
-	    icm = need("macro.i_cal_macro_ua"); ism = need("macro.i_standby_macro_na"); irg = need("macro.i_vref_gated_na"); \
-	    tr = need("macro.t_rst_us"); td = need("macro.t_done_us"); ce = need("macro.code_end"); ee = need("macro.err_end"); \
-	    w0 = need("seq_cal.t_w0_us"); q0 = need("seq_cal.q_start_pc"); ic = need("seq_cal.i_count_na"); \
-	    ok1 = need("seq_cal.seq_ok"); tr_b = need("seq_cal.t_rst_us"); te = need("macro.t_en_us"); te_b = need("seq_cal.t_en_us"); \
-	    ig = need("seq_gated.i_seq_gated_na"); ok2 = need("seq_gated.seq_ok"); \
-	    if (bad) exit 1; \
-	    if (code != "" && (ce != code || ee != 0)) { print "power-sum: part (a) latched code " ce ", err " ee ": its sequence went wrong" > "/dev/stderr"; exit 1 } \
-	    if (ok1 != 1 || ok2 != 1) { print "power-sum: a sequencer run on transistors went wrong (seq_ok " ok1 ", " ok2 ")" > "/dev/stderr"; exit 1 } \
-	    if ((tr_b - tr) > 0.01 || (tr - tr_b) > 0.01 || (te_b - te) > 2.5 || (te - te_b) > 2.5) { \
-	      print "power-sum: parts (a) and (b) release reset (" tr ", " tr_b " us) or raise EN (" te ", " te_b " us) at different times" > "/dev/stderr"; exit 1 } \
-	    ics = (q0 * 1e-12 + ic * 1e-9 * (td - w0) * 1e-6) / ((td - tr) * 1e-6) * 1e6; \
-	    print "note: i_cal_avg_ua and i_standby_na are each the sum of two transistor-level runs: (a) the macro with its sequencer as RTL, (b) the sequencer routed by the stock flow, kit cells on transistors"; \
-	    print "note: part (b) of i_cal_avg_ua is four counting cycles scaled to the calibration; part (b) of i_standby_na is gated by the VREF-missing path"; \
-	    printf "i_cal_macro_ua = %.6g\ni_cal_seq_ua = %.6g\n", icm, ics; \
-	    printf "i_standby_macro_na = %.6g\ni_standby_seq_na = %.6g\n", ism, ig; \
-	    printf "i_cal_avg_ua = %.6g\ni_standby_na = %.6g\ni_vref_gated_na = %.6g\n", icm + ics, ism + ig, irg; \
-	    printf "t_done_ms = %.6g\n", (td - tr) / 1000; \
-	    for (p in cpu) printf "cpu_%s_s = %s\n", p, cpu[p] }' \
-	  power_macro.log power_seq_cal.log power_seq_gated.log
+	python3 tools/power_sum.py "$$d" --code "$$SIGNOFF_CORNER_CODE"
+
+# The check of part (b)'s gated state against the whole circuit (outside CI, about half an hour of CPU):
+#   make power-whole-gated POWER_RUN=build/signoff-h1/power/spec/power/tt
+# benches/power_whole_gated.sp with the sign-off header and cells of a power run (POWER_RUN: its folder, which holds
+# header.spice, cells.spice and power_*.log; its start-up file from the run's spice/ folder), the hand-written levels
+# and the routed sequencer, run in build/power_whole_gated/. Prints the deck's figures beside the power run's parts.
+POWER_WHOLE_DIR := build/power_whole_gated
+.PHONY: power-whole-gated
+power-whole-gated: benches/power_whole_gated.sp $(POWER_LEVELS)
+	@set -e; \
+	[ -n "$(POWER_RUN)" ] && [ -s "$(POWER_RUN)/header.spice" ] && [ -s "$(POWER_RUN)/cells.spice" ] \
+	  || { echo "power-whole-gated: POWER_RUN must name a power run's folder (header.spice, cells.spice)" >&2; exit 1; }; \
+	[ -s "$(POWER_SEQ_NETLIST)" ] || { echo "power-whole-gated: $(POWER_SEQ_NETLIST) is missing (make all)" >&2; exit 1; }; \
+	init="$(POWER_RUN)/../../../spice/.spiceinit"; \
+	[ -s "$$init" ] || { echo "power-whole-gated: no start-up file at $$init" >&2; exit 1; }; \
+	root=$$(pwd); run=$$(cd "$(POWER_RUN)" && pwd); d=$(POWER_WHOLE_DIR); mkdir -p $$d; cp "$$init" $$d/.spiceinit; \
+	{ sed -n 1p benches/power_whole_gated.sp; \
+	  echo ".include $$run/header.spice"; echo ".include $$run/cells.spice"; \
+	  for f in $(POWER_LEVELS) $(POWER_SEQ_NETLIST); do echo ".include $$root/$$f"; done; \
+	  sed -e 1d benches/power_whole_gated.sp; } >$$d/power_whole_gated.sp; \
+	rc=0; ( cd $$d && ngspice -b power_whole_gated.sp >power_whole_gated.log 2>&1 ) || rc=$$?; \
+	[ $$rc = 0 ] || { echo "power-whole-gated: ngspice failed (exit $$rc, see $$d/power_whole_gated.log)" >&2; exit 1; }; \
+	if grep -E -m3 $(POWER_ERR) $$d/power_whole_gated.log >&2; then \
+	  echo "power-whole-gated: the run did not go through (see $$d/power_whole_gated.log)" >&2; exit 1; fi; \
+	grep -E '^(t_done_us|i_[a-z_]*_na|vddt_end_v|vref_end_v|seq_ok) = |^Total analysis time' $$d/power_whole_gated.log; \
+	grep -hE '^(i_standby_macro_na|i_seq_gated_na|i_first_na|i_last_na) = ' $$run/power_macro.log $$run/power_seq_gated.log \
+	  | sed 's/^/power run: /'

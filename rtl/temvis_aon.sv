@@ -2,8 +2,9 @@
 //
 // Holds what must survive the calibration: the reset synchroniser, the
 // corner code, the error flag and DONE (six flip-flops). After DONE it
-// stops its own clock, cuts the timer's supply (SLEEP drives the PMOS
-// header of VDDT) and holds every timer output at its safe value.
+// gates its own clock and the timer's at the root, cuts the timer's supply
+// (SLEEP drives the PMOS header of VDDT) and holds every timer output at its
+// safe value.
 //
 // Clocking between the two modules: every signal that crosses between
 // temvis_aon and temvis_timer is launched on the FALLING clock edge and
@@ -15,10 +16,29 @@
 // (t_code, t_err, t_done) arrive launched on the falling edge and are
 // captured on the rising edge by code_q, err_q and done_q.
 //
-// Clock gate: gclk = clk | done_q, latch-free. done_q rises only just
-// after a rising clock edge, while clk is high, so gclk is already high
-// and simply stays high: no glitch, no shortened pulse. The same gclk
-// clocks the timer, so the whole sequencer's clock stops after DONE.
+// Clock gate: the kit's latch-based gate sg13g2_lgcp_1 at the root of the
+// sequencer's clock, GATE = run = ~done_q: a latch transparent while CLK is
+// low holds run, and GCLK = CLK & latch. Every flip-flop of this module, its
+// clock tree and the timer (port gclk) sit after it, so that after DONE no
+// clock-tree cell switches: only the gate's own CLK pin sees the free clock
+// (a gate written as clk | done_q gets the flow's tree buffers ahead of it,
+// which keep switching, and no gating check in STA).
+// Edges: while run = 1, GCLK follows CLK (one gate delay later), so the
+// falling-edge synchroniser and the rising-edge result flops see the edges
+// they would see on CLK itself. done_q rises just after the rising edge that
+// captures DONE, while CLK is high: the latch is closed and still holds 1,
+// so that high phase ends as usual, with the falling edge in the middle of
+// the DONE cycle (the timer, already asleep and isolated, and the
+// synchroniser, whose stages already hold 1, take it unchanged). At that
+// falling edge the latch opens on run = 0, and GCLK stays low from then on:
+// no glitch, no shortened pulse. When RST_N clears done_q, run returns to 1
+// and GCLK resumes with the next whole high phase of CLK (the latch passes
+// run only while CLK is low). STA checks run at GATE against the rising edge
+// of CLK (setup and hold of the latch, flow/sta.tcl).
+// In synthesis the gate is the kit cell, instantiated by name: the cell is
+// dont_use, so no mapping would infer it, and the flow keeps a placed
+// instance. In simulation it is the same latch and AND written
+// behaviourally.
 //
 // Isolation: while SLEEP = 1 the timer's outputs float with its cut
 // supply. Each one enters this module only through a 2-input AND with
@@ -37,7 +57,7 @@
 module temvis_aon (
     input  wire       clk,        // 100 kHz bench clock, free running
     input  wire       rst_n,      // asynchronous reset, active low
-    output wire       gclk,       // gated clock: own flops and the timer
+    output wire       gclk,       // gated clock: own flops and the timer (low after DONE)
     output wire       rst_sync_n, // reset for the timer, released on a falling edge
     // from the timer (launched on the falling edge of gclk)
     input  wire [1:0] t_code,     // voted code {hi, lo}; 01 until the vote
@@ -97,7 +117,7 @@ module temvis_aon (
 `endif
 
     // Result registers. No enable is needed: after DONE the clock stops
-    // (gclk stays high). Before the vote the timer presents 01 and no
+    // (gclk stays low). Before the vote the timer presents 01 and no
     // error, so code_q is 01 until the rising edge after the vote; DONE
     // follows one cycle later and holds itself until reset.
     always @(posedge gclk or negedge rst_sync_n)
@@ -111,7 +131,16 @@ module temvis_aon (
             done_q <= i_done | done_q;
         end
 
-    assign gclk  = clk | done_q;
+    // Root clock gate (see the header): enabled until DONE.
+    wire run = ~done_q;
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk), .GATE(run));
+`else
+    reg run_l;                       // the gate's latch, transparent while CLK is low
+    always @(clk or run)
+        if (!clk) run_l = run;
+    assign gclk = clk & run_l;
+`endif
 
     // CODE reads 01 and ERR 0 until DONE.
     assign code  = done_q ? code_q : 2'b01;

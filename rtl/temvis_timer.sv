@@ -1,8 +1,8 @@
 // TEMVIS sequencer, timer (supply VDDT, cut by a PMOS header while SLEEP = 1).
 //
 // Counts the calibration's cycles, drives the sensor (EN, WR, RLS, STB),
-// checks VREF_OK, samples both comparators three times, votes and asks
-// the always-on part to finish.
+// checks VREF_OK (at the start and again at the vote), samples both
+// comparators three times, votes and asks the always-on part to finish.
 //
 // Cycle k runs from the k-th rising edge of gclk after rst_sync_n is
 // released (k = 0 at the first one) to the next. cnt holds k during cycle
@@ -30,15 +30,22 @@
 //   120-176      RLS = 1 (until the sensor is gated)
 //   170,172,174  STB = 1; the comparators (held by their output latches)
 //                are sampled at the rising edges 171, 173, 175
-//   176          majority of three per comparator, code and error presented
+//   176          VREF_OK sampled again at the rising edge (a reference lost
+//                during the wait, which moves the decision, is flagged):
+//                if low, as at cycle 2: ERR, CODE 01, finish request, EN =
+//                RLS = 0 (DONE at the rising edge of 177); otherwise the
+//                majority of three per comparator, code and error presented
 //   177          EN = RLS = 0, finish request (DONE at the next rising edge)
+//
+// Each VREF_OK sample falls while EN is high (EN rises inside cycle 1 and
+// falls inside cycle 177), as the core's NAND2 reads VREF only with EN.
 `timescale 1ns/1ps
 `default_nettype none
 
 module temvis_timer (
     input  wire       clk,        // gclk from the always-on part
     input  wire       rst_n,      // rst_sync_n from the always-on part
-    input  wire       vref_ok,    // reference present (sampled in cycle 2)
+    input  wire       vref_ok,    // reference present (sampled at cycles 2 and 176)
     input  wire       cmp_lo,     // sensed current above 0.5 I_ref (latched)
     input  wire       cmp_hi,     // sensed current above 2 I_ref (latched)
     output reg        en,
@@ -62,11 +69,11 @@ module temvis_timer (
 
     // ---- rising edge: cycle counter and input samples ----
     reg [7:0] cnt;
-    reg       vref_fail;               // VREF_OK was low at cycle 2
+    reg       vref_fail;               // VREF_OK was low at cycle 2 or at the vote
     reg [2:0] lo_s, hi_s;              // comparator samples, oldest in bit 0
 
-    // Stops at the last cycle, or at cycle 2 when VREF is missing; the
-    // clock stops one cycle later anyway.
+    // Stops at the last cycle, or at cycle 2 or 176 when VREF is missing;
+    // the clock stops one cycle later anyway.
     wire run = (cnt != C_LAST) && !vref_fail;
 
     always @(posedge clk or negedge rst_n)
@@ -78,7 +85,7 @@ module temvis_timer (
         end else begin
             if (run) cnt <= cnt + 8'd1;
             // cnt is k-1 at the rising edge that starts cycle k
-            if (cnt == C_VREF - 8'd1) vref_fail <= !vref_ok;
+            if (cnt == C_VREF - 8'd1 || cnt == C_VOTE - 8'd1) vref_fail <= !vref_ok;
             if (cnt == C_STB0 || cnt == C_STB1 || cnt == C_STB2) begin
                 lo_s <= {cmp_lo, lo_s[2:1]};
                 hi_s <= {cmp_hi, hi_s[2:1]};

@@ -10,8 +10,8 @@
 //     SLEEP and ERR low and CODE = 01 until DONE;
 //   - DONE within 2 ms of RST_N's release (time printed);
 //   - a quarter period after DONE: SLEEP = 1, CODE = the corner's code
-//     (ss 00, tt 01, ff 11; 01 with a missing VREF), ERR (0; 1 with a
-//     missing VREF), EN = RLS = WR = STB = 0;
+//     (ss 00, tt 01, ff 11; 01 with a missing or lost VREF), ERR (0; 1 with
+//     a missing or lost VREF), EN = RLS = WR = STB = 0;
 //   - strobes seen: 3 (0 with a missing VREF);
 //   - 20 cycles after DONE: every output unchanged at every quarter
 //     period, and no further strobe.
@@ -22,7 +22,11 @@
 // VREF missing (0 V) at each corner and VDD; reset in the middle of a
 // calibration (1 ms after release, at the second strobe, and between the
 // vote and DONE), each followed by a full calibration; a second calibration
-// after DONE (reset, release, calibrate again). The first reset comes from
+// after DONE (reset, release, calibrate again); VREF lost in the middle of a
+// calibration (present at the check of cycle 2, then 0 V, or sagged below
+// the VREF check's switching point but above the sensor's supply threshold,
+// from 1 ms after the release to the end: the check at the vote must flag
+// it), each followed by a full calibration with VREF back. The first reset comes from
 // the power-up state (every flop unknown). The three corners at 100 C and
 // both VDD are run as extra cases: printed, with their own count
 // ("extra_failures"), and not counted in "failures".
@@ -50,6 +54,9 @@ module temvis_logic_tb;
     // case settings
     integer corner = 1;
     real    temp_c = 27.0, vref = 1.0, vdd = 1.2, sm = 0.0;
+    // VREF lost mid-calibration: from lose_at_ns after the release, VREF is
+    // lose_to_v (lose_at_ns <= 0: not lost)
+    real    lose_at_ns = -1.0, lose_to_v = 0.0;
 
     temvis_sensor_model sens (
         .en(en), .rls(rls), .wr(wr), .stb(stb),
@@ -133,13 +140,15 @@ module temvis_logic_tb;
                              input real v_ref, input bit is_extra, input real phase);
         real    t0, t_ms;
         integer f0, n_held;
-        bit     missing;
+        bit     missing, lost;
         reg [8:0] held, exp;
         reg [1:0] exp_code;
         string  tag, margins, verdict;
         missing = (v_ref < 0.1);
-        exp_code = missing ? 2'b01 : corner_code(c);
+        lost = !missing && (lose_at_ns > 0.0);
+        exp_code = (missing || lost) ? 2'b01 : corner_code(c);
         tag = $sformatf("%s (%s, %0.0f C, VDD %0.2f V, VREF %0.2f V)", name, corner_name(c), t, v_dd, v_ref);
+        if (lost) tag = $sformatf("%s, VREF %0.2f V from %0.3f ms", tag, lose_to_v, lose_at_ns / 1.0e6);
         extra = is_extra;
         f0 = failures + extra_failures;
         set_case(c, t, v_dd, v_ref);
@@ -149,11 +158,12 @@ module temvis_logic_tb;
         else             margins = "sensor unpowered";
         do_reset(tag);
         release_reset(phase, t0);
+        if (lost) fork begin #(lose_at_ns); vref = lose_to_v; end join_none
         run_to_done(tag, t0);
         t_ms = (t_done < 0.0) ? -1.0 : (t_done - t0) / 1.0e6;
         if (t_done < 0.0)            fail({tag, ": DONE not reached"});
         else if (t_done - t0 >= T_MAX) fail($sformatf("%s: DONE at %0.4f ms", tag, t_ms));
-        exp = {1'b1, 1'b1, missing, exp_code, 4'b0000};
+        exp = {1'b1, 1'b1, missing || lost, exp_code, 4'b0000};
         check_eq({tag, ", at DONE"}, exp);
         if (n_stb != (missing ? 0 : 3)) fail($sformatf("%s: %0d strobes", tag, n_stb));
         // outputs hold, no strobe
@@ -231,6 +241,18 @@ module temvis_logic_tb;
         calibrate("second calibration", 1, 27.0, 1.2, 1.0, 0, 7500.0);
         calibrate("second, VREF missing", 1, 85.0, 1.08, 0.0, 0, 1500.0);
         calibrate("third, VREF back", 1, 85.0, 1.08, 1.0, 0, 9500.0);
+        // VREF lost in the middle of a calibration, 1 ms after the release
+        // (after the check of cycle 2, before RLS): to 0 V (sensor unpowered,
+        // comparators unknown), and sagged to 0.55 V at VDD 1.2 V (sensor
+        // powered, VREF_OK low); each followed by a calibration with VREF back
+        lose_at_ns = 1.0e6; lose_to_v = 0.0;
+        calibrate("vref lost mid-run", 2, 27.0, 1.2, 1.0, 0, 3000.0);
+        lose_at_ns = -1.0;
+        calibrate("after vref lost, back", 2, 27.0, 1.2, 1.0, 0, 4500.0);
+        lose_at_ns = 1.0e6; lose_to_v = 0.55;
+        calibrate("vref sagged mid-run", 0, 85.0, 1.2, 1.0, 0, 6500.0);
+        lose_at_ns = -1.0;
+        calibrate("after vref sagged, back", 0, 85.0, 1.2, 1.0, 0, 1200.0);
         // extra: 100 C, printed, not counted
         for (ic = 0; ic < 3; ic = ic + 1)
             for (iv = 0; iv < 2; iv = iv + 1)

@@ -370,3 +370,55 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   the nodes on their right side at the strobe (0.994 / 0.982 V; 0.970 / 0.025 V).
 - Current: the extra 0.5 uA flows only while held, at ff, 85 C (11.70 uA from VREF over the hold in calib there);
   at tt, 27 C, where calibration_current is judged, the held net currents are nA and the power bench counts them.
+
+## F28. The model's staleness check saw ln r only, and its divider term lumped the V_B clamp into the sag (model; fixed)
+
+- Seen in: design review R10 and R11. (a) params_drift compared the committed parameter sets with the bench's own fit
+  in ln r alone, which holds none of the copies' or sinks' ratios: the tracking load's LO unit drawn at w = 2.2 um
+  (tests/faults/trackload_lo_unit_wide.patch) moves the LO threshold by 0.108 in ln, and ln r by 4e-6 (tt, 85 C). (b)
+  The divider term was fitted as V_B = kdiv VREF - rth I_B over 27/45/65 C at one VREF; rth came out at 138 to 184
+  kOhm, 1.2 to 2.6 times the divider's Thevenin resistance, and ordered against the resistor corners (largest at ff).
+  The model had no supply term, and its VREF slope was never compared with the circuit's.
+- Cause: (b) every load on VB that grows with temperature went into rth: the gated clamp MNCB leaks 0.41 / 0.91 /
+  2.0 nA at ff, 27 / 45 / 65 C against a base current of 0.39 / 1.07 / 2.92 nA (4.7 pA to 38 pA at ss), so the
+  fitted resistance grew where the clamp leaks most.
+- Fix: (a) params_drift is the worst of ln r, m_lo and m_hi (each threshold's copy-to-sink term) over 0-100 C; the
+  planted layout slip now reads 0.108 against the row's 0.01. (b) Each divider term from its own block point: the
+  unloaded V_B0 from a copy of iref whose npn base and clamp are fed from voltage-controlled copies of V_B, at VREF and
+  VREF -/+ 10 mV (kdiv 0.6406 / 0.6404 / 0.6403 at ss / tt / ff, offset -1.5 mV); the base and clamp currents from 0 V
+  ammeters in a copy of iref; the clamp's leakage fitted over temperature; rth(T) from V_B0 - V_B against both
+  currents: 123 / 99 / 74 kOhm at 27 C (ss / tt / ff, now in the resistor corners' order), -0.20 to -0.25 %/K. The
+  supply terms from the array and the reference at VDD = 1.08 and 1.32 V are at most 1.3e-4 per volt (neither sees
+  VDD while enabled).
+- Then (model bench, signoff sim, extracted mirror and load): lnratio_err 0.0042 / 0.0056 (ss, 0 / 85 C), 0.0020 /
+  0.0021 (tt), 0.0015 / 0.0137 (ff), against 0.0009 / 0.0030, 0.0074 / 0.0049 and 0.0048 / 0.0208 before; at the
+  other end of the supply range within 2e-5 of the same; d(ln r)/d(VREF) model against core at tt: -24.89 / -25.22
+  per volt at 0 C, -21.86 / -21.93 at 45 C, -19.05 / -18.83 at 85 C (within 1.3 %).
+
+## F29. With the root clock gate, the power bench's routed sequencer stopped at the edge that releases the timer (power; fixed)
+
+- Seen in: the power bench at tt, 27 C (`signoff sim signoff/temvis.toml power --corner tt`) after the sequencer's clock
+  gate became the kit's latch-based sg13g2_lgcp_1 at the root (R9), with the netlist routed by flow/run.sh: both
+  sequencer parts (benches/power_seq_cal.sp at a 10 ns largest step, benches/power_seq_gated.sp at 20 ns) and the
+  whole circuit in the gated check (benches/power_whole_gated.sp, 20 ns) stopped at 30.00028 us, 0.28 ns into the
+  falling clock edge at which the synchroniser releases the timer's reset, 'timestep too small' on the header's node.
+  Part (a), the macro with the RTL, ran through (92 CPU-s).
+- Tried: the calibration part at a 5 ns largest step (stopped at the same instant); a print step of 0.1 ns in place of
+  0.5 us at 10 ns (the same); the gated part at a 10 ns largest step, with maxord 2, with the sparse solver in place
+  of KLU (the same). The same deck with a 0.1 ns print step, a 5 ns largest step and its output starting at 29.995 us
+  passed the instant: the stop depends on the step history.
+- Cause, as far as the runs show (the mechanism was not traced further): the decks carried the timer rail's 50 fF at
+  the header's drain and 1 Ohm of rail between it and the cells (an aid from F11 and F13), a node of 50 fs time
+  constant; and at the default absolute tolerances the Newton iteration at that edge failed at every step size.
+- Fix, in two parts. (1) The 50 fF sits on the cells' rail with no series resistor, as in temvis_core (which never
+  had the 1 Ohm): the calibration part and the whole circuit then run through. Calibration part, tt, 27 C: the 50 fF
+  behind the 1 Ohm and no resistor gave i_count 119.501 and 119.498 nA, q_start 9.8685 and 9.8690 pC. (2) The gated
+  part still stopped at the same instant with its 147 us run (a scratch copy run to 40 us only passed it: the step
+  history again); tighter absolute tolerances, abstol 1e-14 A and vntol 1e-7 V against the defaults 1e-12 and 1e-6,
+  take it through (also reltol 1e-5, or gmin 1e-15, did in runs to 40 us). Checked on the calibration part, which
+  runs either way: the tighter tolerances give i_count 119.4976 against 119.4978 nA and q_start 9.8692 against 9.8690
+  pC. Only the gated part carries them (it took 568 CPU-s with them; the calibration part 576 s without, 786 s with).
+- Check of part (b)'s gated state against the whole circuit with the routed netlist (benches/power_whole_gated.sp,
+  `make power-whole-gated`, outside CI; tt, 27 C; VREF held at 0 V past the cycle-2 check, so DONE at 65 us, then
+  VREF up): the sequencer's share read 9.28 nA in the whole circuit (default tolerances, 570 CPU-s; 9.25 nA with reltol
+  1e-5) against 9.00 nA in part (b): within 3 %.
