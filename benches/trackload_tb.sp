@@ -4,8 +4,8 @@
 * not a cell of signoff/trackload.toml: divider, npn13G2, down-mirror, enabled by bench levels EN = VDD, ENB = VSS)
 * at the corner and temperature of the run, into the load xld2 (x1). Two more loads get 0.5 and 2 times that same
 * current from bench current-controlled sources reading it (x0.5, x2: the span about the reference's own current;
-* its mismatch moves it by about 0.05 in ln per sigma). The three loads are separate instances (one operating point). SNS_LO and SNS_HI are held at the reference's own VCMP (13/25 of the voltage after its top
-* switch, the comparators' threshold) by unity voltage-controlled sources, whose currents are the sinks' currents.
+* its mismatch moves it by about 0.05 in ln per sigma). The three loads are separate instances (one operating point).
+* SNS_LO and SNS_HI are held at the reference's own VCMP (13/25 of the voltage after its top switch, the comparators' threshold) by unity voltage-controlled sources, whose currents are the sinks' currents.
 * The sinks should give 0.5 I_L (SNS_LO) and 2 I_L (SNS_HI).
 * Figures (each printed once, at the end):
 *   lo_err_X, hi_err_X  ln(2 I_LO / I_L) and ln(I_HI / (2 I_L)) at I_L = X (half, 1x, 2x of the reference's); signed
