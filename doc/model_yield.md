@@ -84,7 +84,9 @@ law would overstate the array's sigma at 0 C for the same reason (by 0.0013 in t
 
 ## Spread of ln r and of the decisions (blocks), beside the whole circuit
 
-- sigma of ln r = ln I_A - ln I_L at 27 C: **0.0963** from the blocks. Mean of ln r: blocks -0.0125 (nominal netlist -0.2605); model with sm -0.0245 (nominal -0.2617). No calib mismatch run was given to this record (`--calib`), so the whole circuit's spread is not compared here.
+- sigma of ln r = ln I_A - ln I_L at 27 C: **0.0963** from the blocks, against **0.1185** from the calib bench's 30 whole-circuit samples at tt, 27 C, 1.2 V (read from
+  the runs in build/records/calib_mm/spec/calib; row mismatch_reads_typical; extracted mirror and load). Mean of ln r: blocks -0.0125 (nominal netlist -0.2605); calib +0.0272 (nominal -0.2382); model with sm -0.0245 (nominal -0.2617).
+  The ratio of the two variances, 1.52, lies inside the 95 % range of two 30-sample estimates of one variance (0.476 to 2.101): the blocks account for the whole circuit's spread within sampling.
 - 0 C: sigma of ln r 0.1000, of m_lo 0.1289, of m_hi 0.1116; of ln I_L alone 0.0897, of ln I_A 0.0311. Samples reading typical 30 of 30, margin 1.310 to 2.084 (30 of 30 at 1.25 or more; nominal netlist 1.937).
 - 27 C: sigma of ln r 0.0963, of m_lo 0.1188, of m_hi 0.1051; of ln I_L alone 0.0859, of ln I_A 0.0319. Samples reading typical 30 of 30, margin 1.619 to 2.025 (30 of 30 at 1.25 or more; nominal netlist 1.546).
 - 85 C: sigma of ln r 0.0837, of m_lo 0.1002, of m_hi 0.0899; of ln I_L alone 0.0767, of ln I_A 0.0262. Samples reading typical 30 of 30, margin 1.597 to 1.970 (30 of 30 at 1.25 or more; nominal netlist 1.722).
