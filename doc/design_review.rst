@@ -180,7 +180,8 @@ built yet; its row stands in ``signoff/pending``.
        (I_A read -0.5 uA for a few ns at tt, 27 C), so calib reads both 1 us before the strobe's crossing
        (``tools/timing.py --read-before``, tested).
      - Own row ``code_matches_corner_schematic`` (``signoff/temvis_schematic.toml``: calib with every block from its
-       schematic, no layout key, at the 12 points of ``code_matches_corner``), in CI.
+       schematic, no layout key, at the 12 points of ``code_matches_corner``), in CI: right at all 12, ln r within
+       1e-4 of the extracted core's.
    * - R9
      - serious
      - After DONE the raw clock still drove the clock tree: gclk = clk OR done_q sat after five clock-tree buffers that
@@ -193,8 +194,9 @@ built yet; its row stands in ``signoff/pending``.
        bench's decks stopped at the edge that releases the timer until the timer rail's 1 Ohm aid was removed
        (doc/failures.md F29).
      - Own rows ``flow_clock_gate_setup`` and ``flow_clock_gate_hold`` (flow bench: GATE against CLK of the lgcp, slow
-       and fast corners; the flow fails when it finds no gate or no timed path at GATE); ``standby_current`` and
-       ``calibration_current`` on the routed netlist (power bench).
+       and fast corners; the flow fails when it finds no gate or no timed path at GATE: 9,998.9 and 0.248 ns);
+       ``standby_current`` and ``calibration_current`` on the routed netlist (power bench: 11.34 nA, 9.00 of it the
+       sequencer's, against 15.39 and 13.05 before; 3.022 uA).
    * - R10
      - serious
      - ``model_params_current`` compared only ln r, which holds none of the copies' or sinks' ratios: a tracking-load
@@ -232,7 +234,8 @@ built yet; its row stands in ``signoff/pending``.
        a standby part whose first and last cycles differ by more than 2 % or 0.05 nA, a wrong code), its tests in
        ``tests/test_power_sum.py``; the parts run one after another; ``calib_clock`` and ``power_whole_circuit``
        restated; ``make power-whole-gated`` runs the whole circuit with the routed netlist into its gated state.
-     - ``calibration_current``, ``standby_current``; pytest; the gated whole-circuit run recorded in README.
+     - ``calibration_current``, ``standby_current``; pytest; the gated whole-circuit run (routed netlist, outside CI:
+       the sequencer's share 9.28 nA against part (b)'s 9.00 nA), recorded in README and F29.
    * - R14
      - moderate
      - The header's switches MPH (2/0.13) and MPHV (0.5/0.13) held their gates at VDD = 1.08 V against VREF = 1.0 V
@@ -246,7 +249,7 @@ built yet; its row stands in ``signoff/pending``.
      - trackload_tb fed NG from a typed-in I_L(T) fit; the iref bench took the sag against the design ratio; the hold
        at VH sits off VCMP at 85 C and the decision was run only at 0 C; VREF_OK was sampled once, so a reference lost
        during the 1.7 ms wait was not flagged; in calib at ff, 85 C the held sense nodes sit at 0.86 V, not at VH.
-     - trackload_tb driven by the real iref cell (ff: 0.144 became 0.088); the sag against an unloaded copy of the
+     - trackload_tb driven by the real iref cell, its netlist included as the bench's source (ff: 0.144 became 0.088); the sag against an unloaded copy of the
        divider as simulated (F26); VREF_OK sampled again at the vote (cycle 176: ERR, CODE 01); the hold kept as it
        is at ff, 85 C with its reason and its current (F27: each node is already on its right side; holding 0.5 uA
        within 30 mV would need a string of about 5 uA). The tracking load's cascodes against their share of the LO
@@ -261,4 +264,5 @@ built yet; its row stands in ``signoff/pending``.
        model rows whose figure does not depend on the run's temperature (``decision_margin_model_map``,
        ``model_params_current``) read its 85 C runs only, so each model fault costs three runs, not six; the routed
        sequencer's calibration part takes about 425 CPU-s against 985 (F29).
-     - The two-core ``.ci/run`` on a fresh clone, recorded in README (wall time and analysis time).
+     - The two-core ``.ci/run`` on a fresh clone, recorded in README: 106.3 minutes and 10,765 s of analysis time,
+       over the 100-minute aim by 6 minutes (inside CI's 120); open in ``signoff/pending`` (ci_cpu_budget).

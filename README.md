@@ -19,20 +19,21 @@ al., ISSCC 11.4), leakage sensing and sample-and-compare against a reference.
 
 ```
  VREF 1.0 V ──┬──────────────────────┬───────────────────────────────────────────┐
-              │ header: MPH (ENB),   │ iref: MPS top switch 8/0.3 (ENB)          │
+              │ header: MPH 4/0.5    │ iref: MPS top switch 8/0.3 (ENB)          │
               │ MNVS pulls VS to VSS │   rhigh 2u/24u units: R1 (9) ─ VB ─ R2 (3) ─ VCMP ─ R3 (13) ─ VSS
               │ gated; hold string   │   VB = 16/25 VREF ─► npn13G2 base (emitter to VSS)
-              │ (12 + 13 rhigh) ─ VH │   collector ─► PMOS down-mirror 148:1 from VREF ─► NG
+              │ (12 + 13 rhigh) ─ VH │   collector ─► PMOS down-mirror 148:1 from VREF ─► vam_il ─► NG
               VS       MNR_LO/HI hold SNS_* at VH (= VCMP) until RLS
    mirror (drawn): MP_IN diode ─ MP_LO ─ MP_HI (1:1:1, 2 units each, D A B C C B A D)
               │ VDDC      │ SNS_LO │ SNS_HI          trackload (drawn): stacked diode (I_L into NG),
-   replica array 16x16    │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI), 2:1:4 units
+           vam_ia         │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI), 2:1:4 units
+   replica array 16x16    │        │                 (vam_ia, vam_il: 0 V ammeters, I_A and I_L in any view)
    + bit-line conditioning│        │
    (WL, BLN/BLBN, write)  ▼        ▼
             StrongARM LO       StrongARM HI  (VDD; sampled inputs; CLK = STB; SR output latch, CLR = ENB)
                           │        │
- CLK, RST_N ─► temvis_aon (always on: reset synchroniser, CODE, ERR, DONE, clock gate, hold gates)
-               temvis_timer (counter, VREF check, write, release, strobes, votes; on VDDT behind a PMOS header)
+ CLK, RST_N ─► temvis_aon (always on: root clock gate sg13g2_lgcp_1, reset synchroniser, CODE, ERR, DONE, hold gates)
+               temvis_timer (counter, VREF checks, write, release, strobes, votes; on VDDT behind a PMOS header)
                ─► EN, RLS, WR, STB, SLEEP            ─► CODE[1:0], ERR, DONE
 ```
 
@@ -41,8 +42,10 @@ sequence, characteristics with their runs and views, plots, area, limitations).
 
 Sequence (100 kHz clock, cycles after the two-stage reset synchroniser): WR (write the checkerboard) from cycle 0 to
 4, so that the array is written while its supply rises; EN at cycle 1; VREF_OK sampled at 2 (a kit NAND2 of VREF and
-EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; vote at 176; gate, DONE and SLEEP at
-177: 1.80 ms after RST_N rises.
+EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; VREF_OK sampled again and vote at
+176 (a reference lost during the wait gives ERR and CODE 01); gate, DONE and SLEEP at 177: 1.80 ms after RST_N rises.
+After DONE the kit's latch-based clock gate at the root of the sequencer's clock holds GCLK low: no clock-tree cell
+switches, only the gate's own CLK input.
 
 ## Conditions of use
 
@@ -61,95 +64,122 @@ EN); release of the sense nodes from VH (RLS) at 120; strobes at 170, 172, 174; 
 
 ## Results
 
-Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from `.ci/run` on a fresh
-clone (2026-12-21, this machine, 8 cores; `signoff run signoff/temvis.toml` and `signoff/temvis_hbt.toml`). View: the
-mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout` in the configurations), every
-other block is its schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with
-estimated wire loads between blocks). signoff labels such a run "schematic" since most cells are. Figures of the
-model bench say so (model: the Verilog-A model fitted at the corner; core: the extracted core beside it).
+Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from the two-core `.ci/run` on
+a fresh clone of commit 7b4811d (2026-12-21, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
+`signoff run` on each configuration in `signoff/`). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
+mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout`), every other block is its
+schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with estimated wire loads
+between blocks): "extracted core" below; signoff labels such a run "schematic" since most cells are.
+`signoff/temvis_schematic.toml` has no layout key: every block from its schematic. Figures of the model bench say so
+(model: the Verilog-A model fitted at the corner; core: the extracted core beside it). I_A and I_L are read from the
+sensor's 0 V ammeters (R8).
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
 | function_typical | calib.code_ok = 1 | min 1 | met | calib tt; extracted core |
 | function_corners | code_ok = 1 at tt, ss, ff | min 1 | met | calib at each corner; extracted core |
-| code_matches_corner | code_ok = 1 at 0/85 C and 1.08/1.32 V, every corner (12 runs) | min 1 | met | calib; extracted core (schematic core: the first circuit's runs) |
+| code_matches_corner | code_ok = 1 at 0/85 C and 1.08/1.32 V, every corner (12 runs) | min 1 | met | calib; extracted core (schematic: code_matches_corner_schematic below) |
 | replica_holds_pattern | pattern_ok = 1 at every calib point | min 1 | met | calib; extracted core |
-| mismatch_reads_typical | 30 of 30 fixed-seed samples read typical; ln_r -0.177 to +0.342 (mean +0.012, sigma 0.117) | min 1 each | met | calib tt, 30 samples; extracted core |
-| time_to_code | t_done_ms = 1.800 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss; extracted core |
-| decision_margin | margin_min = 1.712 (worst: tt, 85 C); tt 0 C 1.985, ss 4.11 / 6.75, ff 5.89 / 3.41 (0 / 85 C) | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
-| decision_margin_stretch | 1.712 | min 1.6 (stretch) | met | margin; extracted core |
+| mismatch_reads_typical | 30 of 30 fixed-seed samples read typical; ln_r -0.161 to +0.361 (mean +0.027, sigma 0.119) | min 1 each | met | calib tt, 30 samples; extracted core |
+| time_to_code | t_done_ms = 1.801 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss; extracted core |
+| decision_margin | margin_min = 1.711 (worst: tt, 85 C); tt 0 C 1.985, ss 4.11 / 6.75, ff 5.89 / 3.40 (0 / 85 C) | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
+| decision_margin_stretch | 1.711 | min 1.6 (stretch) | met | margin; extracted core |
 | classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib; extracted core |
-| calibration_current | i_cal_avg_ua = 3.026 (2.903 macro + 0.124 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs, the sequencer as routed (below); extracted core |
-| standby_current | i_standby_na = 15.39 (2.33 macro + 13.05 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
-| model_agreement | lnratio_err 0.021 at worst (ff, 85 C); every corner and end below | max 0.1 | met | model bench at each corner, 0 and 85 C: model against the extracted core |
-| logic_bench | logic.failures = 0 (sequence bench and the logic bench around the sensor's model, 48 cases) | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
+| calibration_current | i_cal_avg_ua = 3.022 (2.903 macro + 0.120 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs, the sequencer as routed (below); extracted core |
+| standby_current | i_standby_na = 11.34 (2.34 macro + 9.00 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
+| model_agreement | lnratio_err 0.0137 at worst (ff, 85 C); every corner and end below | max 0.1 | met | model bench at each corner, 0 and 85 C: model against the extracted core |
+| logic_bench | logic.failures = 0 (sequence bench and the logic bench around the sensor's model, 52 cases) | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
 | logic_reset | logic.unknown_outputs = 0 | max 0 | met | logic (Icarus) |
 | flow_setup_slack | 999.5 ns | min 0 | met | flow (ORFS, slow and fast Liberty, 5 % derate); routed netlists |
-| flow_hold_slack | 0.139 ns (timer, code[1] onto itself, fast corner) | min 0 | met | flow; routed netlists |
+| flow_hold_slack | 0.133 ns (fast corner) | min 0 | met | flow; routed netlists |
 | flow_violations | 0 | max 0 | met | flow; detailed router and antenna check |
 
-The project's own rows (`signoff/temvis.toml`, `signoff/temvis_hbt.toml`, and the drawn blocks' own configurations):
+The project's own rows (`signoff/temvis.toml`, `signoff/temvis_schematic.toml`, `signoff/temvis_hbt.toml`, and the
+drawn blocks' own configurations), from the same run:
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
-| iref_gated_current (D1) | 0.004 (ss), 0.007 (tt), 0.18 (ff) nA | max 1 nA | met | iref; schematic |
-| iref_gated_current_low_supply (D1, crossing) | 0.60 nA at ff, 85 C, 1.08 V | max 1 nA | met | iref --at vdd=1.08; schematic |
-| iref_base_sag (D3) | sag_ln = 0.0477 at ss, 85 C (1.50 mV on V_B) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
+| code_matches_corner_schematic (R8) | code_ok = 1 at all 12 points; ln_r within 1e-4 of the extracted core's at each; settle_excess at ss, 0 C 0.035 (1.08 V), 0.033 (1.32 V) | min 1 | met, SIGNOFF PASS | temvis_schematic calib, 12 runs; schematic (every block) |
+| iref_gated_current (D1, R14) | 0.0037 (ss), 0.0077 (tt), 0.22 (ff) nA: the reference and the header on one VREF pin | max 1 nA | met | iref; schematic |
+| iref_gated_current_low_supply (D1, R14) | 0.81 nA at ff, 85 C, 1.08 V (reference 0.60 + header 0.21; 2.10 with the first header, F25) | max 1 nA | met | iref --at vdd=1.08; schematic |
+| iref_base_sag (D3, R15) | sag_ln = 0.0473 at ss, 85 C (1.49 mV on V_B against an unloaded copy of the divider as simulated) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
 | strongarm_decides | decide_ok = 1 at tt, ss, ff | min 1 | met | strongarm; schematic |
-| strongarm_kickback | 0.46 (ss), 1.2 (tt), 5.0 (ff) mV | max 20 mV | met | strongarm; schematic |
+| strongarm_kickback | 0.46 (ss), 1.19 (tt), 5.0 (ff) mV | max 20 mV | met | strongarm; schematic |
 | vref_missing_err, vref_missing_code (D7) | ERR = 1, CODE = 01, DONE at 50 us | 1, 01 | met | vrefmiss tt (VREF = 0); extracted core |
 | decision_margin_mid (R6) | 1.523 (tt, 45 C); tt 1.560 / 1.523 / 1.577 at 27 / 45 / 65 C | min 1.25 | met | margin, every corner; extracted core |
 | decide_free_node (R4) | decide_ok = 1 at ss, 0 C; nodes at least 237 mV from VCMP on the right side | min 1 | met | decide ss; extracted core |
+| decide_free_node_hot (R15) | decide_ok = 1 at tt, 85 C; nodes at least 420 mV from VCMP; VH 8.8 mV below and 14.1 mV above VCMP at release (the two runs) | min 1 | met | decide tt --at temp=85; extracted core |
 | vref_tolerance (R5) | 9.0 mV (tt, 45 C); 18.5 at 0 C, 16.9 at 85 C | min 5 mV | met | vreftol tt; extracted core |
 | vref_tolerance_corners (R5) | 51 (ss), 53 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
-| decision_margin_model_map | model.margin_map_min: 1.505 (tt, 44 C); ss 4.12, ff 3.36 | min 1.25 | met | model bench: the model's 1 C map, 0-85 C |
-| model_params_current | model.params_drift at most 3.2e-5 (ss) | max 0.01 | met | model bench: committed parameter sets against its own fit |
-| flow_joint_hold_slack (R3) | 0.139 ns | min 0 | met | flow: both routed modules joined |
+| decision_margin_model_map | model.margin_map_min: 1.506 (tt, 44 C); ss 4.14, ff 3.33 | min 1.25 | met | model bench at 85 C: the model's 1 C map, 0-85 C |
+| model_params_current (R10) | model.params_drift = 0 at each corner (ln r, m_lo and m_hi) | max 0.01 | met | model bench at 85 C: committed parameter sets against its own fit |
+| model_vref_slope (R11) | vref_slope_err 0.013 (0 C: core -25.22, model -24.89 /V), 0.003 (45 C: -21.93, -21.86), 0.012 (85 C: -18.83, -19.05) | max 0.1 | met | model bench tt: model against the held core at VREF -/+ 10 mV |
+| model_agreement_supply (R11) | lnratio_err_vdd 0.0137 at worst (ff, 85 C, 1.08 V) | max 0.1 | met | model bench at each corner, 0 and 85 C, the other end of the supply range; extracted core |
+| flow_joint_hold_slack (R3) | 0.133 ns | min 0 | met | flow: both routed modules joined |
 | flow_reset_removal (R3) | 5,000 ns | min 0 | met | flow: rst_sync_n into the timer, joined |
 | flow_electrical | 0 | max 0 | met | flow: slew, capacitance, fanout 8 |
+| flow_clock_gate_setup (R9) | 9,998.9 ns | min 0 | met | flow: GATE of sg13g2_lgcp_1 against CLK, slow corner |
+| flow_clock_gate_hold (R9) | 0.248 ns | min 0 | met | flow: the same, fast corner |
 | typical_die_any_hbt_margin (R1) | 1.349 (fast HBT, 85 C); 1.578 (fast, 0 C), 1.496 / 1.718 (slow, 0 / 85 C) | min 1.25 | met | temvis_hbt margin; extracted core |
 | typical_die_any_hbt_margin_mid (R6) | 1.207 (fast HBT, 45 C); 1.238 / 1.247 at 27 / 65 C; slow HBT 1.87-1.94 | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin; extracted core |
 | decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 410 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
-| typical_die_mismatch_margin (R7) | mean less 3 sigma 0.651 (slow HBT, 0 C); 0.855 (typical HBT, 0 C), 1.019 (fast HBT, 85 C) | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
-| mirror_copy_ratio | 0.0264 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
-| trackload_sink_ratio | 0.144 (ff); tt 0.034, ss 0.010 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb; extracted (DRC 0, LVS match, 56.1 fF, 694 um2) |
+| typical_die_mismatch_margin (R7) | mean less 3 sigma 0.651 (slow HBT, 0 C); 0.855 (typical HBT, 0 C), 1.018 (fast HBT, 85 C) | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
+| mirror_copy_ratio | 0.0265 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
+| trackload_sink_ratio (R15) | 0.088 (ff, x0.5 of the reference's 46.9 nA); tt 0.030, ss 0.012 (0.144 / 0.034 / 0.010 with the typed-in I_L(T) before, F26) | max 0.15 | met, SIGNOFF PASS in the rerun (the two-core run's first try failed on its configuration, section Simulation budget) | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 56.1 fF, 694 um2) |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
-two in circuits, one in the layout, one in the logic.
+two in circuits, two in layouts, one in the logic. All five were caught in the run above.
 
 | fault | slip | fails | where |
 |---|---|---|---|
 | `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9.2 uA at ff) | signoff/temvis.toml |
-| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.345 at tt: the typical die reads slow) | signoff/temvis.toml |
+| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.343 at tt: the typical die reads slow) | signoff/temvis.toml |
 | `tests/faults/mirror_lo_unit_on_hi.patch` | one LO unit of the common centroid wired to SNS_HI | `mirror_copy_ratio` (0.69, ln 2) | signoff/mirror.toml |
+| `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink unit drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.124 at ss, 0.086 at least: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
 | `tests/faults/vref_ok_sampled_before_en.patch` | VREF_OK sampled one cycle early, before EN has risen | `logic_bench` (134 failures: every calibration ends with ERR) | signoff/temvis.toml |
 
-Supply current (F11, F23): each figure is the sum of two transistor-level runs at the same corner, `make power-sum`
-(mk/power.mk): (a) the macro with its RTL in d_cosim, run past DONE; (b) the sequencer as routed by the stock flow
-(`build/rtl/temvis_seq_routed.spice`, which `make all` writes from flow/run.sh's two netlists) as kit cells on
-transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with 5 ns edges, 1 Ohm of VDDT rail, 10 ns largest
-step while counting, 20 ns gated), over four counting cycles scaled to the calibration and in its gated state. No
-convergence aid adds capacitance. With the Yosys netlist before the flow, part (b) read 0.108 uA and 5.61 nA; the
-routed one reads 0.124 uA and 13.05 nA, as its always-on clock tree keeps switching with CLK after DONE (F23). The
-whole circuit in one run (benches/power.sp, Yosys netlist) needs about 17,000 s of CPU; over its first 120 us it gave
-2102.39 nA against 2102.44 nA for the parts. Printed once outside CI with the Yosys netlist at ss, 0 C, 1.08 V:
-2.02 uA and 0.58 nA; at ff, 85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the gated timer's header leaking; no row
-is set there).
+Supply current (F11, F23, F29): each figure is the sum of two transistor-level runs at the same corner, `make
+power-sum` (mk/power.mk, summed and checked by `tools/power_sum.py`): (a) the macro with its RTL in d_cosim, run past
+DONE; (b) the sequencer as routed by the stock flow (`build/rtl/temvis_seq_routed.spice`, which `make all` writes from
+flow/run.sh's two netlists) as kit cells on transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with
+5 ns edges, the timer rail's 50 fF on the cells' rail, 10 ns largest step while counting, 20 ns and tighter absolute
+tolerances gated, F29), over four counting cycles scaled to the calibration and in its gated state. The three runs go
+one after another in the bench's one sign-off slot. No convergence aid adds capacitance. The sum fails when a figure
+is missing or unparsed, when the parts release reset or raise EN at different times, or when a standby part has not
+settled (its window's first and last cycles more than 2 % or 0.05 nA apart). With the root clock gate (R9) the
+sequencer's standby share on the routed netlist is 9.00 nA (13.05 with the OR gate behind the flow's clock tree); on
+the Yosys netlist it rose from 5.61 to 8.26 nA with the gate, which is read as the gate's own clock inverters, which
+still switch with CLK after DONE (not isolated by a run of its own). Checks against the whole circuit in one run: over
+its first 120 us with the Yosys netlist (benches/power.sp, about 17,000 CPU-s for the whole calibration) it gave
+2102.39 nA against 2102.44 nA for the parts; in the gated state with the routed netlist (benches/power_whole_gated.sp,
+`make power-whole-gated`, outside CI, 850 CPU-s; VREF held at 0 V past the cycle-2 check) the sequencer's share read
+9.28 nA against part (b)'s 9.00 nA, the rest of the macro 1.43 nA (part (a) reads 2.34 nA after a calibration, with
+the sensor's holds and comparators in their state after a decision). Printed once outside CI with the Yosys netlist
+and the OR gate at ss, 0 C, 1.08 V: 2.02 uA and 0.58 nA; at ff, 85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the
+gated timer's header leaking; no row is set there).
 
-Settling (D5) and start-up: calib at ss, 0 C prints settle_excess = 0.0496 (the copies' excess current at the first
-strobe, within the plan's 0.05); 0 at tt and ff to the bench's reltol (timing.py's --settled, 1e-3). I_L settles to
-1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us at ff (iref bench, schematic, t_il_settle_us).
+Settling (D5) and start-up: with I_A read from the ammeter (R8), calib at ss, 0 C no longer prints settle_excess with
+the extracted core: the ammeter's current read 43.69, 43.85 and 43.39 pA at 200, 100 and 1 us before the first
+strobe, which timing.py does not take as a geometric approach (it also carries the array supply's displacement
+current); with every block schematic (`signoff/temvis_schematic.toml`, the two-core CI) it printed 0.035 at 1.08 V and 0.033
+at 1.32 V, where the CI before, reading the extracted mirror's device currents, printed 0.0496 (the plan's bound
+0.05). 0 at tt and ff to the
+bench's reltol (timing.py's --settled, 1e-3). I_L settles to 1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us
+at ff (iref bench, schematic, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The last `.ci/run` ended: mirror SIGNOFF
-PASS, trackload SIGNOFF PASS, temvis SIGNOFF PASS (31 of 31 spec items, three planted faults caught), temvis_hbt
-SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis of F16).
+with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` above ended:
+mirror SIGNOFF PASS, temvis SIGNOFF PASS (36 spec items, four planted faults caught), temvis_schematic SIGNOFF PASS,
+temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis
+of F16), and trackload SIGNOFF FAIL on its configuration (the undrawn reference listed as a cell), since mended and
+rerun alone: SIGNOFF PASS (section Simulation budget).
 
 ## Measurements at the first strobe (extracted core)
 
 Array leakage I_A (the mirror's copy, sense node held at VCMP) and reference I_L (2 x the LO sink), margin bench
 (`signoff sim signoff/temvis.toml margin --corner C`, the nominal netlist; the ss corner carries the wcs HBT, ff the
-bcs HBT, as locked), from `.ci/run`:
+bcs HBT, as locked), from the two-core `.ci/run` above (each figure as in the CI before it to the digits shown, but
+ff, 85 C: margin 3.40 against 3.41):
 
 | corner | T (C) | I_A | I_L | ln(I_A/I_L) | margin |
 |---|---|---|---|---|---|
@@ -163,7 +193,7 @@ bcs HBT, as locked), from `.ci/run`:
 | tt | 85 | 32.8 nA | 38.4 nA | -0.16 | 1.71 |
 | ff | 0 | 7.41 nA | 629 pA | +2.47 | 5.89 |
 | ff | 27 | 28.1 nA | 3.12 nA | +2.20 | 4.50 |
-| ff | 85 | 322 nA | 47.3 nA | +1.92 | 3.41 |
+| ff | 85 | 322 nA | 47.3 nA | +1.92 | 3.40 |
 
 - The nominal typical die sits 0.15 below the centre of the window (ln r -0.01 to -0.27 over 0-85 C), because the
   down-mirror (148:1) centres the typical die's mismatch mean, which lies about 0.25 above the nominal (next
@@ -183,7 +213,7 @@ near the middle of the window over 0-85 C. Runs (extracted mirror and load):
 
 | run | figure |
 |---|---|
-| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`) | 30 of 30 read typical; ln_r -0.177 to +0.342, mean +0.012, sigma 0.117 (nominal -0.257) |
+| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`, the two-core CI; I_A and I_L from the ammeters, read 1 us before the strobe) | 30 of 30 read typical; ln_r -0.161 to +0.361, mean +0.027, sigma 0.119 (nominal -0.238). The CI before it, reading I_A from the mirror diode's device currents and I_L at the down-mirror's drain (ahead of the gated clamp at NG), gave -0.177 to +0.342, mean +0.012 (nominal -0.257) |
 | calib, tt, 0 C, the same 30 seeds (`--at temp=0`, outside CI) | 27 of 30 ran through and read typical (ln_r mean +0.257, sigma 0.123); samples 11 and 21 read typical with reltol 1e-4 and a 1 us step; sample 7's operating point fails (F20, open) |
 | margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair) | ln_r mean +0.278 / +0.078, sigma 0.156 / 0.144; margin mean 1.51 / 1.73, less three sigma 0.855 / 1.495 |
 | margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.573 / +0.385; margin mean 1.128 / 1.354, least 0.999 (one sample reads fast); less three sigma 0.651 / 0.793 |
@@ -207,50 +237,70 @@ leaves 0.30 of span between the slow-HBT mean at 0 C and the fast-HBT mean at 85
 `model/temvis_lnr.va` (Verilog-A, compiled by OpenVAF for ngspice's OSDI; continuous-time only) reads like its
 equations: the array's channel leakage (subthreshold, with a DIBL term in VDDC) and gate leakage apart, the mirror
 diode's V_SG (solved with I_A for VDDC), the npn's collector current in the VBIC saturation-current form at the V_BE
-that its own base current leaves (the sag of design review D3), the down-mirror, the copies and the sinks, and the
-array's mismatch mean, a shift of the channel part exp(sm (T0/T)^2) (design review R7). A corner is a parameter set.
+that its base current and the gated V_B clamp's leakage leave through the divider's Thevenin resistance (design
+review D3, R11), the down-mirror, the copies and the sinks, supply terms in VDD (R11), and the array's mismatch mean,
+a shift of the channel part exp(sm (T0/T)^2) (design review R7). A corner is a parameter set.
 
-The model bench (`model/bench.py`, command bench `model` of `signoff/temvis.toml`) runs at each corner and at 0 and
-85 C: it simulates the blocks at that corner through the sign-off header and netlist (the array with VDDC forced, with
-the kit's lv cards and with a copy whose gate tunnelling is off; iref into the tracking load; the npn alone; the mirror
-with its diode forced), fits the parameters at 27, 45 and 65 C only, runs the margin bench's core (extracted mirror
-and load) at the row's temperature, and compares the model with it (lnratio_err). It also prints the model's worst
-margin over 0 to 85 C in 1 C steps (margin_map_min) and how far the committed parameter sets (model/params.json,
-model/temvis_params.svh; `make model-params` renews them) lie from its own fit (params_drift). About 80 s of ngspice
-analysis time a run in the last CI.
+The model bench (`model/bench.py`, command bench `model` of `signoff/temvis.toml`) runs at each corner and at the
+rows' temperatures: it simulates the blocks at that corner through the sign-off header and netlist (the array with
+VDDC forced, with the kit's lv cards and with a copy whose gate tunnelling is off, and at 27 C at both supplies; iref
+into the tracking load; the npn alone; the mirror with its diode forced), fits the parameters at 27, 45 and 65 C
+only, runs the margin bench's core (extracted mirror and load) at the row's temperature and at the other end of the
+supply range, and compares the model with it (lnratio_err, lnratio_err_vdd). Each of the divider's terms comes from a
+block point of its own: the unloaded V_B0 at VREF and VREF -/+ 10 mV from a copy of iref whose base and clamp are fed
+from copies of V_B, the base and clamp currents from 0 V ammeters in a second copy, the clamp's leakage fitted over
+temperature, rth(T) from V_B0 - V_B (123 / 99 / 74 kOhm at ss / tt / ff, in the resistor corners' order; the first
+fit's lumped 138-184 kOhm stood against it, F28). At tt it also runs the core at VREF -/+ 10 mV and holds the model's
+d(ln r)/d(VREF) to it (`model_vref_slope`). It prints the model's worst margin over 0 to 85 C in 1 C steps
+(margin_map_min) and how far the committed parameter sets (model/params.json, model/temvis_params.svh; `make
+model-params` renews them) lie from its own fit in ln r and in both thresholds' terms m_lo and m_hi (params_drift,
+R10). 126 to 305 s of ngspice analysis time a run in the two-core CI (tt, with its two more core runs, the most).
 The first fit missed by 0.09 at ff, 0 C (doc/failures.md F22).
 
-From the last `.ci/run` (model bench at each corner; "core" is the extracted core, "model" the Verilog-A model):
+From the two-core `.ci/run` (model bench at each corner; "core" is the extracted core, "model" the Verilog-A model):
 
-| corner | lnratio_err at 0 / 85 C | ln r core / model at 0 C | at 85 C | model's worst margin, 0-85 C |
-|---|---|---|---|---|
-| ss | 0.0009 / 0.0030 | -2.107 / -2.108 | -2.612 / -2.609 | 4.12 (0 C) |
-| tt | 0.0074 / 0.0049 | -0.006 / +0.002 | -0.166 / -0.161 | 1.505 (44 C) |
-| ff | 0.0048 / 0.0208 | +2.530 / +2.535 | +1.885 / +1.906 | 3.36 (85 C) |
+| corner | lnratio_err at 0 / 85 C | ln r core / model at 0 C | at 85 C | at the other supply, 0 / 85 C | model's worst margin, 0-85 C |
+|---|---|---|---|---|---|
+| ss | 0.0042 / 0.0056 | -2.109 / -2.113 | -2.610 / -2.616 | 0.0042 / 0.0056 (1.32 V) | 4.14 (0 C) |
+| tt | 0.0020 / 0.0021 | -0.006 / -0.004 | -0.166 / -0.168 | 0.0020 / 0.0021 (1.08 V) | 1.506 (44 C) |
+| ff | 0.0015 / 0.0137 | +2.530 / +2.529 | +1.885 / +1.898 | 0.0015 / 0.0137 (1.08 V) | 3.33 (85 C) |
+
+The supply terms come out at most 1.3e-4 per volt: while enabled, VDD reaches neither the array nor the reference.
+The VREF slope at tt: core -25.22 / -21.93 / -18.83 per volt at 0 / 45 / 85 C, model -24.89 / -21.86 / -19.05.
 
 Records made from the model (make targets outside CI, generators committed beside their outputs):
 `make model-map` (`model/map.py`): the 1 C map of every corner, `doc/model_map.csv` and `doc/model_map.png`;
 `make model-yield` (`model/blocks_mm.py`, `model/mismatch.toml`, `model/yield.py`): block mismatch runs at tt (30
-fixed seeds, 857 CPU-s) and a 1000-draw classification yield, `doc/model_yield.md` and `.csv`; `make plots`
-(`model/plots.py`): `doc/margin_vs_temp.png`, the model's margin with the margin bench's points. Figures: the blocks'
-sigma of ln r is 0.096 at 27 C against the whole circuit's 0.117 (30 calib samples; within sampling); the array's
-mismatch mean is +0.24 in ln I_A and does not grow below 27 C (gate tunnelling, which carries none, grows in share);
-all 1000 model dies read typical at every 1 C from 0 to 85 C, and 97.8 % keep a margin of 1.25 at every temperature
-(the rest fall below it at 0 C, least 1.06).
+fixed seeds, 499 CPU-s) and a 1000-draw classification yield, alone and with the npn's process spread (R12),
+`doc/model_yield.md` and `.csv`; `make plots` (`model/plots.py`): `doc/margin_vs_temp.png`, the model's margin with
+the margin bench's points. Figures: the blocks' sigma of ln r is 0.096 at 27 C against the whole circuit's 0.119 (the 30
+calib samples of the two-core CI above, whose post logs were copied into build/records/calib_mm, where `make calib-mm`
+writes its own; the ratio of the variances, 1.52, lies inside the 95 % range of two 30-sample estimates); the array's mismatch mean is +0.24 in ln I_A and does not grow below 27 C (gate
+tunnelling, which carries none, grows in share); all 1000 model dies read typical at every 1 C from 0 to 85 C, and
+98.3 % keep a margin of 1.25 at every temperature (the rest fall below it at 0 C, least 1.06). The npn's process
+window (SG13G2 Process Specification, section 3.1: 2.6 / 3.8 / 5.2 uA at V_BE = 0.7 V, V_CB = 0, against the kit's
+cards' 2.73 / 3.68 / 4.64 uA at wcs / typ / bcs) reaches -0.35 and +0.35 in ln I_C from the typical card, wider than
+the kit's HBT corners (-0.30, +0.23): a typical die with its npn at the window's lower edge reads typical with a
+margin of 1.12 at 0 C, at the upper edge 1.33 at worst (50 C); drawn with its 3 sigma at the window's edges beside the
+block mismatch, 99.9 % of the 1000 dies read typical at every temperature and 92.2 % keep 1.25 (datasheet, section 5).
 
 ## Logic and the stock flow
 
 - Logic bench (`make logic-bench`, command bench `logic`): on the RTL and on the Yosys netlist with the kit's Verilog
   models, the pattern-driven sequence bench (`tb/temvis_seq_tb.sv`), the reset test (`tb/temvis_seq_reset_tb.sv`,
   any unknown output fails) and the logic bench around the sensor's model (`tb/temvis_logic_tb.sv` with
-  `tb/temvis_sensor_model.sv`, the Verilog-A model's equations and each corner's committed parameters): 48 counted
+  `tb/temvis_sensor_model.sv`, the Verilog-A model's equations and each corner's committed parameters): 52 counted
   cases (three corners x 0/27/45/65/85 C x 1.08/1.32 V; missing VREF at each corner and supply; resets in the middle
-  of a calibration, each followed by a full one; a second calibration after DONE) and 6 cases at 100 C printed apart.
+  of a calibration, each followed by a full one; a second calibration after DONE; VREF lost, and VREF sagged to
+  0.55 V, 1 ms into a calibration, each flagged at the vote with ERR and CODE 01 and followed by a calibration with
+  VREF back) and 6 cases at 100 C printed apart. The timer without the second VREF check fails the two new cases.
 - Flow bench (`flow/run.sh`, command bench `flow`): ORFS on ihp-sg13g2 for temvis_aon and temvis_timer (slang with
-  -D SYNTHESIS, so the isolation gates are the kit's and2), routed apart, then OpenSTA one corner at a time (slow
-  1.08 V, 125 C; fast 1.32 V, -40 C; 5 % derate): each module alone and both joined with the reset's removal check
-  (design review R3). About 4 CPU-minutes on two threads. `make all` also routes them once, for the power bench's
-  netlist (`build/rtl/temvis_seq_routed.spice`).
+  -D SYNTHESIS, so the isolation gates and the root clock gate are the kit's and2 and lgcp_1, placed by name), routed
+  apart, then OpenSTA one corner at a time (slow 1.08 V, 125 C; fast 1.32 V, -40 C; 5 % derate): each module alone
+  and both joined with the reset's removal check (design review R3), and the clock gate's enable (GATE) against CLK,
+  setup and hold (R9); the script fails when it finds no gate or no timed path at GATE. CLK now reaches the gate alone:
+  the flow puts no clock-tree buffer ahead of it. About 4 CPU-minutes on two threads. `make all` also routes them once,
+  for the power bench's netlist (`build/rtl/temvis_seq_routed.spice`).
 
 ## Crossings (each block's shortest bench, outside CI)
 
@@ -259,8 +309,8 @@ Run once with scratch configurations of the project's own benches at the crossin
 
 | block, row (limit) | ff, 85 C, 1.08 V, bcs | ss, 0 C, 1.08 V, bcs | ff, 85 C, 1.32 V, wcs | tt, 27 C, wcs | tt, 27 C, bcs |
 |---|---|---|---|---|---|
-| iref: iref_gated_current (max 1 nA) | 2.09, then 0.60 after the fix (F17) | 0.0037 | 0.18 | 0.0073 | 0.0073 |
-| iref: sag_ln (budget 0.05 at ss, 85 C) | 0.023 | 0.0002 | 0.0615 | 0.0037 | 0.0012 |
+| iref: iref_gated_current (max 1 nA) | 2.09, then 0.60 after the fix (F17); with the header on the pin 2.10, then 0.81 (F25) | 0.0037 | 0.18 | 0.0073 | 0.0073 |
+| iref: sag_ln (budget 0.05 at ss, 85 C) | 0.023 | 0.0002 | 0.0615, then 0.0470 against the simulated unloaded divider (F26) | 0.0037 | 0.0012 |
 | strongarm_decides (min 1) | 1 | 1 | 1 | 1 | 1 |
 | strongarm_kickback (max 20 mV) | 1.96 | 0.46 | 5.17 | 1.20 | 1.18 |
 | mirror_copy_ratio (max 0.03), worst of 0/27/85 C | 0.0095 | 0.0265 | 0.0095 | 0.0082 | 0.0082 |
@@ -271,7 +321,9 @@ Run once with scratch configurations of the project's own benches at the crossin
 - The top switch's leak at ff, 85 C, 1.08 V was mended (F17) and kept as the row `iref_gated_current_low_supply`.
 - The margin at tt, 27 C with bcs passives and HBT (1.248) is the fast HBT's, listed in `signoff/pending`
   (crossing_tt_bcs_margin; the same cause as `typical_die_any_hbt_margin_mid`).
-- The sag at ff with the slow HBT, 85 C (0.0615) lowers I_L and moves a fast die away from its threshold; listed.
+- The sag at ff with the slow HBT, 85 C read 0.0615 against the divider's design ratio; against an unloaded copy of the
+  divider as simulated (the iref bench since F26) it reads 0.0470 (`signoff sim` with a scratch corner ff, 85 C,
+  1.32 V, wcs resistors, capacitors and HBT), inside the 0.05 that the row holds at ss, 85 C.
 - The iref figures after the fix come from the iref bench on the final iref; the others from the design before the
   divider's top switch changed (8/0.3), which the other benches do not see beyond 1 mV on V_B.
 
@@ -283,6 +335,7 @@ alone:
 
     make all
     signoff sim signoff/temvis.toml calib --corner tt --samples 0
+    signoff sim signoff/temvis_schematic.toml calib --corner ss    # the same with every block from its schematic
     signoff run signoff/mirror.toml
 
 The model, its records and the logic (`mk/model.mk`, `mk/model_records.mk`, `mk/rtl.mk`, `mk/flow.mk`):
@@ -293,6 +346,9 @@ The model, its records and the logic (`mk/model.mk`, `mk/model_records.mk`, `mk/
     make model-map plots  # doc/model_map.png, .csv and doc/margin_vs_temp.png (make margin-points for its points)
     make logic-bench      # the Icarus benches on the RTL and the Yosys netlist
     make flow             # flow/run.sh: the stock flow for both sequencer modules, timed
+    make power-whole-gated POWER_RUN=<a power run's folder>   # the whole circuit with the routed sequencer, gated
+                          # (outside CI, about 600 CPU-s; checks the power bench's part (b))
+    make calib-mm         # the calib mismatch samples at tt for make model-yield's comparison (about 30 x 100 CPU-s)
 
 Run the tests (pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then the
 open items of `signoff/pending`); this is what `.ci/run` calls:
@@ -306,36 +362,42 @@ when one is missing.
 
 ## Simulation budget (CPU)
 
-A benchmark, not a timed test; figures from the last `.ci/run` on a fresh clone with an empty HOME (8 cores; ngspice's
-own analysis time, one thread a run). The sum now counts the command benches' own ngspice logs too (power, model:
-`.ci/run` greps every log under build/signoff); the fault runs, which signoff makes in copies elsewhere, are not in
-it. On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarters of them and the other
+A benchmark, not a timed test: ngspice's own analysis time (one thread a run), summed by `.ci/run` over every log under
+build/signoff (the fault runs, which signoff makes in build/signoff/temvis/faults, included), and the wall time of
+`.ci/run`. On 8 cores or more `make signoff` runs `signoff/temvis.toml` on three quarters of them and the other
 configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
 another on every core.
 
-Last `.ci/run` (fresh clone, empty HOME, 8 cores, commit 9064f54): green; **12,811 s** of ngspice analysis time in
-216 runs, over the 12,000 s budget by 7 %; **2,714 s** (45 min) of wall time, over the 30-minute aim (the hard limit
-on a two-core machine is 120 minutes). By bench (the faults' runs included):
+Two-core run (fresh clone of commit 7b4811d, empty HOME, `taskset -c 0,1 bash .ci/run` on this 8-core machine with
+the other cores idle but for editing, 2026-12-21): **6,377 s (106.3 min) of wall time**, **10,765 s** of ngspice
+analysis time in 282 runs. It ended red: every configuration passed or stood open as listed (temvis SIGNOFF PASS, 36
+spec items and 4 faults; temvis_schematic SIGNOFF PASS; mirror SIGNOFF PASS; temvis_hbt SIGNOFF OPEN on its two
+listed rows) but `signoff/trackload.toml`, which failed its row because the reference, listed as a cell of that
+analog configuration for the bench's source, has no layout ("iref has no layout yet; met on the schematic"). The
+deck now includes the reference's netlist as its source and the configuration lists the load alone (commit afa5570);
+that configuration alone, rerun on the same two cores in the same clone, passed in 14 s. So the two-core run is
+106 minutes, over the 100-minute aim for a two-core machine by 6 minutes and inside CI's 120; it stands in
+`signoff/pending` (ci_cpu_budget). By bench (analysis time; the parts run on two cores, so the wall time is about
+half the sum plus the builds, the two flow runs, DRC and LVS, the logic bench and the idle tail of each
+configuration, about 17 minutes here):
 
 | bench | runs | analysis time | note |
 |---|---|---|---|
-| calib | 51 | 6,575 s | 129 s a run on the loaded machine (118 s in the CI before); 21 corner and temperature points, 30 mismatch samples |
-| power | 3 | 1,822 s | the three parts at once: sequencer counting 985 s (routed netlist, 10 ns step, F23), gated 697 s, macro 139 s |
-| margin (temvis_hbt) | 51 | 1,761 s | the R1, R6 and R7 rows with the kit's HBT corners and 6 mismatch samples |
-| margin | 21 | 733 s | |
-| model | 6 + 6 | 469 + 488 s | about 80 s a run: arrays with and without gate tunnelling at 27/45/65 C, the core at 0 or 85 C; the second 6 are the planted model fault's |
-| vreftol, strongarm, decide (x2), vrefmiss, iref, the divider fault | | 961 s | |
+| calib (temvis) | 51 | 4,614 s | 90 s a run: 21 corner and temperature points, 30 mismatch samples |
+| calib (temvis_schematic, R8) | 12 | 970 s | every block from its schematic, the 12 points of the code row |
+| power | 3 | 1,217 s | one after another: macro 90 s, the routed sequencer counting 605 s and gated 522 s (the gated part with tighter absolute tolerances, F29) |
+| margin (temvis_hbt) + decide | 51 + 1 | 1,223 + 112 s | the R1, R6 and R7 rows with the kit's HBT corners and 6 mismatch samples |
+| model | 7 (55 simulations) | 730 s | tt at 0, 45 and 85 C with the VREF slope's core runs; ss and ff at 0 and 85 C; each with the core at the other supply (R11) |
+| planted faults | 49 | 697 s | the two model faults at 85 C only (3 model runs each), the divider fault (iref), the logic fault |
+| margin | 21 | 533 s | |
+| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 667 s | |
 
-The same decks as the CI before (calib, margin, vreftol, decide, strongarm, vrefmiss, iref) summed 10,033 s against
-9,142 s: these figures move by about 10 % with the machine's load. The run before this one, on commit f983ddb (the
-same benches, the model's array decks at reltol 1e-4: its model runs summed 1,089 s against 957 s), summed 11,850 s and took 2,415 s: inside
-the budget, the difference being the machine's load (its calib runs summed 5,962 s against 6,575 s here). The sum now counts the command benches' own logs,
-which the CI before left out (its power bench, 1,169 s then, was not in its 9,142 s); what is new is the model bench
-(957 s) and the routed sequencer's power runs (+650 s). The overrun stands in `signoff/pending` (ci_cpu_budget).
-On a two-core machine the configurations run one after another on both cores: about 12,811 s / 2, 107 minutes of
-simulation plus about 8 minutes of builds and the two flow runs, if each run there is as slow as on this loaded
-machine (an estimate: no two-core run was made; the same runs alone on a core took 0.35 to 0.7 of these times here,
-e.g. a model run 55 s and the sequencer's counting part 673 s).
+Against the two-core run the review measured (93 min, 10,130 s, before this change): the schematic code row (970 s),
+the model's supply and VREF-slope runs and its second planted fault are new; the power parts no longer run three at
+once in one slot (1,217 s against 1,859 s), and each model fault costs three runs, not six. Candidates for the
+remaining 6 minutes, not tried here: the sequencer is routed twice (once by `make all` for the power bench's netlist
+and again by the flow bench), and the model bench's block simulations run several ngspice at once inside its one
+sign-off slot.
 
 ## Files
 
@@ -350,18 +412,20 @@ e.g. a model run 55 s and the sequencer's counting part 673 s).
 - `rtl/`: `temvis_aon.sv`, `temvis_timer.sv`, and the d_cosim wrapper `temvis_seq.sv`; `tb/`: Icarus benches and the
   sequencer's own transistor-level decks.
 - `benches/`: ngspice decks: calib and vrefmiss (with `calib_circuit.inc`), margin and vreftol (with
-  `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, summed by
-  `mk/power.mk`), iref, strongarm_tb, mirror_tb, trackload_tb.
-- `tools/`: raw-file reader and the benches' post scripts (margin, timing), with tests in `tests/`.
+  `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, run by
+  `mk/power.mk` and summed by `tools/power_sum.py`; `power_whole_gated.sp` and `power.sp`, the whole circuit, outside
+  CI), iref, strongarm_tb, mirror_tb, trackload_tb.
+- `tools/`: raw-file reader and the benches' post scripts (margin, timing) and the power sum, with tests in `tests/`
+  (hand-written inputs in `tests/cases/`).
 - `model/`: the Verilog-A model `temvis_lnr.va`, its bench `bench.py` (block simulations, fit, comparison with the
   extracted core), `params.py` and the committed parameter sets it writes (`params.json`, `temvis_params.svh`), and
   the records' generators (`map.py`, `blocks_mm.py` with `mismatch.toml`, `yield.py`, `plots.py`); tests in
   `tests/test_model.py`.
 - `flow/`: `run.sh` and the stock flow's configuration for the sequencer (`common.mk`, `aon.mk`, `timer.mk`,
   `temvis.sdc`, `sta.tcl`, `pdn.tcl`, `tracks.tcl`, `fastroute.tcl`).
-- `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_hbt.toml`, `mirror.toml`,
-  `trackload.toml`, `pending`.
-- `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R7, S1-S3, their fixes and runs), `failures.md`
+- `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_schematic.toml` (the code row with every
+  block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `pending`.
+- `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R15, S1-S4, their fixes and runs), `failures.md`
   (each design failure), the model's records (`model_map.*`, `model_yield.*`, `margin_vs_temp.png`) and the layout
   pictures.
 - `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench, layouts, power, model, model records,

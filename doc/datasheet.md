@@ -2,13 +2,14 @@
 
 TEMVIS is a hard macro that, once after reset, tells the chip's adaptive-bias controller whether the die is slow,
 typical or fast, from the standby leakage of a replica SRAM array. It needs a 100 kHz clock and a 1.0 V reference,
-takes 1.80 ms, draws 3.0 uA while it works and 15 nA afterwards, and has no trim.
+takes 1.80 ms, draws 3.0 uA while it works and 11 nA afterwards, and has no trim.
 
 Every figure below names its run and its view. "Extracted core": the mirror and the tracking load are their extracted
 layouts (capacitance), every other block its schematic (xschem leaf cells with the kit's junction areas, estimated
 wire loads between blocks); "schematic": all blocks schematic; "model": the Verilog-A model of ln r
 (`model/temvis_lnr.va`) with parameters fitted by the model bench. "CI" is the sign-off run of `.ci/run` (the command
-`signoff`; only its SIGNOFF PASS is a sign-off), "outside CI" a run of the same benches made once and recorded.
+`signoff`; only its SIGNOFF PASS is a sign-off; here the two-core run of 2026-12-21 that README's results name),
+"outside CI" a run of the same benches made once and recorded.
 
 ## 1. What it does and how
 
@@ -42,7 +43,7 @@ ERR and DONE hold until the next reset.
 | CLK | input | VDD | 100 kHz, free running |
 | RST_N | input | VDD | asynchronous reset, active low; a calibration starts at its release |
 | CODE[1:0] | output | VDD | {hi, lo}: 00 slow, 01 typical, 11 fast; 01 until DONE |
-| ERR | output | VDD | 1: thermometer error (10) or VREF missing at cycle 2 |
+| ERR | output | VDD | 1: thermometer error (10), or VREF missing at cycle 2 or at the vote (cycle 176) |
 | DONE | output | VDD | 1: code latched, sensor gated; holds until reset |
 
 ## 3. Operating conditions
@@ -57,8 +58,8 @@ ERR and DONE hold until the next reset.
 
 VREF's accuracy is the macro's main condition of use: V_B is 16/25 of VREF, so ln I_L moves by 19 to 25 per volt of
 VREF (vreftol bench, tt, extracted core: 25.0 /V at 0 C, 21.9 at 45 C, 18.7 at 85 C), while the array's current hardly
-moves; an error in VREF reads as a shift of both thresholds. The VREF check (a kit NAND2 of VREF and EN) catches a
-missing reference (below about VDD/2), not an inaccurate one.
+moves; an error in VREF reads as a shift of both thresholds. The VREF check (a kit NAND2 of VREF and EN, sampled at
+cycle 2 and again at the vote) catches a missing or lost reference (below about VDD/2), not an inaccurate one.
 
 ## 4. Calibration sequence
 
@@ -72,8 +73,8 @@ rises); each output changes at the falling edge inside its cycle.
 | 2 | VREF_OK sampled; if low: ERR = 1, CODE = 01, DONE (50 us after reset) |
 | 120 | RLS: the sense nodes leave VH (= VCMP) and settle to their decision |
 | 170, 172, 174 | strobes; each comparator's latch is sampled at the next rising edge |
-| 176 | majority of three per comparator; code and error formed |
-| 177 | EN = RLS = 0, DONE = 1, the timer's supply cut, the clock gated |
+| 176 | VREF_OK sampled again: if low (a reference lost during the wait), ERR = 1, CODE = 01; else the majority of three per comparator, code and error formed |
+| 177 | EN = RLS = 0, DONE = 1, the timer's supply cut, the clock gated at its root (the kit's latch-based gate sg13g2_lgcp_1 holds GCLK low) |
 
 Time from RST_N rising to DONE: 1.800 ms at 100 kHz (limit 2 ms at ss, 0 C, 1.08 V; CI, calib, extracted core).
 
@@ -84,20 +85,23 @@ Rows of the specification (locked limits), from CI on a fresh clone; views as st
 | figure | condition | value | limit | run, view |
 |---|---|---|---|---|
 | code matches corner | ss, tt, ff at 0 and 85 C, 1.08 and 1.32 V | right in all 12 runs and at each corner's own point | right | calib; extracted core |
+| code matches corner | the same 12 points | right in all 12 runs (ln r within 1e-4 of the extracted core's) | right | calib; schematic (`signoff/temvis_schematic.toml`) |
 | replica array holds its pattern | every calib run | yes | yes | calib; extracted core |
-| mismatch, typical die | tt, 27 C, 1.2 V, 30 fixed seeds | 30 of 30 read typical; ln r -0.177 to +0.342, sigma 0.117 | all typical | calib, 30 samples; extracted core |
-| time to code | ss, 0 C, 1.08 V | 1.800 ms | max 2.0 ms | calib; extracted core |
-| decision margin | every corner, 0 and 85 C, 1.08 and 1.32 V | worst 1.712 (tt, 85 C) | min 1.25 (stretch 1.6: met) | margin; extracted core |
+| mismatch, typical die | tt, 27 C, 1.2 V, 30 fixed seeds | 30 of 30 read typical; ln r -0.161 to +0.361, sigma 0.119 | all typical | calib, 30 samples; extracted core |
+| time to code | ss, 0 C, 1.08 V | 1.801 ms | max 2.0 ms | calib; extracted core |
+| decision margin | every corner, 0 and 85 C, 1.08 and 1.32 V | worst 1.711 (tt, 85 C) | min 1.25 (stretch 1.6: met) | margin; extracted core |
 | decision margin between the ends | every corner, 27, 45, 65 C | worst 1.523 (tt, 45 C) | min 1.25 | margin; extracted core |
-| decision margin, 1 C steps | every corner, 0 to 85 C | worst 1.505 (tt, 44 C); ss 4.12 (0 C), ff 3.36 (85 C) | min 1.25 | model (fitted at the corner, CI) |
+| decision margin, 1 C steps | every corner, 0 to 85 C | worst 1.506 (tt, 44 C); ss 4.14 (0 C), ff 3.33 (85 C) | min 1.25 | model (fitted at the corner, CI) |
 | classification at 100 C | every corner, 1.08 and 1.32 V | right | right (stretch) | calib; extracted core |
-| supply current during calibration | tt, 27 C, 1.2 V; VDD and VREF, reset release to gating | 3.026 uA (2.903 macro + 0.124 sequencer) | max 4.0 uA | power: sum of two transistor-level runs, the sequencer as routed; extracted core |
-| standby current | tt, 27 C, gated, clock running | 15.39 nA (2.33 macro + 13.05 sequencer) | max 20 nA | power, the same runs; extracted core |
-| model against transistors | ln r at each corner, 0 and 85 C | worst 0.021 (ff, 85 C); tt 0.0074 / 0.0049, ss 0.0009 / 0.0030, ff 0.0048 / 0.021 at 0 / 85 C | max 0.1 | model bench: model against the extracted core |
+| supply current during calibration | tt, 27 C, 1.2 V; VDD and VREF, reset release to gating | 3.022 uA (2.903 macro + 0.120 sequencer) | max 4.0 uA | power: sum of two transistor-level runs, the sequencer as routed; extracted core |
+| standby current | tt, 27 C, gated, clock running | 11.34 nA (2.34 macro + 9.00 sequencer) | max 20 nA | power, the same runs; extracted core |
+| model against transistors | ln r at each corner, 0 and 85 C, at the corner's supply and the other end of the range | worst 0.014 (ff, 85 C); tt 0.0020 / 0.0021, ss 0.0042 / 0.0056, ff 0.0015 / 0.0137 at 0 / 85 C | max 0.1 | model bench: model against the extracted core |
 
-The sequencer's share comes from its netlist as routed by the stock flow (section 7): its always-on clock tree keeps
-switching after DONE (13.05 nA against 5.61 nA for the Yosys netlist before the flow; doc/failures.md F23). The
-supply current at the other corners (outside CI, power bench with the Yosys netlist, before the routed one stood
+The sequencer's share comes from its netlist as routed by the stock flow (section 7), with the kit's latch-based clock
+gate at the root of its clock (design review R9): after DONE no clock-tree cell switches, but the gate's own clock
+inverters do, with CLK (doc/failures.md F23, F29). Checked against the whole circuit in one run with the routed
+netlist in its gated state (outside CI, `make power-whole-gated`, tt, 27 C): the sequencer's share read 9.28 nA there
+against the power bench's 9.00 nA. The supply current at the other corners (outside CI, power bench with the Yosys netlist, before the routed one stood
 in): 2.02 uA and 0.58 nA at ss, 0 C, 1.08 V; 15.5 uA and 398 nA at ff, 85 C, 1.32 V (268 nA of it the gated timer's
 header leaking; no limit is set there).
 
@@ -121,11 +125,33 @@ lognormal cell leakages). The reference is centred on that mean, not on the nomi
 
 | figure | value | run, view |
 |---|---|---|
-| 30 whole-circuit samples, tt, 27 C, 1.2 V | all read typical; ln r -0.177 to +0.342, sigma 0.117 | calib, CI; extracted core |
+| 30 whole-circuit samples, tt, 27 C, 1.2 V | all read typical; ln r -0.161 to +0.361, sigma 0.119 | calib, CI; extracted core |
 | block mismatch, tt, 30 samples | sigma of ln r 0.100 / 0.096 / 0.084 at 0 / 27 / 85 C (ln I_L 0.086, ln I_A 0.032 at 27 C); array mean +0.24 over the nominal | `make model-yield` (model/blocks_mm.py), outside CI; extracted mirror and load |
-| 1000 model dies, tt, 0 to 85 C in 1 C steps | all read typical at every temperature; 97.8 % keep a margin of 1.25 at every temperature, the rest fall below it at 0 C (least 1.06) | `make model-yield` (model/yield.py): model with the blocks' sigmas |
+| 1000 model dies, tt, 0 to 85 C in 1 C steps | all read typical at every temperature; 98.3 % keep a margin of 1.25 at every temperature, the rest fall below it at 0 C (least 1.06) | `make model-yield` (model/yield.py): model with the blocks' sigmas |
+| the same 1000 dies with the npn's process spread (below) | 99.9 % read typical at every temperature (one reads fast at 0 C); 92.2 % keep 1.25 at every temperature (92.7 % at 0 C, least 0.99) | `make model-yield`: model with the blocks' sigmas and the npn's window |
 
 `doc/model_yield.md` has the method, every term and what fails.
+
+### The npn's process window (design review R12)
+
+The SG13G2 Process Specification (section 3.1) admits the npn13G2 at 2.6 / 3.8 / 5.2 uA (min / target / max) of
+collector current at V_BE = 0.7 V, V_CB = 0; the kit's cards give 2.73 / 3.68 / 4.64 uA at wcs / typ / bcs there
+(ngspice, 27 C, `make model-yield`). The window reaches -0.35 and +0.35 in ln I_C from the typical card, against the
+kit corners' -0.30 and +0.23: wider than the corners the specification's rows are judged at. What a typical die (tt
+MOS with its mismatch mean, no block mismatch) reads with its npn at the window's edges (model):
+
+| npn at | ln r at 0 C | margin at 0 C | ln r at 85 C | margin at 85 C | worst margin 0-85 C | code |
+|---|---|---|---|---|---|---|
+| min (2.6 uA) | +0.572 | 1.122 | +0.333 | 1.425 | 1.122 (0 C) | 01 |
+| max (5.2 uA) | -0.120 | 1.783 | -0.340 | 1.431 | 1.329 (50 C) | 01 |
+
+Both read typical; at the slow edge the margin at 0 C is below 1.25. Drawn as a normal spread with its 3 sigma at the
+window's edges (a statement of the window, not a measured distribution) beside the block mismatch, the 1000 model
+dies give the last row of the table above.
+
+The mixed corners (transistor runs of the design review, extracted core, not in CI): sf reads typical at 0 and 85 C
+(ln r +0.35, -0.02); fs reads fast at 0 C (ln r +0.94) and typical at 85 C (+0.63, margin 1.04). The monitor follows
+the NMOS, and an fs die's code depends on its temperature.
 
 ## 6. Area
 
@@ -149,13 +175,16 @@ each module alone and the two joined as `rtl/temvis_seq.sv` joins them:
 | figure | value | limit | note |
 |---|---|---|---|
 | worst setup slack | 999.5 ns | min 0 | set by the 2,000 ns port budgets within one half period (every crossing between the modules is launched on the falling edge) |
-| worst hold slack | 0.139 ns | min 0 | the timer's code[1] flip-flop onto itself, fast corner; the same in the joined timing |
+| worst hold slack | 0.133 ns | min 0 | fast corner; the same in the joined timing |
+| clock gate's enable, setup / hold at GATE | 9,998.9 / 0.248 ns | min 0 | sg13g2_lgcp_1 at the root, GATE = ~DONE against CLK; slow / fast corner |
 | removal slack of the timer's reset (rst_sync_n from temvis_aon) | 5,000 ns | min 0 | released half a period before the timer's first rising edge |
 | routing and antenna violations | 0 | max 0 | detailed router, both modules |
 | slew, capacitance and fanout violations | 0 | max 0 | fanout limit 8 |
 
-The clock tree of temvis_aon sits on CLK ahead of its clock gate, so it keeps switching after DONE; the power bench
-runs this routed netlist, so section 5's standby figure includes it (about 7 nA).
+The sequencer's clock enters the kit's latch-based clock gate sg13g2_lgcp_1 at its root (GATE = ~DONE, placed by name;
+the cell is dont_use for synthesis): CLK reaches the gate alone, and every flip-flop and clock buffer sits after it, so
+after DONE only the gate's CLK input switches. The flow times the gate's enable against CLK (setup and hold at GATE):
+rows `flow_clock_gate_setup` and `flow_clock_gate_hold` in the table above's CI run.
 
 ## 8. Known limitations
 
@@ -168,17 +197,24 @@ runs this routed netlist, so section 5's standby figure includes it (about 7 nA)
 - The thresholds are fixed at 0.5 and 2 times I_L: a die between corners reads as its nearer side; the code says
   nothing about how far a die is from a threshold.
 - One calibration per reset. The code is valid only after DONE; CODE reads 01 before it.
-- Standby: the always-on part's clock tree (from the stock flow) sits ahead of its clock gate and keeps switching with
-  CLK after DONE, about 7 nA of the 15.4 nA; stopping CLK after DONE removes it.
+- Standby: after DONE the root clock gate's own clock inverters still switch with CLK. With the Yosys netlist the
+  sequencer's standby share rose from 5.61 to 8.26 nA at tt, 27 C when the gate came in, which is read as the gate's
+  own switching (not isolated by a run of its own); stopping CLK after DONE would remove it.
 - The sequencer's figures of supply current come from two transistor-level runs summed (the whole circuit in one run
-  needs about 17,000 CPU-s; doc/failures.md F11), checked against the whole circuit over its first 120 us.
+  needs about 17,000 CPU-s; doc/failures.md F11), checked against the whole circuit over its first 120 us (Yosys
+  netlist) and in its gated state (routed netlist, within 3 %).
+- At ff, 85 C the sense nodes, held at VH from the write to the release, sit about 0.33 V above VCMP: the copies'
+  current overwhelms the hold string and flows through it (about 0.5 uA more from VREF until the release); each node is
+  already on its right side, and the decision is run free at tt, 85 C and ss, 0 C (doc/failures.md F27).
 - The replica array, reference, header and comparators are schematic (estimated wire loads); only the mirror and the
   tracking load are drawn and extracted.
 
 ## 9. Design review findings that concern a user
 
-- D1: nothing conducts from VREF while gated (0.01 nA at tt; 0.60 nA at ff, 85 C, 1.08 V).
-- D7: a missing VREF gives ERR = 1 and CODE = 01 (the safe no-bias setting) 50 us after reset, never a random code.
+- D1, R14: nothing conducts from VREF while gated: the reference and the header together draw 0.008 nA at tt and
+  0.81 nA at ff, 85 C, 1.08 V (iref bench, schematic), with the header's switches at 4/0.5 and 1/0.5.
+- D7, R15: a missing VREF gives ERR = 1 and CODE = 01 (the safe no-bias setting) 50 us after reset, never a random
+  code; a reference lost during the calibration is caught at the vote (ERR = 1, CODE = 01 at DONE).
 - R5: VREF's tolerance of 5 mV is a condition of use, not a figure the macro can hold by itself.
 - R6: the typical die's curve of ln r against temperature is a bowl with its bottom near 45 C; margins are given at
   27, 45 and 65 C and in 1 C steps (model), not only at the ends.

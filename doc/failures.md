@@ -346,11 +346,15 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   gives 2.47 nA at tt), 0.42 nA at 0 C (0.35 at ss) and 32.7 nA at 85 C (46.9 at ff); the iref bench took the sag
   against the design ratio 16/25, which the rhigh units do not keep exactly (the unloaded divider's V_B / RTOP is
   0.63973 at ff, 85 C, 0.63999 at tt and ss).
-- Fix: trackload_tb drives its x1 load from the iref cell itself (schematic, listed in signoff/trackload.toml) and the
-  x0.5 and x2 loads from bench sources that read that current; the sink error reads 0.030 (tt), 0.012 (ss) and
+- Fix: trackload_tb drives its x1 load from the iref cell itself (its schematic netlist, included by the deck as the
+  bench's source) and the x0.5 and x2 loads from bench sources that read that current; the sink error reads 0.030 (tt), 0.012 (ss) and
   0.088 (ff) against 0.034, 0.010 and 0.144 with the fit (the ff figure fell because the fit's x0.5 was 0.35 of the
   ff reference's current). The iref bench measures the sag against a second iref instance whose npn is scaled to
   1e-6 by alter: sag_ln 0.0473 at ss, 85 C (0.0476 against 16/25) and 0.0145 at ff, 85 C (0.0230).
+- A slip on the way: iref was first listed as a cell of signoff/trackload.toml; the single-bench runs (`signoff sim`)
+  read the row as met, but `signoff run` of that analog configuration failed the row ("iref has no layout yet; met on
+  the schematic"), first seen in the two-core CI. The reference is the bench's source, not part of the block under
+  test, so the deck includes its netlist and the configuration lists the load alone: SIGNOFF PASS.
 
 ## F27. The hold at VH does not hold at ff, 85 C (header; kept, with its reason and its current counted)
 
