@@ -392,6 +392,12 @@ configuration, about 17 minutes here):
 | margin | 21 | 533 s | |
 | vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 667 s | |
 
+Eight-core run (fresh clone of commit 3e95f1f, whose files other than README.md and doc/ are those of HEAD, empty
+HOME, all 8 cores, after the trackload fix): green, **2,438 s (40.6 min) of wall time**, **10,293 s** of ngspice
+analysis time in 282 runs: inside the 12,000 s budget, over the 30-minute aim for 8 cores (listed with the two-core
+figure in `signoff/pending`, ci_cpu_budget). mirror, temvis, temvis_schematic and trackload SIGNOFF PASS, temvis_hbt
+SIGNOFF OPEN on its two listed rows.
+
 Against the two-core run the review measured (93 min, 10,130 s, before this change): the schematic code row (970 s),
 the model's supply and VREF-slope runs and its second planted fault are new; the power parts no longer run three at
 once in one slot (1,217 s against 1,859 s), and each model fault costs three runs, not six. Candidates for the
