@@ -89,38 +89,25 @@ def test_unparsed_value(value):
         power_sum.power_sum(d, code=1)
 
 
-def test_unequal_reset():
+# Each case changes one printed figure of one part and must be refused, with the reason named:
+# reset released 0.0225 us apart; EN half a clock period apart (the parts' clocks in opposite phases); the gated
+# sequencer's last cycles 10 % below its first (still decaying); part (a)'s standby 0.09 nA down over its window.
+@pytest.mark.parametrize("part, old, new, reason", [
+    ("seq_cal", "t_rst_us = 1.500250e+01", "t_rst_us = 1.502500e+01", "different times"),
+    ("seq_cal", "t_en_us = 5.000500e+01", "t_en_us = 4.500500e+01", "different times"),
+    ("seq_gated", "i_last_na = 2.000000e+00", "i_last_na = 1.800000e+00", "seq_gated has not settled"),
+    ("macro", "i_sb_last_na = 2.990000e+00", "i_sb_last_na = 2.900000e+00", "macro has not settled"),
+])
+def test_unequal_or_unsettled_parts(part, old, new, reason):
     d = logs()
-    d["seq_cal"] = d["seq_cal"].replace("t_rst_us = 1.500250e+01", "t_rst_us = 1.502500e+01")
-    with pytest.raises(power_sum.SumError, match="different times"):
-        power_sum.power_sum(d, code=1)
-
-
-def test_unequal_enable():
-    # EN half a clock period apart (the parts' clocks in opposite phases)
-    d = logs()
-    d["seq_cal"] = d["seq_cal"].replace("t_en_us = 5.000500e+01", "t_en_us = 4.500500e+01")
-    with pytest.raises(power_sum.SumError, match="different times"):
-        power_sum.power_sum(d, code=1)
-
-
-def test_gated_part_not_settled():
-    # the gated sequencer's last cycles read 10 % below its first: still decaying
-    d = logs()
-    d["seq_gated"] = d["seq_gated"].replace("i_last_na = 2.000000e+00", "i_last_na = 1.800000e+00")
-    with pytest.raises(power_sum.SumError, match="seq_gated has not settled"):
-        power_sum.power_sum(d, code=1)
-
-
-def test_macro_part_not_settled():
-    d = logs()
-    d["macro"] = d["macro"].replace("i_sb_last_na = 2.990000e+00", "i_sb_last_na = 2.900000e+00")
-    with pytest.raises(power_sum.SumError, match="macro has not settled"):
+    assert old in d[part]
+    d[part] = d[part].replace(old, new)
+    with pytest.raises(power_sum.SumError, match=reason):
         power_sum.power_sum(d, code=1)
 
 
 def test_settled_within_floor():
-    # 0.04 nA apart on a 2 nA part: inside the 0.05 nA floor, though 2 % of 2 nA is 0.04
+    # 0.05 nA apart on a 2 nA part: at the 0.05 nA floor, which stands in for 2 % of 2 nA (0.04): settled
     d = logs()
     d["seq_gated"] = d["seq_gated"].replace("i_last_na = 2.000000e+00", "i_last_na = 2.050000e+00")
     power_sum.power_sum(d, code=1)
