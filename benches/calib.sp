@@ -42,11 +42,16 @@
 
 .control
 * Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol = 7 restores the usual truncation-error
-* tolerance. reltol 1e-3 and a 2 us largest step (the sequencer's outputs reach the analog side within one step of
-* their clock edge: under half the 5 us between a strobe and its sampling edge).
+* tolerance. reltol 1e-3 and a 5 us largest step: the digital clock's edges (every 5 us) are event times, which the
+* mixed-mode solver takes as time points, so the sequencer's outputs reach the analog side at their clock edge, and a
+* step never spans a strobe and its sampling edge 5 us later. Against the 2 us step before, at the 63 calib points of
+* CI (51 with the extracted core, 30 mismatch samples among them; 12 with every block schematic): code_ok and
+* pattern_ok the same everywhere, ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519; the 30 samples within
+* 1e-6), t_done_ms within 1 us (ss, 0 C, 1.08 V: 1.80052 both), settle_excess within 0.0021 (schematic, ss, 0 C,
+* 1.32 V: 0.0329 -> 0.0349), in 0.78 of the analysis time, 900 time points against 1,430 (README, Simulation budget).
 set xtrtol=7
 option reltol=1e-3
-tran 0.5u 1.84m 0 2u
+tran 0.5u 1.84m 0 5u
 write calib.raw all
 rusage time
 .endc

@@ -20,7 +20,8 @@
 *   t_rst_us, t_en_us, t_done_us, t_done_ms (RST_N to DONE), code_end, err_end: part (b) takes t_rst_us and t_done_us
 *   to scale its counting window to the whole calibration, and must see RST_N and EN at the same times; a run whose
 *   sequence went wrong is seen beside its currents.
-* Solver settings as benches/calib.sp: xtrtol = 7 (XSPICE forces trtol = 1), reltol 1e-3, 2 us largest step.
+* Solver settings: xtrtol = 7 (XSPICE forces trtol = 1) and reltol 1e-3 as benches/calib.sp, and a 2 us largest step
+* (calib's before it went to 5 us; this part was not rerun with 5 us, so it keeps the step its figures were taken with).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header (models, corner, .param vdd, vref), the cells
 * that the command bench lists (xschem leaf cells, kit standard cells) and the hand-written levels
 * spice/temvis_core.spice, spice/temvis_sensor.spice and spice/replica_array.spice.

@@ -10,7 +10,8 @@
 
 .save v(rst_pin) v(done) v(err) v(code1) v(code0) v(xcore.stb_i)
 .control
-* the calib bench's solver settings (see benches/calib.sp)
+* the calib bench's xtrtol and reltol (see benches/calib.sp); the 2 us largest step that calib had before its 5 us
+* (a 100 us run, not rerun with 5 us)
 set xtrtol=7
 option reltol=1e-3
 tran 0.5u 100u 0 2u

@@ -166,7 +166,8 @@ built yet; its row stands in ``signoff/pending``.
    * - S3
      - serious
      - CI cost: about 52 calib runs of 4.6 to 8 CPU-minutes would take about 180 minutes on a two-core machine.
-     - calib: ``set xtrtol=7``, reltol 1e-3, a 2 us largest step; vrefmiss runs to 100 us only.
+     - calib: ``set xtrtol=7``, reltol 1e-3, a 2 us largest step (5 us since S4, shown against 2 us at every calib
+       point of CI); vrefmiss runs to 100 us only.
      - The CPU budget in README: the sum of ngspice's analysis times over ``.ci/run``.
 
    * - R8

@@ -28,6 +28,11 @@
 #   route_violations     the detailed router's DRC errors left after its last
 #                        iteration plus the nets that break the antenna rule,
 #                        both macros summed (ORFS metrics 5_2_route.json)
+# Stages: flow/run.sh route places and routes both macros from scratch (what
+# `make all` runs, once, when the RTL or a flow file is newer than the routed
+# netlists); flow/run.sh time times what build/flow holds and prints the
+# figures (the flow bench, `make -s flow-time`, after make has routed them if
+# stale); with no stage, both, one after the other.
 # It also checks that each timer output enters temvis_aon through its kit
 # and2 isolation gate and nothing else. Any failed step, check or unread
 # figure exits non-zero. At most two threads: each macro's flow on one.
@@ -58,6 +63,8 @@ export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow} PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 [ -d "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" ] || { echo "flow: no ihp-sg13g2 kit at PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+stage=${1:-all}
+case $stage in route|time|all) ;; *) echo "flow: unknown stage '$stage' (route, time or none)" >&2; exit 1 ;; esac
 work=$root/build/flow
 lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 designs="temvis_aon temvis_timer"
@@ -66,22 +73,28 @@ res() { echo "$work/results/ihp-sg13g2/$1/base"; }
 fail() { echo "flow: $*" >&2; exit 1; }
 
 # ---- the two macros, each from scratch, side by side on one thread each ----
+if [ "$stage" != time ]; then
+  for d in $designs; do
+    rm -rf "$work"/{results,logs,reports,objects}/ihp-sg13g2/$d "$work/run_$d"
+    mkdir -p "$work/run_$d"
+  done
+  pids=()
+  for d in $designs; do
+    ( cd "$work/run_$d" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/${d#temvis_}.mk" \
+        TEMVIS_ROOT="$root" WORK_HOME="$work" NUM_CORES=1 "$(res $d)/6_final.v" >"$work/$d.log" 2>&1 ) &
+    pids+=($!)
+  done
+  status=0
+  for i in "${!pids[@]}"; do
+    wait "${pids[$i]}" || { d=$(echo $designs | cut -d' ' -f$((i + 1))); echo "flow: $d failed (see $work/$d.log):" >&2
+                            tail -20 "$work/$d.log" >&2; status=1; }
+  done
+  [ $status -eq 0 ] || exit 1
+fi
+[ "$stage" != route ] || exit 0
 for d in $designs; do
-  rm -rf "$work"/{results,logs,reports,objects}/ihp-sg13g2/$d "$work/run_$d"
-  mkdir -p "$work/run_$d"
+  [ -s "$(res $d)/6_final.v" ] && [ -s "$(res $d)/6_final.spef" ] || fail "$d is not routed (flow/run.sh route)"
 done
-pids=()
-for d in $designs; do
-  ( cd "$work/run_$d" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/${d#temvis_}.mk" \
-      TEMVIS_ROOT="$root" WORK_HOME="$work" NUM_CORES=1 "$(res $d)/6_final.v" >"$work/$d.log" 2>&1 ) &
-  pids+=($!)
-done
-status=0
-for i in "${!pids[@]}"; do
-  wait "${pids[$i]}" || { d=$(echo $designs | cut -d' ' -f$((i + 1))); echo "flow: $d failed (see $work/$d.log):" >&2
-                          tail -20 "$work/$d.log" >&2; status=1; }
-done
-[ $status -eq 0 ] || exit 1
 
 # ---- detailed router's violations, read from its metrics ----
 violations=0

@@ -1,13 +1,15 @@
 # TEMVIS sequencer on the stock flow (ORFS, ihp-sg13g2): both macros placed and
 # routed under build/flow/, then timed at the slow and the fast corner.
 #
-#   make -s flow     flow/run.sh: prints setup_slack_ns, hold_slack_ns, the root
-#                    clock gate's clock_gate_setup_slack_ns and
-#                    clock_gate_hold_slack_ns, and route_violations last (about
-#                    3 CPU-minutes, two threads)
+#   make -s flow     flow/run.sh: routes both macros from scratch, then prints
+#                    setup_slack_ns, hold_slack_ns, the root clock gate's
+#                    clock_gate_setup_slack_ns and clock_gate_hold_slack_ns, and
+#                    route_violations last (about 3 CPU-minutes, two threads)
+#   make -s flow-time  the flow bench (signoff): the same figures from the macros
+#                    that `make all` routed (routed again first only when stale)
 #   make build/rtl/temvis_seq_routed.spice   (part of `make all`) the routed netlist
 #                    as one subcircuit of kit cells, for the power bench
-.PHONY: flow
+.PHONY: flow flow-time
 flow:
 	@flow/run.sh
 
@@ -17,12 +19,14 @@ flow:
 # joined by rtl/temvis_seq.sv, cells of the timer on VDDT, the others on VDD (RTL_FLATTEN of mk/rtl.mk).
 FLOW_RES := build/flow/results/ihp-sg13g2
 FLOW_FINAL := $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v
-# `make all` routes the sequencer once, for the power bench's netlist; the flow bench (signoff) routes it again from
-# scratch and times it. The power bench reads only build/rtl/temvis_seq_routed.spice, which no bench rewrites.
+# `make all` routes the sequencer once; the power bench simulates that routing (build/rtl/temvis_seq_routed.spice)
+# and the flow bench (signoff, make -s flow-time) times the same one, so both benches judge one routed netlist.
 all: build/rtl/temvis_seq_routed.spice
 $(FLOW_FINAL) &: rtl/temvis_aon.sv rtl/temvis_timer.sv rtl/temvis_seq.sv $(filter-out %.log,$(wildcard flow/*))
 	@mkdir -p build/flow
-	@flow/run.sh >build/flow/build.log 2>&1 || { tail -20 build/flow/build.log; exit 1; }
+	@flow/run.sh route >build/flow/build.log 2>&1 || { tail -20 build/flow/build.log; exit 1; }
+flow-time: $(FLOW_FINAL)
+	@flow/run.sh time
 ROUTED_YOSYS := read_verilog build/rtl/sg13g2_stubs.v; \
   read_verilog $(FLOW_RES)/temvis_aon/base/6_final.v $(FLOW_RES)/temvis_timer/base/6_final.v; \
   read_verilog -sv rtl/temvis_seq.sv; hierarchy -check -top temvis_seq; proc; opt_clean -purge; check -assert; \

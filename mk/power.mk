@@ -27,7 +27,7 @@ POWER_ERR := '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|^[[:space:]]*error:|simul
 
 # The sequencer's netlist in part (b): POWER_SEQ_NETLIST, by default the routed one (the stock flow's cells: clock
 # trees, port, hold and resized cells beside the mapped logic), which `make all` writes. It is not a prerequisite here:
-# the flow bench reroutes build/flow while this bench runs, and must not set off a rebuild; a missing file fails.
+# a bench must not set off a routing while other benches run; a missing file fails.
 # With the Yosys-mapped netlist (build/rtl/temvis_seq_cells.spice) the sequencer's standby share read 5.61 nA against
 # the routed netlist's 13.05 nA (tt, 27 C; doc/failures.md F23), so the routed one stands in the figures.
 POWER_SEQ_NETLIST ?= build/rtl/temvis_seq_routed.spice
