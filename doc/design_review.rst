@@ -264,6 +264,11 @@ built yet; its row stands in ``signoff/pending``.
      - The power bench's three parts run one after another instead of three at once in one sign-off slot; the
        model rows whose figure does not depend on the run's temperature (``decision_margin_model_map``,
        ``model_params_current``) read its 85 C runs only, so each model fault costs three runs, not six; the routed
-       sequencer's calibration part takes about 425 CPU-s against 985 (F29).
-     - The two-core ``.ci/run`` on a fresh clone, recorded in README: 106.3 minutes and 10,765 s of analysis time,
-       over the 100-minute aim by 6 minutes (inside CI's 120); open in ``signoff/pending`` (ci_cpu_budget).
+       sequencer's calibration part takes about 425 CPU-s against 985 (F29). Then (106.3 minutes on two cores, still
+       over the aim): calib's largest step 2 us -> 5 us and margin's 5 us -> 10 us, each run both ways at every point
+       of CI's rows that use its deck (code and pattern the same at all 63 calib points, ln r within 2.1e-4 in calib
+       and 3.3e-4 in margin, both at ss, 0 C; README, Simulation budget); the flow bench times the routing that
+       ``make all`` made instead of routing again.
+     - The two-core ``.ci/run`` on a fresh clone, recorded in README: 85.8 minutes and 8,570 s of analysis time
+       (commit 59f8458; 106.3 minutes and 10,765 s before the steps changed), inside the 100-minute aim. The
+       8-core aim of 30 minutes stays open in ``signoff/pending`` (ci_cpu_budget; 40.6 minutes when last run).

@@ -65,8 +65,9 @@ switches, only the gate's own CLK input.
 ## Results
 
 Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from the two-core `.ci/run` on
-a fresh clone of commit 7b4811d (2026-12-21, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
-`signoff run` on each configuration in `signoff/`). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
+a fresh clone of commit 59f8458 (2026-12-21, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
+`signoff run` on each configuration in `signoff/`; calib at a 5 us largest step and margin at 10 us, section
+Simulation budget). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
 mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout`), every other block is its
 schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with estimated wire loads
 between blocks): "extracted core" below; signoff labels such a run "schematic" since most cells are.
@@ -99,7 +100,7 @@ drawn blocks' own configurations), from the same run:
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
-| code_matches_corner_schematic (R8) | code_ok = 1 at all 12 points; ln_r within 1e-4 of the extracted core's at each; settle_excess at ss, 0 C 0.035 (1.08 V), 0.033 (1.32 V) | min 1 | met, SIGNOFF PASS | temvis_schematic calib, 12 runs; schematic (every block) |
+| code_matches_corner_schematic (R8) | code_ok = 1 at all 12 points; ln_r within 1.0e-4 of the extracted core's at each; settle_excess at ss, 0 C 0.036 (1.08 V), 0.035 (1.32 V) | min 1 | met, SIGNOFF PASS | temvis_schematic calib, 12 runs; schematic (every block) |
 | iref_gated_current (D1, R14) | 0.0037 (ss), 0.0077 (tt), 0.22 (ff) nA: the reference and the header on one VREF pin | max 1 nA | met | iref; schematic |
 | iref_gated_current_low_supply (D1, R14) | 0.81 nA at ff, 85 C, 1.08 V (reference 0.60 + header 0.21; 2.10 with the first header, F25) | max 1 nA | met | iref --at vdd=1.08; schematic |
 | iref_base_sag (D3, R15) | sag_ln = 0.0473 at ss, 85 C (1.49 mV on V_B against an unloaded copy of the divider as simulated) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
@@ -125,7 +126,7 @@ drawn blocks' own configurations), from the same run:
 | decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 410 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
 | typical_die_mismatch_margin (R7) | mean less 3 sigma 0.651 (slow HBT, 0 C); 0.855 (typical HBT, 0 C), 1.018 (fast HBT, 85 C) | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
 | mirror_copy_ratio | 0.0265 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
-| trackload_sink_ratio (R15) | 0.088 (ff, x0.5 of the reference's 46.9 nA); tt 0.030, ss 0.012 (0.144 / 0.034 / 0.010 with the typed-in I_L(T) before, F26) | max 0.15 | met, SIGNOFF PASS in the rerun (the two-core run's first try failed on its configuration, section Simulation budget) | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 56.1 fF, 694 um2) |
+| trackload_sink_ratio (R15) | 0.088 (ff, x0.5 of the reference's 46.9 nA); tt 0.030, ss 0.012 (0.144 / 0.034 / 0.010 with the typed-in I_L(T) before, F26) | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 56.1 fF, 694 um2) |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
 two in circuits, two in layouts, one in the logic. All five were caught in the run above.
@@ -161,25 +162,24 @@ gated timer's header leaking; no row is set there).
 Settling (D5) and start-up: with I_A read from the ammeter (R8), calib at ss, 0 C no longer prints settle_excess with
 the extracted core: the ammeter's current read 43.69, 43.85 and 43.39 pA at 200, 100 and 1 us before the first
 strobe, which timing.py does not take as a geometric approach (it also carries the array supply's displacement
-current); with every block schematic (`signoff/temvis_schematic.toml`, the two-core CI) it printed 0.035 at 1.08 V and 0.033
-at 1.32 V, where the CI before, reading the extracted mirror's device currents, printed 0.0496 (the plan's bound
-0.05). 0 at tt and ff to the
+current); with every block schematic (`signoff/temvis_schematic.toml`, the two-core CI) it printed 0.036 at 1.08 V and 0.035
+at 1.32 V (0.035 and 0.033 with calib's 2 us step before, section Simulation budget), where an earlier CI, reading the
+extracted mirror's device currents, printed 0.0496 (the plan's bound 0.05). 0 at tt and ff to the
 bench's reltol (timing.py's --settled, 1e-3). I_L settles to 1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us
 at ff (iref bench, schematic, t_il_settle_us).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` above ended:
-mirror SIGNOFF PASS, temvis SIGNOFF PASS (36 spec items, four planted faults caught), temvis_schematic SIGNOFF PASS,
-temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6 fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis
-of F16), and trackload SIGNOFF FAIL on its configuration (the undrawn reference listed as a cell), since mended and
-rerun alone: SIGNOFF PASS (section Simulation budget).
+with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` above ended green
+(exit 0): mirror SIGNOFF PASS (its layout fault caught), temvis SIGNOFF PASS (36 spec items, four planted faults
+caught), temvis_schematic SIGNOFF PASS, trackload SIGNOFF PASS, and temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6
+fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis of F16).
 
 ## Measurements at the first strobe (extracted core)
 
 Array leakage I_A (the mirror's copy, sense node held at VCMP) and reference I_L (2 x the LO sink), margin bench
 (`signoff sim signoff/temvis.toml margin --corner C`, the nominal netlist; the ss corner carries the wcs HBT, ff the
-bcs HBT, as locked), from the two-core `.ci/run` above (each figure as in the CI before it to the digits shown, but
-ff, 85 C: margin 3.40 against 3.41):
+bcs HBT, as locked), from the two-core `.ci/run` above (the margin deck at its 10 us largest step; each figure as in
+the CI before it, at 5 us, to the digits shown):
 
 | corner | T (C) | I_A | I_L | ln(I_A/I_L) | margin |
 |---|---|---|---|---|---|
@@ -213,7 +213,7 @@ near the middle of the window over 0-85 C. Runs (extracted mirror and load):
 
 | run | figure |
 |---|---|
-| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`, the two-core CI; I_A and I_L from the ammeters, read 1 us before the strobe) | 30 of 30 read typical; ln_r -0.161 to +0.361, mean +0.027, sigma 0.119 (nominal -0.238). The CI before it, reading I_A from the mirror diode's device currents and I_L at the down-mirror's drain (ahead of the gated clamp at NG), gave -0.177 to +0.342, mean +0.012 (nominal -0.257) |
+| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`, the two-core CI; I_A and I_L from the ammeters, read 1 us before the strobe) | 30 of 30 read typical; ln_r -0.161 to +0.361, mean +0.027, sigma 0.119 (nominal -0.238), the same to 1e-4 as at calib's 2 us step before. An earlier CI, reading I_A from the mirror diode's device currents and I_L at the down-mirror's drain (ahead of the gated clamp at NG), gave -0.177 to +0.342, mean +0.012 (nominal -0.257) |
 | calib, tt, 0 C, the same 30 seeds (`--at temp=0`, outside CI) | 27 of 30 ran through and read typical (ln_r mean +0.257, sigma 0.123); samples 11 and 21 read typical with reltol 1e-4 and a 1 us step; sample 7's operating point fails (F20, open) |
 | margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair) | ln_r mean +0.278 / +0.078, sigma 0.156 / 0.144; margin mean 1.51 / 1.73, less three sigma 0.855 / 1.495 |
 | margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.573 / +0.385; margin mean 1.128 / 1.354, least 0.999 (one sample reads fast); less three sigma 0.651 / 0.793 |
@@ -254,7 +254,7 @@ fit's lumped 138-184 kOhm stood against it, F28). At tt it also runs the core at
 d(ln r)/d(VREF) to it (`model_vref_slope`). It prints the model's worst margin over 0 to 85 C in 1 C steps
 (margin_map_min) and how far the committed parameter sets (model/params.json, model/temvis_params.svh; `make
 model-params` renews them) lie from its own fit in ln r and in both thresholds' terms m_lo and m_hi (params_drift,
-R10). 126 to 305 s of ngspice analysis time a run in the two-core CI (tt, with its two more core runs, the most).
+R10). 72 to 118 s of ngspice analysis time a run in the two-core CI (tt, with its two more core runs, the most).
 The first fit missed by 0.09 at ff, 0 C (doc/failures.md F22).
 
 From the two-core `.ci/run` (model bench at each corner; "core" is the extracted core, "model" the Verilog-A model):
@@ -274,7 +274,8 @@ Records made from the model (make targets outside CI, generators committed besid
 fixed seeds, 499 CPU-s) and a 1000-draw classification yield, alone and with the npn's process spread (R12),
 `doc/model_yield.md` and `.csv`; `make plots` (`model/plots.py`): `doc/margin_vs_temp.png`, the model's margin with
 the margin bench's points. Figures: the blocks' sigma of ln r is 0.096 at 27 C against the whole circuit's 0.119 (the 30
-calib samples of the two-core CI above, whose post logs were copied into build/records/calib_mm, where `make calib-mm`
+calib samples of the two-core CI of commit 7b4811d, at calib's 2 us step, whose post logs were copied into
+build/records/calib_mm, where the two-core CI above, at 5 us, gives the same range, mean and sigma to 1e-4; `make calib-mm`
 writes its own; the ratio of the variances, 1.52, lies inside the 95 % range of two 30-sample estimates); the array's mismatch mean is +0.24 in ln I_A and does not grow below 27 C (gate
 tunnelling, which carries none, grows in share); all 1000 model dies read typical at every 1 C from 0 to 85 C, and
 98.3 % keep a margin of 1.25 at every temperature (the rest fall below it at 0 C, least 1.06). The npn's process
@@ -294,13 +295,15 @@ block mismatch, 99.9 % of the 1000 dies read typical at every temperature and 92
   of a calibration, each followed by a full one; a second calibration after DONE; VREF lost, and VREF sagged to
   0.55 V, 1 ms into a calibration, each flagged at the vote with ERR and CODE 01 and followed by a calibration with
   VREF back) and 6 cases at 100 C printed apart. The timer without the second VREF check fails the two new cases.
-- Flow bench (`flow/run.sh`, command bench `flow`): ORFS on ihp-sg13g2 for temvis_aon and temvis_timer (slang with
-  -D SYNTHESIS, so the isolation gates and the root clock gate are the kit's and2 and lgcp_1, placed by name), routed
-  apart, then OpenSTA one corner at a time (slow 1.08 V, 125 C; fast 1.32 V, -40 C; 5 % derate): each module alone
+- Flow bench (`flow/run.sh`; command bench `flow`, `make -s flow-time`): ORFS on ihp-sg13g2 for temvis_aon and
+  temvis_timer (slang with -D SYNTHESIS, so the isolation gates and the root clock gate are the kit's and2 and lgcp_1,
+  placed by name), routed apart by `make all` (`flow/run.sh route`), then timed by the bench (`flow/run.sh time`) in
+  OpenSTA one corner at a time (slow 1.08 V, 125 C; fast 1.32 V, -40 C; 5 % derate): each module alone
   and both joined with the reset's removal check (design review R3), and the clock gate's enable (GATE) against CLK,
   setup and hold (R9); the script fails when it finds no gate or no timed path at GATE. CLK now reaches the gate alone:
-  the flow puts no clock-tree buffer ahead of it. About 4 CPU-minutes on two threads. `make all` also routes them once,
-  for the power bench's netlist (`build/rtl/temvis_seq_routed.spice`).
+  the flow puts no clock-tree buffer ahead of it. The routing takes about 3 CPU-minutes on two threads, once: the power
+  bench simulates the same routed netlists (`build/rtl/temvis_seq_routed.spice`) that the flow bench times; make routes
+  them again, ahead of the timing, only when the RTL or a flow file is newer.
 
 ## Crossings (each block's shortest bench, outside CI)
 
@@ -345,10 +348,11 @@ The model, its records and the logic (`mk/model.mk`, `mk/model_records.mk`, `mk/
     make model-yield      # block mismatch runs at tt and the 1000-draw yield: doc/model_yield.md, .csv
     make model-map plots  # doc/model_map.png, .csv and doc/margin_vs_temp.png (make margin-points for its points)
     make logic-bench      # the Icarus benches on the RTL and the Yosys netlist
-    make flow             # flow/run.sh: the stock flow for both sequencer modules, timed
+    make flow             # flow/run.sh: the stock flow for both sequencer modules, routed from scratch and timed
+    make -s flow-time     # the flow bench: times the modules that make all routed
     make power-whole-gated POWER_RUN=<a power run's folder>   # the whole circuit with the routed sequencer, gated
                           # (outside CI, about 600 CPU-s; checks the power bench's part (b))
-    make calib-mm         # the calib mismatch samples at tt for make model-yield's comparison (about 30 x 100 CPU-s)
+    make calib-mm         # the calib mismatch samples at tt for make model-yield's comparison (about 30 x 80 CPU-s)
 
 Run the tests (pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then the
 open items of `signoff/pending`); this is what `.ci/run` calls:
@@ -368,42 +372,42 @@ build/signoff (the fault runs, which signoff makes in build/signoff/temvis/fault
 configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
 another on every core.
 
-Two-core run (fresh clone of commit 7b4811d, empty HOME, `taskset -c 0,1 bash .ci/run` on this 8-core machine with
-the other cores idle but for editing, 2026-12-21): **6,377 s (106.3 min) of wall time**, **10,765 s** of ngspice
-analysis time in 282 runs. It ended red: every configuration passed or stood open as listed (temvis SIGNOFF PASS, 36
-spec items and 4 faults; temvis_schematic SIGNOFF PASS; mirror SIGNOFF PASS; temvis_hbt SIGNOFF OPEN on its two
-listed rows) but `signoff/trackload.toml`, which failed its row because the reference, listed as a cell of that
-analog configuration for the bench's source, has no layout ("iref has no layout yet; met on the schematic"). The
-deck now includes the reference's netlist as its source and the configuration lists the load alone (commit afa5570);
-that configuration alone, rerun on the same two cores in the same clone, passed in 14 s. So the two-core run is
-106 minutes, over the 100-minute aim for a two-core machine by 6 minutes and inside CI's 120; it stands in
-`signoff/pending` (ci_cpu_budget). By bench (analysis time; the parts run on two cores, so the wall time is about
-half the sum plus the builds, the two flow runs, DRC and LVS, the logic bench and the idle tail of each
-configuration, about 17 minutes here):
+Two-core run (fresh clone of commit 59f8458, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
+with nothing else running, 2026-12-21): green, **5,145 s (85.8 min) of wall time**, **8,570 s** of ngspice analysis
+time in 282 runs; inside the 100-minute aim for a two-core machine and CI's 120 minutes. mirror, temvis (36 spec
+items, 4 faults caught), temvis_schematic and trackload SIGNOFF PASS; temvis_hbt SIGNOFF OPEN on its two listed rows.
+The run before (commit 7b4811d, the same machine and cores) took 106.3 minutes and 10,765 s. By bench (analysis time;
+the runs share two cores, so the wall time is about half the sum plus the builds, the flow, DRC and LVS, the logic
+bench, each run's set-up before its analysis and the idle tail of each configuration, about 14 minutes here):
 
-| bench | runs | analysis time | note |
-|---|---|---|---|
-| calib (temvis) | 51 | 4,614 s | 90 s a run: 21 corner and temperature points, 30 mismatch samples |
-| calib (temvis_schematic, R8) | 12 | 970 s | every block from its schematic, the 12 points of the code row |
-| power | 3 | 1,217 s | one after another: macro 90 s, the routed sequencer counting 605 s and gated 522 s (the gated part with tighter absolute tolerances, F29) |
-| margin (temvis_hbt) + decide | 51 + 1 | 1,223 + 112 s | the R1, R6 and R7 rows with the kit's HBT corners and 6 mismatch samples |
-| model | 7 (55 simulations) | 730 s | tt at 0, 45 and 85 C with the VREF slope's core runs; ss and ff at 0 and 85 C; each with the core at the other supply (R11) |
-| planted faults | 49 | 697 s | the two model faults at 85 C only (3 model runs each), the divider fault (iref), the logic fault |
-| margin | 21 | 533 s | |
-| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 667 s | |
+| bench | runs | analysis time | before (7b4811d) | note |
+|---|---|---|---|---|
+| calib (temvis) | 51 | 3,735 s | 4,614 s | 73 s a run: 21 corner and temperature points, 30 mismatch samples; 5 us largest step (was 2 us) |
+| calib (temvis_schematic, R8) | 12 | 759 s | 970 s | every block from its schematic, the 12 points of the code row |
+| power | 3 | 1,050 s | 1,217 s | one after another: macro 78 s, the routed sequencer counting 584 s and gated 388 s (no setting changed: the machine's load) |
+| margin (temvis_hbt) + decide | 51 + 1 | 801 + 97 s | 1,223 + 112 s | 10 us largest step (was 5 us) |
+| model | 7 (110 simulations) | 653 s | 730 s | no setting changed |
+| planted faults | 49 | 541 s | 697 s | the two model faults at 85 C only (3 model runs each), the divider fault (iref), the logic fault |
+| margin | 21 | 353 s | 533 s | 10 us largest step |
+| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 578 s | 667 s | no setting changed |
 
-Eight-core run (fresh clone of commit 3e95f1f, whose files other than README.md and doc/ are those of HEAD, empty
-HOME, all 8 cores, after the trackload fix): green, **2,438 s (40.6 min) of wall time**, **10,293 s** of ngspice
-analysis time in 282 runs: inside the 12,000 s budget, over the 30-minute aim for 8 cores (listed with the two-core
-figure in `signoff/pending`, ci_cpu_budget). mirror, temvis, temvis_schematic and trackload SIGNOFF PASS, temvis_hbt
-SIGNOFF OPEN on its two listed rows.
+What changed (S4), and what each change moved. Each step was run against the one before it at every point of CI's
+rows that use its deck, with scratch configurations outside CI (the same benches, corners, temperatures, supplies and
+samples), on this machine with 7 to 11 runs at once, so their analysis times are those of a loaded machine:
 
-Against the two-core run the review measured (93 min, 10,130 s, before this change): the schematic code row (970 s),
-the model's supply and VREF-slope runs and its second planted fault are new; the power parts no longer run three at
-once in one slot (1,217 s against 1,859 s), and each model fault costs three runs, not six. Candidates for the
-remaining 6 minutes, not tried here: the sequencer is routed twice (once by `make all` for the power bench's netlist
-and again by the flow bench), and the model bench's block simulations run several ngspice at once inside its one
-sign-off slot.
+| change | points run both ways | judged figures | other figures | analysis time |
+|---|---|---|---|---|
+| calib (benches/calib.sp): largest step 2 us -> 5 us; the digital clock's edges, every 5 us, are time points of the mixed-mode solver | 63: 51 with the extracted core (21 points, 30 samples at tt), 12 with every block schematic | code_ok and pattern_ok the same at all 63; t_done_ms within 1 us (time_to_code, ss, 0 C, 1.08 V: 1.80052 both) | ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519); the 30 samples within 1e-6 (-0.161 to +0.361, mean +0.027, sigma 0.119 either way); settle_excess (schematic, ss, 0 C) 0.0351 -> 0.0359 at 1.08 V, 0.0329 -> 0.0349 at 1.32 V, not estimated with the extracted core either way | 0.78 (extracted: 6,819 -> 5,320 s), 0.80 (schematic: 1,656 -> 1,330 s); 1,436 -> 906 time points a run on average |
+| margin (benches/margin.sp): largest step 5 us -> 10 us | 69: every corner at 0 / 85 C and both supplies, 27 / 45 / 65 C at every corner and HBT corner, the HBT corners at 0 / 85 C, 6 samples at each HBT corner at 0 / 85 C | margin_min within 1.1e-5 on the typical die (every HBT corner and sample) and within 2.3e-4 at ss, 27 C (9.1285 -> 9.1287), but at ss, 0 C (VDDC still settling at the strobe): 4.1053 -> 4.1067 (1.08 V), 4.1053 -> 4.1066 (1.32 V); the two listed misses the same (1.2066, 0.6514) | ln r within 3e-5 (1.1e-5 on the typical die), but at ss, 0 C: -2.10543 -> -2.10576 | 0.79 (2,658 -> 2,105 s); 513 -> 347 time points |
+| flow bench: `make -s flow-time` times the routing that `make all` made, in place of a second routing from scratch | the bench's figures | the same to every printed digit (setup 999.522, hold 0.133, gate setup 9,998.864, gate hold 0.248 ns, 0 violations) | the routed netlist that the power bench reads is the same file | about 150 CPU-s of routing less |
+
+The vreftol and decide decks, the model bench's core deck, the power bench's macro part and vrefmiss keep their
+steps (5 us, 5 us, 5 us, 2 us and 2 us). In the two-core CI above, calib took 0.81 of its analysis time in the run
+before (0.78 in the scratch runs) and margin 0.66 (0.79).
+
+The 8-core run was last measured before these changes (fresh clone of commit 3e95f1f, empty HOME, all 8 cores): green,
+2,438 s (40.6 min) of wall time, 10,293 s of analysis time, over the 30-minute aim for 8 cores; it has not been run
+again since (listed in `signoff/pending`, ci_cpu_budget).
 
 ## Files
 
