@@ -398,7 +398,7 @@ samples), on this machine with 7 to 11 runs at once, so their analysis times are
 | change | points run both ways | judged figures | other figures | analysis time |
 |---|---|---|---|---|
 | calib (benches/calib.sp): largest step 2 us -> 5 us; the digital clock's edges, every 5 us, are time points of the mixed-mode solver | 63: 51 with the extracted core (21 points, 30 samples at tt), 12 with every block schematic | code_ok and pattern_ok the same at all 63; t_done_ms within 1 us (time_to_code, ss, 0 C, 1.08 V: 1.80052 both) | ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519); the 30 samples within 1e-6 (-0.161 to +0.361, mean +0.027, sigma 0.119 either way); settle_excess (schematic, ss, 0 C) 0.0351 -> 0.0359 at 1.08 V, 0.0329 -> 0.0349 at 1.32 V, not estimated with the extracted core either way | 0.78 (extracted: 6,819 -> 5,320 s), 0.80 (schematic: 1,656 -> 1,330 s); 1,436 -> 906 time points a run on average |
-| margin (benches/margin.sp): largest step 5 us -> 10 us | 69: every corner at 0 / 85 C and both supplies, 27 / 45 / 65 C at every corner and HBT corner, the HBT corners at 0 / 85 C, 6 samples at each HBT corner at 0 / 85 C | margin_min within 1.1e-5 on the typical die (every HBT corner and sample) and within 2.3e-4 at ss, 27 C (9.1285 -> 9.1287), but at ss, 0 C (VDDC still settling at the strobe): 4.1053 -> 4.1067 (1.08 V), 4.1053 -> 4.1066 (1.32 V); the two listed misses the same (1.2066, 0.6514) | ln r within 3e-5 (1.1e-5 on the typical die), but at ss, 0 C: -2.10543 -> -2.10576 | 0.79 (2,658 -> 2,105 s); 513 -> 347 time points |
+| margin (benches/margin.sp): largest step 5 us -> 10 us | 69, with the extracted core (mirror and load drawn, as in CI): every corner at 0 / 85 C and both supplies, 27 / 45 / 65 C at every corner and HBT corner, the HBT corners at 0 / 85 C, 6 samples at each HBT corner at 0 / 85 C | margin_min within 1.1e-5 on the typical die (every HBT corner and sample) and within 2.3e-4 at ss, 27 C (9.1285 -> 9.1287), but at ss, 0 C (VDDC still settling at the strobe): 4.1053 -> 4.1067 (1.08 V), 4.1053 -> 4.1066 (1.32 V); the two listed misses the same (1.2066, 0.6514) | ln r within 3e-5 (1.1e-5 on the typical die), but at ss, 0 C: -2.10543 -> -2.10576 | 0.79 (2,658 -> 2,105 s); 513 -> 347 time points |
 | flow bench: `make -s flow-time` times the routing that `make all` made, in place of a second routing from scratch | the bench's figures | the same to every printed digit (setup 999.522, hold 0.133, gate setup 9,998.864, gate hold 0.248 ns, 0 violations) | the routed netlist that the power bench reads is the same file | about 150 CPU-s of routing less |
 
 The vreftol and decide decks, the model bench's core deck, the power bench's macro part and vrefmiss keep their
