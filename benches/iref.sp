@@ -40,7 +40,7 @@ cen en 0 2f
 vrl rl 0 0
 vwr wr 0 0
 xdrv en rl wr vdd 0 en_i enb rlsb wr_i temvis_drivers
-xref vref_r en_i enb ng vcmp 0 iref
+xref vref_r en_i enb ng vcmp 0 0 iref
 xld ng snk_lo snk_hi 0 trackload
 esl snk_lo 0 vcmp 0 1
 esh snk_hi 0 vcmp 0 1
@@ -55,7 +55,7 @@ ehh hsh 0 vcmp 0 1
 vvrefu vrefus 0 {vref}
 rvrefu vrefus vrefu 100
 cvrefu vrefu 0 200f
-xrefu vrefu en_i enb ngu vcmpu 0 iref
+xrefu vrefu en_i enb ngu vcmpu 0 0 iref
 vngu ngu 0 0
 * the npns' base currents, for the unloaded copy's check
 .save all @q.xref.xqn.qnpn13g2[ib] @q.xrefu.xqn.qnpn13g2[ib]

@@ -22,7 +22,7 @@ vvref vref 0 {vref}
 ven en 0 {vdd}
 venb enb 0 0
 * the reference, enabled; its output NGR reaches the x1 load through the ammeter vil2
-xref vref en enb ngr vcmp 0 iref
+xref vref en enb ngr vcmp 0 0 iref
 cw_vcmp vcmp 0 20f
 vil2 ngr ng2 0
 * 0.5 and 2 times the reference's current, from VREF, into the other two loads (through ammeters of their own)

@@ -223,10 +223,10 @@ ven en 0 {vdd}
 venb enb 0 0
 * iref enabled into the tracking load; both sinks held at VCMP. I_L is the output device's current (as the core's
 * reading); vil reads what reaches the load, I_L less the leakage of the gated clamp MNCG at NG
-xref vref en enb ngo vcmp 0 iref_probe
+xref vref en enb ngo vcmp 0 0 iref_probe
 * the unloaded divider: its own VREF source (stepped -/+ 10 mV), its output into a 0 V source
 vro vro 0 {vref}
-xro vro en enb ngx vcmpx 0 iref_open
+xro vro en enb ngx vcmpx 0 0 iref_open
 vngx ngx 0 0
 vil ngo ng 0
 xld ng snk_lo snk_hi 0 trackload

@@ -73,7 +73,7 @@ ven en 0 {vdd}
 venb enb 0 0
 * iref enabled into the tracking load; both sinks held at VCMP (as model/bench.py's BLOCK_DECK). I_L is the output
 * device's current, as the model's fit reads it
-xref vref en enb ng vcmp 0 iref
+xref vref en enb ng vcmp 0 0 iref
 xld ng snk_lo snk_hi 0 trackload
 esl snk_lo 0 vcmp 0 1
 esh snk_hi 0 vcmp 0 1

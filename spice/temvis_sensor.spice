@@ -17,7 +17,7 @@ xhdr VREF VS ENB RLSB CPY_LO CPY_HI VSS header
 xmir VS VDDC CPY_LO CPY_HI VSS mirror
 vam_ia VDDC VDDA 0
 xarr VDDA WR VDD VSS replica_array
-xref VREF EN ENB NGR VCMP VSS iref
+xref VREF EN ENB NGR VCMP VSS VSS iref
 vam_il NGR NG 0
 xld NG SNK_LO SNK_HI VSS trackload
 cw_vs VS VSS 20f

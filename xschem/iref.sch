@@ -13,7 +13,9 @@ sags V_B by at most about 1.5 mV at ss, 85 C (D3, doc/failures.md F4), at 1.4 uA
 The collector current rises with temperature at about the rate of the array's subthreshold leakage and carries no MOS corner;
 the PMOS down-mirror (148:1) brings it to the array's level as I_L into the load's diode (NG).
 Gated (EN = 0, ENB = 1): the top switch MPS opens the divider, VB and NG are clamped to VSS and the down-mirror gate is pulled
-to VREF, so nothing conducts from VREF (D1). There is no switch in the emitter. Junction areas: computed by the kit's subcircuit.} -220 -270 0 0 0.25 0.25 {}
+to VREF, so nothing conducts from VREF (D1). There is no switch in the emitter. Junction areas: computed by the kit's subcircuit.
+VE: the npn's emitter is a port of its own, tied to VSS by the sensor; a bench reads the emitter current there with a 0 V
+ammeter, or lifts VE to VREF (the junction then reverse-biased) for an unloaded copy of the same divider.} -220 -270 0 0 0.25 0.25 {}
 T {MPS: top switch, 8/0.3. Gated, its gate (ENB = VDD) sits only 80 mV above its source (VREF) at 1.08 V: the first cut's
 4/0.13 leaked 2.1 nA at ff, 85 C, 1.08 V (doc/failures.md F16); L = 0.3u cuts that to about 0.6 nA. R_on about 1 kOhm,
 2.5 mV of drop at the divider's 2.3 uA, a fixed offset shared by every corner to within about 1 mV} -60 -410 0 0 0.2 0.2 {}
@@ -101,7 +103,7 @@ T {QN: one npn13G2, Nx = 1 (smallest IS): least collector current at the V_BE th
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QN model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l80 lab=PDG}
 C {lab_pin.sym} 1780 0 0 0 {name=l81 lab=VB}
-C {lab_pin.sym} 1820 30 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1820 30 0 1 {name=l82 lab=VE}
 C {lab_pin.sym} 1820 0 0 1 {name=l83 lab=VSS}
 T {MPD: down-mirror diode, 148 units of 1/2 in one device (I_C / 148 per unit, subthreshold like MPO). 148 centres the
 typical die's mismatch mean (design review R7: the array's lognormal cell leakage sums to about 1.2-1.3 x its nominal)
@@ -141,3 +143,4 @@ C {ipin.sym} -300 -180 0 0 {name=p106 lab=ENB}
 C {iopin.sym} -300 -160 0 0 {name=p107 lab=NG}
 C {iopin.sym} -300 -140 0 0 {name=p108 lab=VCMP}
 C {iopin.sym} -300 -120 0 0 {name=p109 lab=VSS}
+C {iopin.sym} -300 -100 0 0 {name=p110 lab=VE}
