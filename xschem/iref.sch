@@ -11,7 +11,7 @@ Each unit's sheet mismatch is 5 %/sqrt(W L) (kit card): 0.72 % for 48 um2, so V_
 ln I_C. The Thevenin resistance at V_B is about 0.1 MOhm, 0.4 of the first cut's (1u/30u units): the npn's base current
 sags V_B by at most about 1.5 mV at ss, 85 C (D3, doc/failures.md F4), at 1.4 uA more of calibration current.
 The collector current rises with temperature at about the rate of the array's subthreshold leakage and carries no MOS corner;
-the PMOS down-mirror (148:1) brings it to the array's level as I_L into the load's diode (NG).
+the PMOS down-mirror (105:1) brings it to the array's level as I_L into the load's diode (NG).
 Gated (EN = 0, ENB = 1): the top switch MPS opens the divider, VB and NG are clamped to VSS and the down-mirror gate is pulled
 to VREF, so nothing conducts from VREF (D1). There is no switch in the emitter. Junction areas: computed by the kit's subcircuit.
 VE: the npn's emitter is a port of its own, tied to VSS by the sensor; a bench reads the emitter current there with a 0 V
@@ -105,10 +105,11 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l80 lab=PDG}
 C {lab_pin.sym} 1780 0 0 0 {name=l81 lab=VB}
 C {lab_pin.sym} 1820 30 0 1 {name=l82 lab=VE}
 C {lab_pin.sym} 1820 0 0 1 {name=l83 lab=VSS}
-T {MPD: down-mirror diode, 148 units of 1/2 in one device (I_C / 148 per unit, subthreshold like MPO). 148 centres the
-typical die's mismatch mean (design review R7: the array's lognormal cell leakage sums to about 1.2-1.3 x its nominal)
-over 0-85 C; the nominal die then sits 0.15 below the centre (172 centred the nominal die).} 1990 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -300 0 0 {name=MPD l=2u w=1u ng=1 m=148 model=sg13_lv_pmos spiceprefix=X}
+T {MPD: down-mirror diode, 105 units of 1/2 in one device (I_C / 105 per unit, subthreshold like MPO). 105 centres the
+typical die's mismatch mean over 0-85 C with the bank's cell in the replica: the block mismatch runs (30 samples) put the
+array's lognormal leakage at 1.13 x its nominal at 0 and 27 C, 1.11 x at 85 C (design review R7, R21); the mean curve of
+ln r then spans +0.23 (0 C) to -0.24 (65 C), and the nominal die sits 0.12 below it. 148 centred the first cut's cell.} 1990 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -300 0 0 {name=MPD l=2u w=1u ng=1 m=105 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 -330 0 1 {name=l84 lab=VREF}
 C {lab_pin.sym} 2030 -300 0 0 {name=l85 lab=PDG}
 C {lab_pin.sym} 2070 -270 0 1 {name=l86 lab=PDG}
