@@ -11,23 +11,24 @@
 #   y 9.6   Metal3 track SNS_LO   (port)
 #   y 8.7   Metal3 shield (VSS)
 #   y 7.8   Metal3 track NG       (port)
-#   y 6.8   cascode row   X  H  D  H  L  H  D  H  X     sg13_lv_nmos 0.15/2 units (MC_*)
+#   y 6.8   cascode row   X H D H L H D H H D H L H D H X   sg13_lv_nmos 0.15/2 units (MC_*)
 #   y 5.7   Metal3 track NHI
 #   y 4.8   Metal3 track NLO
 #   y 3.9   Metal3 track NB
-#   y 2.0   bottom row    X  H  D  H  L  H  D  H  X     sg13_lv_nmos 2/4 units (MN_*)
+#   y 2.0   bottom row    X H D H L H D H H D H L H D H X   sg13_lv_nmos 2/4 units (MN_*)
 #   y 0     ptap strip (VSS, metal1); a ptap ring closes the block on both sides
 #
-# H = 2 I_L sink unit (MN_HI_A..D with MC_HI_A..D), D = input diode unit (MN_D_A/B, MC_D_A/B), L = 0.5 I_L sink
-# unit (MN_LO_A, MC_LO_A), X = dummy (gate, source and drain on VSS under a Metal1 plate; LVS drops it).
-# H D H L H D H is symmetric about the L column: the centroids of the 4 H, the 2 D and the 1 L coincide in both
-# rows, so a linear gradient of Vt or of oxide thickness across the block cancels in each ratio. The dummies give the
+# H = 2 I_L sink unit (MN_HI_A..H with MC_HI_A..H), D = input diode unit (MN_D_A..D, MC_D_A..D), L = 0.5 I_L sink
+# unit (MN_LO_A/B, MC_LO_A/B), X = dummy (gate, source and drain on VSS under a Metal1 plate; LVS drops it).
+# Two LO units against four diode units (not one against two) halve the LO sink's share of ln r's spread
+# (doc/failures.md F16). The row is mirror-symmetric about its middle: the centroids of the 8 H, the 4 D and the 2 L
+# coincide in both rows, so a linear gradient of Vt or of oxide thickness across the block cancels in each ratio. The dummies give the
 # end units the same poly and diffusion neighbours as the inner ones.
 # Each cascode stands above its bottom unit with its source over the bottom drain, joined by one Metal2 strip
 # (NB, NLO or NHI); gates and drains leave on Metal2 stubs up to the Metal3 tracks (Via2 where they belong).
 
 set col_pitch 5.4     ;# um: bottom unit 4.68 um wide (L = 4 um + two contact strips), plus 0.72 um of space
-set ncol 9            ;# 7 units and 2 dummies
+set ncol 16           ;# 14 units and 2 dummies
 set x0 3.0            ;# um: centre of the first bottom unit; its diffusion starts 1.0 um inside the ring's p+
 set yb 2.0            ;# um: centre of the bottom row
 set yc 6.8            ;# um: centre of the cascode row
@@ -37,7 +38,7 @@ set y_tap_top 12.6
 # run the block's whole width: VSS shields between them keep a comparator's kickback on one sense node off the other
 # and off NG (without them, 4.5 fF from SNS_LO to each of NG and SNS_HI, Magic's extraction).
 array set track {NB 3.9 NLO 4.8 NHI 5.7 NG 7.8 SHIELD1 8.7 SNS_LO 9.6 SHIELD2 10.5 SNS_HI 11.4}
-set pattern {X H D H L H D H X}
+set pattern {X H D H L H D H H D H L H D H X}
 
 # ---- unit cells from the kit's device generator (gate contact on top; Via1 on source and drain) ----
 # Bottom unit: w = 2 u, l = 4 u (the schematic's unit: long L for a low Vt spread, sigma(dVt) about 1.7 mV).
@@ -159,7 +160,7 @@ foreach x $xs kind $pattern {
 }
 
 # ---- Metal3 tracks ----
-# inner tracks span the seven units; the port tracks run to both sides of the block, for the level above
+# inner tracks span the fourteen units; the port tracks run to both sides of the block, for the level above
 foreach name {NB NLO NHI} {
     rect metal3 [expr {$x_first - 0.5}] [expr {$track($name) - 0.2}] [expr {$x_last + $cas_dx + 1.5}] [expr {$track($name) + 0.2}]
 }

@@ -99,7 +99,9 @@ C {lab_pin.sym} 1580 30 0 1 {name=l76 lab=R3_12}
 C {sg13g2_pr/rhigh.sym} 1640 0 0 0 {name=R3_12 w=2e-6 l=24.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 -30 0 1 {name=l78 lab=R3_12}
 C {lab_pin.sym} 1640 30 0 1 {name=l79 lab=VSS}
-T {QN: one npn13G2, Nx = 1 (smallest IS): least collector current at the V_BE that tracks. selft = 0: it dissipates under 5 uW (under 0.1 K of self-heating), and the thermal node stalls ngspice at low current} 1740 -110 0 0 0.2 0.2 {}
+T {QN: one npn13G2, Nx = 1 (smallest IS): least collector current at the V_BE that tracks. selft = 0: it dissipates under 5 uW (under 0.1 K of self-heating), and the thermal node stalls ngspice at low current.
+Not several in parallel: at the same total current each sits lower in V_BE and I_C's temperature slope steepens; four at the
+15/25 tap doubled the typical die's fall of ln r from 0 to 85 C with the bank's cell (0.41 -> 0.82; doc/failures.md F16)} 1740 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QN model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l80 lab=PDG}
 C {lab_pin.sym} 1780 0 0 0 {name=l81 lab=VB}
