@@ -8,17 +8,20 @@ and tracking load as extracted, the other blocks as schematics). Every simulatio
   1. Array: replica_array with VDDC forced (0.7, 0.8, 0.9 V) at 27, 45 and 65 C, once with the kit's sg13_lv cards
      and once with a copy made here with gate tunnelling off (swigate = 0): channel and gate leakage apart.
      The same array at 27 C with VDD (its word-line driver's supply) at 1.08 and 1.32 V: the supply term kv_a.
-  2. Blocks (operating points, 27, 45 and 65 C): iref enabled into the tracking load (V_B, I_L, both sinks held
-     at VCMP), with 0 V ammeters added in a copy of iref at the npn's base (I_B) and at the V_B clamp MNCB (its
-     leakage I_cl); a second copy whose npn base and clamp are fed from copies of V_B (voltage-controlled sources),
-     so that its V_B is the unloaded divider's V_B0, at VREF and VREF -/+ 10 mV (the slope kdiv); the npn13G2 alone
-     at the loaded V_B and collector voltage (I_C, I_B) and 10 mV above it (NF); the mirror with its diode forced at
-     0.01 to 100 nA from VREF (V_SG and both copies held at VCMP); at 27 C, iref with its controls (EN) at VDD =
-     1.08 and 1.32 V (the supply term kv_l).
+  2. Blocks (operating points, 27, 45 and 65 C): iref enabled into the tracking load (V_B; I_L from the deck's 0 V
+     ammeter vil between iref's NG and the load, i.e. I_L as it reaches the load, after the gated clamp at NG, as the
+     core's vam_il reads it; both sinks held at VCMP), with 0 V ammeters added in a copy of iref at the npn's base
+     (I_B) and at the V_B clamp MNCB (its leakage I_cl); a second copy whose npn base and clamp are fed from copies of
+     V_B (voltage-controlled sources), so that its V_B is the unloaded divider's V_B0, at VREF and VREF -/+ 10 mV (the
+     slope kdiv); the npn13G2 alone, as the iref netlist has it (each of its npn13G2 instances with its own parameters:
+     emitter count and any parallel copies), at the loaded V_B and collector voltage (I_C, I_B) and 10 mV above it
+     (NF); the mirror with its diode forced at 0.01 to 100 nA from VREF (V_SG and both copies held at VCMP); at 27 C,
+     iref with its controls (EN) at VDD = 1.08 and 1.32 V (the supply term kv_l, from vil).
   3. The fit of model/temvis_lnr.va's parameters (its header has the equations); no point at 0 or 85 C is used.
   4. The core: the margin bench's circuit (benches/held_sensor.inc: drivers, header, extracted mirror, array, iref,
-     extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A (the sensor's ammeter
-     in series with the array) and I_L (the iref output device) at the first strobe, 1.725 ms, and its VREF node.
+     extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A and I_L from the
+     sensor's 0 V ammeters (vam_ia in series with the array, vam_il between the reference's output NGR and the load's
+     NG) at the first strobe, 1.725 ms, and its VREF node.
      Again at the other end of the supply range (other_vdd: 1.32 V for ss, 1.08 V for tt and ff), and, at the
      typical corner only (the row model_vref_slope's corner), at VREF -/+ 10 mV, as benches/vreftol.sp.
   5. The model (build/model/temvis_lnr.osdi, from `make model`) in ngspice with the fitted parameters, at
@@ -120,25 +123,47 @@ def gate_off_header(header: str, work: Path) -> str:
     return header.replace(match.group(0), f".lib {out}/cornerMOSlv.lib {match.group(2)}")
 
 
-def iref_variants(netlist_text: str) -> str:
-    """Two copies of the netlist's iref: iref_probe, with 0 V ammeters vqb at the npn's base and vcb at the V_B clamp
-    (electrically the same), and iref_open, whose npn base and clamp are fed from voltage-controlled copies of their
-    nodes, so that V_B is the divider's unloaded V_B0. The npn is the one npn13G2 instance; the clamp is the one MOS
-    with its drain or source on VB."""
+IREF_PORTS = ("VREF", "EN", "ENB", "NG", "VCMP", "VSS", "VE")  # the order in which BLOCK_DECK wires iref's copies
+
+
+def iref_subckt(netlist_text: str) -> tuple[str, list[str]]:
+    """The port list and body lines of the netlist's .subckt iref; its ports must be IREF_PORTS, in that order."""
     m = re.search(r"^\.subckt\s+iref\s+([^\n]*)\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not m:
         raise BenchError("the netlist holds no .subckt iref")
-    ports, body = m.group(1), m.group(2).splitlines()
+    ports = m.group(1).split()
+    if [p.upper() for p in ports] != list(IREF_PORTS):
+        raise BenchError(f"iref's ports are {ports}; the block deck wires {list(IREF_PORTS)}")
+    return " ".join(ports), m.group(2).splitlines()
+
+
+def is_npn(fields: list[str]) -> bool:
+    """An instance of the kit's npn13G2 subcircuit (X name, C B E substrate, model name): found by model, not name."""
+    return bool(fields) and fields[0].upper().startswith("X") and len(fields) > 5 and fields[5].lower() == "npn13g2"
+
+
+def iref_variants(netlist_text: str) -> str:
+    """Two copies of the netlist's iref: iref_probe, with 0 V ammeters vqb at the npns' base and vcb at the V_B clamp
+    (electrically the same), and iref_open, whose npn base and clamp are fed from voltage-controlled copies of their
+    nodes, so that V_B is the divider's unloaded V_B0.
+
+    What it depends on, in the iref netlist (schematic or any other view): the ports IREF_PORTS in that order; the
+    npns are the X instances of the kit's subcircuit npn13G2 (found by model name, however they are named, one or
+    several in parallel; nodes C B E substrate), their bases all on one net, so that vqb carries their base current
+    together; the clamp is the one X MOS instance with its drain or source on the net named VB (found by net name).
+    Nothing is found by a device's name, and nothing inside a device is probed."""
+    ports, body = iref_subckt(netlist_text)
     out = {"probe": [], "open": []}
+    bases = set()
     found_q = found_c = 0
     for line in body:
         f = line.split()
         probe = open_ = line
-        if f and f[0].upper().startswith("X") and len(f) > 5 and f[5].lower() == "npn13g2":
+        if is_npn(f):
             found_q += 1
+            bases.add(f[2])
             f[2] = "VBQ_"
-            probe = " ".join(f) + f"\nvqb {line.split()[2]} VBQ_ 0"
-            open_ = " ".join(f) + f"\neqb VBQ_ 0 {line.split()[2]} 0 1"
+            probe = open_ = " ".join(f)
         elif f and f[0].upper().startswith("X") and len(f) > 5 and "mos" in f[5].lower() and "VB" in (f[1], f[3]):
             found_c += 1
             k = 1 if f[1] == "VB" else 3
@@ -147,9 +172,27 @@ def iref_variants(netlist_text: str) -> str:
             open_ = " ".join(f) + "\necb VBC_ 0 VB 0 1"
         out["probe"].append(probe)
         out["open"].append(open_)
-    if found_q != 1 or found_c != 1:
-        raise BenchError(f"iref: {found_q} npn13G2 instances and {found_c} MOS on VB, expected one of each")
+    if found_q < 1 or found_c != 1:
+        raise BenchError(f"iref: {found_q} npn13G2 instances and {found_c} MOS on VB, expected at least one npn and"
+                         " one clamp")
+    if len(bases) != 1:
+        raise BenchError(f"iref: the npn13G2 instances' bases are on {sorted(bases)}, not on one net")
+    base = bases.pop()
+    out["probe"].append(f"vqb {base} VBQ_ 0")
+    out["open"].append(f"eqb VBQ_ 0 {base} 0 1")
     return "".join(f".subckt iref_{k} {ports}\n" + "\n".join(v) + f"\n.ends iref_{k}\n" for k, v in out.items())
+
+
+def npn_alone(netlist_text: str) -> str:
+    """The iref netlist's npn13G2 instances, each with its own model parameters as netlisted (emitter count Nx, selft,
+    any multiplier), at the block deck's nodes: collector cq, base bq, emitter and substrate at 0. A reference with N
+    npns in parallel (N instances, or one with a multiplier) is fitted as the whole it is. Found as iref_variants finds
+    them (by model name in .subckt iref)."""
+    _, body = iref_subckt(netlist_text)
+    lines = [f"xq{k} cq bq 0 0 " + " ".join(f[5:]) for k, f in enumerate(l.split() for l in body if is_npn(l.split()))]
+    if not lines:
+        raise BenchError("iref: no npn13G2 instance")
+    return "\n".join(lines)
 
 
 def run_ngspice(deck: Path, work: Path) -> str:
@@ -221,8 +264,9 @@ BLOCK_DECK = """* model bench: reference, tracking load, npn13G2 and mirror at t
 vref vref 0 {vref}
 ven en 0 {vdd}
 venb enb 0 0
-* iref enabled into the tracking load; both sinks held at VCMP. I_L is the output device's current (as the core's
-* reading); vil reads what reaches the load, I_L less the leakage of the gated clamp MNCG at NG
+* iref enabled into the tracking load; both sinks held at VCMP. I_L is read by the 0 V ammeter vil between iref's NG
+* output and the load: I_L as it reaches the load, after the gated clamp MNCG at NG, as the core's vam_il reads it
+* (it was read inside the cell, from the output device MPO, before that clamp's leakage)
 xref vref en enb ngo vcmp 0 0 iref_probe
 * the unloaded divider: its own VREF source (stepped -/+ 10 mV), its output into a 0 V source
 vro vro 0 {vref}
@@ -232,10 +276,11 @@ vil ngo ng 0
 xld ng snk_lo snk_hi 0 trackload
 esl snk_lo 0 vcmp 0 1
 esh snk_hi 0 vcmp 0 1
-* the npn13G2 alone, as in iref (selft = 0, one emitter), at the base and collector voltages found there
+* the npn13G2 alone, as the iref netlist has it (each instance with its parameters: emitter count, selft, any parallel
+* copies; model/bench.py npn_alone), at the base and collector voltages found there, its emitter at 0
 vbq bq 0 0.64
 vcq cq 0 0.5
-xq cq bq 0 0 npn13G2 selft=0 Nx=1
+{npn_alone}
 * the mirror from VREF (the header's drop at nA is left out), its diode forced, its copies held at VCMP
 xm vref vdc cpy_lo cpy_hi 0 mirror
 ia vdc 0 1n
@@ -246,14 +291,13 @@ set num_threads=1
 foreach t {temps}
   option temp=$t
   op
-  let il = @n.xref.xmpo.nsg13_lv_pmos[ids]
-  let ild = i(vil)
+  let il = i(vil)
   let isl = -i(esl)
   let ish = -i(esh)
   let vb = v(xref.vb)
   let vpdg = v(xref.pdg)
   let vcm = v(vcmp)
-  echo "R t=$t vb=$&vb vc=$&vpdg vcmp=$&vcm il=$&il ild=$&ild isl=$&isl ish=$&ish"
+  echo "R t=$t vb=$&vb vc=$&vpdg vcmp=$&vcm il=$&il isl=$&isl ish=$&ish"
   set vbs = "$&vb"
   set vcs = "$&vpdg"
   * the base and clamp currents in iref, and the unloaded divider at VREF and VREF -/+ 10 mV (each op makes a plot
@@ -300,7 +344,7 @@ alter ia dc = 1n
 foreach v {vdd_ends}
   alter ven dc = $v
   op
-  let il = @n.xref.xmpo.nsg13_lv_pmos[ids]
+  let il = i(vil)
   echo "S v=$v il=$&il"
 end
 rusage time
@@ -365,13 +409,13 @@ def core_deck(header: str, netlist: str, vdd: float, vref: float, temp: float) -
         f".include {header}", f".include {netlist}", f".temp {temp}",
         *body,
         ".control", "set num_threads=1", "option reltol=1e-3",
-        # I_A from the sensor's ammeter in series with the array's supply (spice/temvis_sensor.spice), the same in
-        # every view of the mirror
-        "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) i(v.xsens.vam_ia)"
-        " @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
+        # I_A and I_L from the sensor's 0 V ammeters (spice/temvis_sensor.spice), the same in every view of its blocks:
+        # vam_ia in series with the array's supply, vam_il between the reference's output NGR and the load's NG (I_L
+        # as it reaches the load, after the gated clamp at NG; it was read inside iref, from its output device)
+        "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) i(v.xsens.vam_ia) i(v.xsens.vam_il)",
         "tran 1u 1.73m 0 5u", "rusage time",
         "let ia = i(v.xsens.vam_ia)",
-        "let il = @n.xsens.xref.xmpo.nsg13_lv_pmos[ids]",
+        "let il = i(v.xsens.vam_il)",
         f"meas tran ia_s find ia at={T_STROBE}", f"meas tran il_s find il at={T_STROBE}",
         f"meas tran cl_s find i(ecl) at={T_STROBE}", f"meas tran ch_s find i(ech) at={T_STROBE}",
         f"meas tran sl_s find i(esl) at={T_STROBE}", f"meas tran sh_s find i(esh) at={T_STROBE}",
@@ -527,6 +571,7 @@ def main() -> int:
                                             vdd=VDD_ENDS[1], **levels, **common),
             "blocks": BLOCK_DECK.format(header="hdr.spice", currents=" ".join(f"{i:g}" for i in MIRROR_CURRENTS),
                                         temps=temps, vdd=vdd, iref_variants=iref_variants(Path(netlist).read_text()),
+                                        npn_alone=npn_alone(Path(netlist).read_text()),
                                         vref_lo=f"{vref - DVREF:.6g}", vref_hi=f"{vref + DVREF:.6g}",
                                         vdd_ends=" ".join(f"{v:g}" for v in VDD_ENDS), **common),
         }

@@ -9,10 +9,11 @@ sample: its mismatch holds through every temperature of its decks. ngspice on on
   1. Array: replica_array (16 x 16 cells, checkerboard written while VDDC rises, as in the core) with VDDC forced to
      VC0 = 0.8 V (the model's reference supply), at 27, 0 and 85 C: I_A.
   2. Blocks, operating points at the same temperatures (as model/bench.py's BLOCK_DECK): iref enabled into the
-     tracking load, both sinks held at VCMP: I_L (the output device's current) and the sink ratios I_sink / I_L; the
-     mirror from VREF with its diode forced to this sample's own I_A at that temperature and both copies held at
-     VCMP: the copy ratios I_copy / I_A, taken back to the model's saturated gain k_c = I_copy / I_A (1 - e^(-V_SG/V_T))
-     (model/temvis_lnr.va's header).
+     tracking load, both sinks held at VCMP: I_L (from the deck's 0 V ammeter vil between iref's NG and the load: I_L
+     as it reaches the load, after the gated clamp at NG, as the core's vam_il reads it) and the sink ratios
+     I_sink / I_L; the mirror from VREF with its diode forced to this sample's own I_A at that temperature and both
+     copies held at VCMP: the copy ratios I_copy / I_A, taken back to the model's saturated gain
+     k_c = I_copy / I_A (1 - e^(-V_SG/V_T)) (model/temvis_lnr.va's header).
   3. The decision that the model makes from these terms (its equations, with this sample's V_SG):
         ln r = ln I_A - ln I_L,   m_lo = ln r + ln(k_clo / k_slo) - ln(1 - e^(-V_SG/V_T)),   m_hi likewise with HI
 
@@ -71,9 +72,11 @@ BLOCK_HEAD = """* blocks_mm: reference into the tracking load, and the mirror at
 vref vref 0 {vref}
 ven en 0 {vdd}
 venb enb 0 0
-* iref enabled into the tracking load; both sinks held at VCMP (as model/bench.py's BLOCK_DECK). I_L is the output
-* device's current, as the model's fit reads it
-xref vref en enb ng vcmp 0 0 iref
+* iref enabled into the tracking load; both sinks held at VCMP (as model/bench.py's BLOCK_DECK). I_L is read by the
+* 0 V ammeter vil between iref's NG output and the load, as the model's fit reads it: I_L as it reaches the load, after
+* the gated clamp at NG (it was read inside the cell, from the output device, before that clamp's leakage)
+xref vref en enb ngo vcmp 0 0 iref
+vil ngo ng 0
 xld ng snk_lo snk_hi 0 trackload
 esl snk_lo 0 vcmp 0 1
 esh snk_hi 0 vcmp 0 1
@@ -89,7 +92,7 @@ set num_threads=1
 BLOCK_STEP = """option temp={t}
 alter ia dc = {ia:.6e}
 op
-let il = @n.xref.xmpo.nsg13_lv_pmos[ids]
+let il = i(vil)
 let isl = -i(esl)
 let ish = -i(esh)
 let vsg = v(vref) - v(vdc)
