@@ -158,23 +158,37 @@ def test_fit_refuses_a_missing_supply_point(vref_env):
         bench.fit(*head, arr_vdd[:1], supply)
 
 
-IREF = """.subckt iref VREF EN ENB NG VCMP VSS
+IREF = """.subckt iref VREF EN ENB NG VCMP VSS VE
 XR1 VREF VB VSS rhigh w=2e-6 l=24e-6
-XQN PDG VB VSS VSS npn13G2 selft=0 nx=1
+XQN PDG VB VE VSS npn13G2 selft=0 Nx=1
 XMNCB VB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 XMNCG NG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 .ends iref
 """
+
+# the same reference with four npns in parallel, named otherwise (as a drawn or re-tapped cell may name them)
+IREF_N4 = IREF.replace("XQN PDG VB VE VSS npn13G2 selft=0 Nx=1\n",
+                       "".join(f"XQ_{k} PDG VB VE VSS npn13G2 selft=0 Nx=2\n" for k in range(4)))
 
 
 def test_iref_variants_probe_the_base_and_the_clamp():
     text = bench.iref_variants(IREF)
     probe = text.split(".subckt iref_open")[0]
     opened = text.split(".subckt iref_open")[1]
-    assert "XQN PDG VBQ_ VSS VSS npn13G2" in probe and "vqb VB VBQ_ 0" in probe
+    assert ".subckt iref_probe VREF EN ENB NG VCMP VSS VE" in probe
+    assert "XQN PDG VBQ_ VE VSS npn13G2" in probe and "vqb VB VBQ_ 0" in probe
     assert "XMNCB VBC_ ENB VSS VSS" in probe and "vcb VB VBC_ 0" in probe
     assert "eqb VBQ_ 0 VB 0 1" in opened and "ecb VBC_ 0 VB 0 1" in opened
     assert "XMNCG NG ENB VSS VSS" in probe  # the clamp at NG is not on VB: left alone
+
+
+def test_iref_variants_take_npns_in_parallel_by_model_name():
+    """N npns in parallel, whatever their names: every base on VBQ_, one ammeter carrying their base current."""
+    text = bench.iref_variants(IREF_N4)
+    probe, opened = text.split(".subckt iref_open")
+    for k in range(4):
+        assert f"XQ_{k} PDG VBQ_ VE VSS npn13G2 selft=0 Nx=2" in probe
+    assert probe.count("vqb VB VBQ_ 0") == 1 and opened.count("eqb VBQ_ 0 VB 0 1") == 1
 
 
 def test_iref_variants_refuse_a_netlist_without_its_npn():
@@ -182,6 +196,26 @@ def test_iref_variants_refuse_a_netlist_without_its_npn():
         bench.iref_variants(IREF.replace("npn13G2", "npn13G2_x"))
     with pytest.raises(bench.BenchError):
         bench.iref_variants("* no iref here\n")
+
+
+def test_iref_variants_refuse_npns_on_two_bases_and_other_ports():
+    with pytest.raises(bench.BenchError):
+        bench.iref_variants(IREF_N4.replace("XQ_3 PDG VB ", "XQ_3 PDG R1_8 "))
+    # the block deck wires iref's copies by position: a port list that is not IREF_PORTS is refused
+    with pytest.raises(bench.BenchError):
+        bench.iref_variants(IREF.replace("VCMP VSS VE\n", "VCMP VSS\n"))
+    with pytest.raises(bench.BenchError):
+        bench.npn_alone(IREF.replace("VCMP VSS VE\n", "VSS VCMP VE\n"))
+
+
+def test_npn_alone_follows_the_netlist():
+    """The npn-alone deck copies the iref netlist's npns: their parameters and their count."""
+    assert bench.npn_alone(IREF) == "xq0 cq bq 0 0 npn13G2 selft=0 Nx=1"
+    lines = bench.npn_alone(IREF_N4).splitlines()
+    assert lines == [f"xq{k} cq bq 0 0 npn13G2 selft=0 Nx=2" for k in range(4)]
+    assert bench.npn_alone(IREF.replace("Nx=1", "Nx=1 m=3")) == "xq0 cq bq 0 0 npn13G2 selft=0 Nx=1 m=3"
+    with pytest.raises(bench.BenchError):
+        bench.npn_alone(IREF.replace("npn13G2", "pnpMPA"))
 
 
 def test_fit_refuses_gate_leakage_above_the_whole(vref_env):
