@@ -3,7 +3,8 @@
 The raw files are written into tmp_path by rawfile.write_transient: piecewise-linear digital
 signals at vdd = 1.2 V with slow edges (so that the vdd/2 level and the edge direction change the
 answer), a 16 x 16 replica array whose Q nodes hold the column checkerboard (1.0 V in even
-columns, 0 in odd ones, vcell = 1.0 V), and an array current settling exponentially.
+columns, 0 in odd ones, vcell = 1.0 V), and an array current settling exponentially (ln_r reads it at the
+strobe as it is; the copies' settling is the settle bench's figure, tests/test_settle.py).
 
 Times (us): RST_N high at power-up, falls 20-22, rises 100-120 (crosses 0.6 V at 110).
 DONE: a glitch at 50-60 before reset release, then rises 1300-1320 (crosses at 1310), so
@@ -47,7 +48,7 @@ def calib_file(path, code=(0, 1), err=0, done=True, final_done=None, wrong=(), c
     """wrong: (row, col, from_us, to_us) spans where a cell holds the opposite value;
     ia: the array current as a function of time."""
     grid = np.arange(0, 2000.001, 10) * US
-    extra = np.array([T_S - 200 * US, T_S - 100 * US, T_S])
+    extra = np.array([T_S])
     marks = [20, 22, 100, 120, 50, 51, 60, 61, 1290, 1291, 1300, 1320, 1900, 1901, 30, 31, 40, 41,
              500, 501, 520, 521, 800, 801, 820, 821]
     for _, _, a, b in wrong:
@@ -102,14 +103,13 @@ def test_typical_run_known_answer(tmp_path, capsys, binary):
     path = calib_file(tmp_path / "c.raw", binary=binary)
     rc, fig, err = run(capsys, path, *CURRENTS)
     assert rc == 0, err
-    assert list(fig) == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
+    assert list(fig) == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r"]
     assert (fig["done_end"], fig["err_end"], fig["code_end"]) == (1, 0, 1)
     assert fig["code_ok"] == 1
     assert fig["t_done_ms"] == pytest.approx(1.2, abs=1e-6)   # 110 us -> 1310 us, both at vdd/2
     assert fig["pattern_ok"] == 1
     excess = 0.5 * math.exp(-(T_S - T0) / TAU)
     assert fig["ln_r"] == pytest.approx(math.log(I_INF * (1 + excess) / I_L), abs=1e-5)
-    assert fig["settle_excess"] == pytest.approx(excess, rel=1e-4)
 
 
 @pytest.mark.parametrize("code, bits", [("0", (0, 0)), ("1", (0, 1)), ("3", (1, 1))])
@@ -224,41 +224,6 @@ def test_cells_that_cannot_be_judged_fail(tmp_path, capsys, case):
             "missing cell": "matches 255 vectors"}[case] in err
 
 
-def test_settle_step_before_run_start_fails(tmp_path, capsys):
-    path = calib_file(tmp_path / "c.raw")
-    rc, fig, err = run(capsys, path, *CURRENTS, "--settle-step", "300u")
-    assert rc != 0 and fig == {} and "does not cover" in err
-
-
-def test_settle_not_geometric_is_not_printed(tmp_path, capsys):
-    # ringing with a 200 us period: the steps over 100 us flip sign, no geometric approach
-    path = calib_file(tmp_path / "c.raw",
-                      ia=lambda t: I_INF * (1 + 0.1 * np.cos(2 * np.pi * (t - T_S) / (200 * US))))
-    rc, fig, err = run(capsys, path, *CURRENTS)
-    assert rc == 0 and "ln_r" in fig and "settle_excess" not in fig
-    assert "not estimated" in err
-
-
-def test_settled_current_gives_zero_excess(tmp_path, capsys):
-    # flat to 1e-8 of I_A, with steps of opposite sign (solver noise): settled, excess 0
-    path = calib_file(tmp_path / "c.raw", ia=lambda t: I_INF * (1 + 1e-8 * np.cos(2 * np.pi * (t - T_S) / (200 * US))))
-    rc, fig, err = run(capsys, path, *CURRENTS)
-    assert rc == 0 and fig["settle_excess"] == 0
-
-
-def test_settled_threshold_follows_reltol(tmp_path, capsys):
-    # a slow geometric approach whose last steps are 2e-4 and 1e-4 of I_A: under the default --settled (1e-3, the
-    # calib bench's reltol) it counts as settled; with --settled 1e-5 the excess is estimated (about 1e-4)
-    ia = lambda t: I_INF * (1 + 2e-4 * 2.0 ** (-(t - (T_S - 200 * US)) / (100 * US)))  # noqa: E731
-    path = calib_file(tmp_path / "c.raw", ia=ia)
-    rc, fig, err = run(capsys, path, *CURRENTS)
-    assert rc == 0 and fig["settle_excess"] == 0
-    rc, fig, err = run(capsys, path, *CURRENTS, "--settled", "1e-5")
-    assert rc == 0 and fig["settle_excess"] == pytest.approx(0.5e-4, rel=0.05)
-    rc, fig, err = run(capsys, path, *CURRENTS, "--settled", "abc")
-    assert rc != 0 and fig == {}
-
-
 def test_current_sign_and_pairing(tmp_path, capsys):
     path = calib_file(tmp_path / "c.raw")
     rc, fig, err = run(capsys, path, "--ia", "i(vsens)", "--il", "i(vlref)")
@@ -315,7 +280,7 @@ def test_command_line(tmp_path):
     run = cli(tmp_path, "calib.raw")
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r", "settle_excess"]
+    assert names == ["code_ok", "done_end", "err_end", "code_end", "t_done_ms", "pattern_ok", "ln_r"]
 
 
 @pytest.mark.parametrize("damage", ["truncated", "garbled"])
@@ -342,6 +307,6 @@ def test_currents_read_before_the_strobe_edge(tmp_path, capsys):
     rc, fig, err = run(capsys, path, *CURRENTS, "--read-before", "1u")
     assert rc == 0, err
     assert fig["ln_r"] == pytest.approx(math.log(I_INF / I_L), abs=1e-6)
-    assert fig["settle_excess"] == 0 and fig["pattern_ok"] == 1
+    assert "settle_excess" not in fig and fig["pattern_ok"] == 1
     rc, fig, err = run(capsys, path, *CURRENTS, "--read-before=-1u")
     assert rc != 0 and fig == {}

@@ -4,7 +4,7 @@
     python3 tools/timing.py --raw calib.raw [--vdd V] [--code N] \\
         --rst VEC --done VEC --err VEC --code1 VEC --code0 VEC --stb VEC \\
         --cells REGEX [--vcell V] [--ncells 256] \\
-        [--ia VEC --il VEC [--settle-step 100u] [--read-before 0]] [--tstop T]
+        [--ia VEC --il VEC [--read-before 0]] [--tstop T]
 
 Digital outputs are node voltages judged against vdd/2 (--vdd, else $SIGNOFF_VDD). A final level
 closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
@@ -28,13 +28,8 @@ closer to vdd/2 than 0.1 vdd counts as undecided, which fails code_ok.
               strobe, or --read-before ahead of it: an ammeter in a supply line also carries the
               displacement current that the strobe's edge couples into that node, so a bench that
               reads its currents from ammeters reads them just before the edge.
-  settle_excess  I_A(t_s) / I_A(final) - 1, I_A(final) extrapolated from three samples before the
-              strobe, I_A(t_s - 2d), I_A(t_s - d), I_A(t_s), d = --settle-step, t_s the reading time
-              above, by Aitken's
-              delta-squared rule; 0 when both steps are below --settled (default 1e-3, the calib
-              bench's reltol) of I_A: settled to the solver's resolution. It is an estimate, exact only for a single-exponential approach;
-              when the three samples do not approach a limit geometrically (steps of opposite
-              sign, or not shrinking) it is not printed, and stderr says why.
+  The copies' settling at the strobe (settle_excess) is not read here: it is a figure of the settle
+  bench (benches/settle.sp, tools/settle.py), against a settled value that its run simulates.
 
 --tstop T: the time the bench's .tran runs to; a run that ends earlier (an aborted simulation)
 fails rather than reading as a circuit that never finished. Benches should give it.
@@ -113,27 +108,6 @@ def pattern_check(tran: rawfile.Transient, regex: str, t_s: float, vcell: float,
     return 1
 
 
-def settle_estimate(tran: rawfile.Transient, ia: str, t_s: float, step: float, settled: float) -> float | None:
-    """I_A(t_s) / I_A(final) - 1 by Aitken's delta-squared rule; None when it does not apply."""
-    if not step > 0:
-        raise RawFileError(f"--settle-step must be positive, not {step:g}")
-    tran.require_time(t_s - 2 * step, "first settling sample (strobe - 2 * --settle-step)")
-    x0, x1, x2 = (tran.value_at(ia, t, "settling sample") for t in (t_s - 2 * step, t_s - step, t_s))
-    d1, d2 = x1 - x0, x2 - x1
-    if max(abs(d1), abs(d2)) <= settled * abs(x2):
-        # I_A moves by less than the solver's own resolution over the last 2 d: settled
-        return 0.0
-    if d1 == 0.0 or not (0.0 < d2 / d1 < 1.0):
-        note(f"settle_excess not estimated: I_A {x0:.6g}, {x1:.6g}, {x2:.6g} A at strobe - {2 * step:.3g},"
-             f" - {step:.3g} and 0 s do not approach a limit geometrically")
-        return None
-    final = x2 - d2 * d2 / (d2 - d1)
-    if not final > 0:
-        note(f"settle_excess not estimated: the extrapolated I_A, {final:.6g} A, is not positive")
-        return None
-    return x2 / final - 1.0
-
-
 def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: tuple[int, int, int]) -> list[tuple[str, float]]:
     code, hi, lo = code_bits
     level = vdd / 2.0
@@ -178,7 +152,7 @@ def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: 
     t_s = tran.crossing(args.stb, level, "rising", after=t_rst)
     if t_s is None:
         note(f"{args.stb} never rises after reset release: no strobe, pattern_ok"
-             + (", ln_r and settle_excess" if args.ia is not None else "") + " not measured")
+             + (" and ln_r" if args.ia is not None else "") + " not measured")
         return figures
     figures.append(("pattern_ok", pattern_check(tran, args.cells, t_s, vcell, args.ncells)))
 
@@ -195,13 +169,6 @@ def measure(tran: rawfile.Transient, args, vdd: float, vcell: float, code_bits: 
                                    " its sign it must be positive (a swapped sign? prefix '-' to negate)")
         note(f"at the strobe less {before:.3g} s, {t_s:.6g} s: I_A {ia:.6g} A, I_L {il:.6g} A")
         figures.append(("ln_r", math.log(ia / il)))
-        step = rawfile.parse_number(args.settle_step, "--settle-step")
-        settled = rawfile.parse_number(args.settled, "--settled")
-        if not 0 < settled < 0.1:
-            raise RawFileError(f"--settled must lie between 0 and 0.1, not {settled:g}")
-        excess = settle_estimate(tran, args.ia, t_s, step, settled)
-        if excess is not None:
-            figures.append(("settle_excess", excess))
     return figures
 
 
@@ -223,9 +190,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--tstop", help="the bench's stop time, s: the run must reach it")
     parser.add_argument("--read-before", default="0",
                         help="read I_A and I_L this long before the strobe's crossing, s (default 0)")
-    parser.add_argument("--settle-step", default="100u", help="sample spacing d for settle_excess (default 100u)")
-    parser.add_argument("--settled", default="1e-3",
-                        help="I_A steps below this fraction of I_A count as settled (default 1e-3: the bench's reltol)")
     args = parser.parse_args(rawfile.join_negative_values(argv, VECTOR_OPTIONS))
     try:
         code_bits = rawfile.corner_bits(args.code)
