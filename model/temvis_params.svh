@@ -3,33 +3,33 @@
 
 function automatic real tvp_beta0(input integer corner);
     case (corner)
-        0: tvp_beta0 = 360.8511229;
-        1: tvp_beta0 = 642.0874263;
-        2: tvp_beta0 = 1184.491776;
+        0: tvp_beta0 = 360.8179759;
+        1: tvp_beta0 = 641.9966998;
+        2: tvp_beta0 = 1184.093148;
         default: tvp_beta0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_d_g(input integer corner);
     case (corner)
-        0: tvp_d_g = 4.532577038;
-        1: tvp_d_g = 4.251819475;
-        2: tvp_d_g = 3.991744245;
+        0: tvp_d_g = 5.555516493;
+        1: tvp_d_g = 5.347634238;
+        2: tvp_d_g = 5.100520201;
         default: tvp_d_g = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_dch0(input integer corner);
     case (corner)
-        0: tvp_dch0 = 0.7044592022;
-        1: tvp_dch0 = 0.6735925453;
-        2: tvp_dch0 = 0.7005439157;
+        0: tvp_dch0 = 0.8151301391;
+        1: tvp_dch0 = 0.8032864536;
+        2: tvp_dch0 = 0.8077862705;
         default: tvp_dch0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_ea_ch(input integer corner);
     case (corner)
-        0: tvp_ea_ch = 2021.625706;
-        1: tvp_ea_ch = 1874.510065;
-        2: tvp_ea_ch = 1275.707738;
+        0: tvp_ea_ch = 2170.214469;
+        1: tvp_ea_ch = 1614.017415;
+        2: tvp_ea_ch = 1199.189378;
         default: tvp_ea_ch = 0.0 / 0.0;
     endcase
 endfunction
@@ -43,57 +43,57 @@ function automatic real tvp_ea_cl(input integer corner);
 endfunction
 function automatic real tvp_ea_q(input integer corner);
     case (corner)
-        0: tvp_ea_q = 11682.44925;
-        1: tvp_ea_q = 11694.967;
-        2: tvp_ea_q = 11698.52816;
+        0: tvp_ea_q = 11682.61483;
+        1: tvp_ea_q = 11695.18985;
+        2: tvp_ea_q = 11698.30632;
         default: tvp_ea_q = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_k_chi(input integer corner);
     case (corner)
-        0: tvp_k_chi = 1.003774843;
-        1: tvp_k_chi = 1.004439594;
-        2: tvp_k_chi = 1.013766381;
+        0: tvp_k_chi = 1.003778178;
+        1: tvp_k_chi = 1.004433008;
+        2: tvp_k_chi = 1.013752791;
         default: tvp_k_chi = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_k_clo(input integer corner);
     case (corner)
-        0: tvp_k_clo = 1.003774843;
-        1: tvp_k_clo = 1.004439594;
-        2: tvp_k_clo = 1.013766381;
+        0: tvp_k_clo = 1.003778178;
+        1: tvp_k_clo = 1.004433008;
+        2: tvp_k_clo = 1.013752791;
         default: tvp_k_clo = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_k_shi(input integer corner);
     case (corner)
-        0: tvp_k_shi = 2.004062629;
-        1: tvp_k_shi = 1.99820243;
-        2: tvp_k_shi = 1.984576091;
+        0: tvp_k_shi = 2.011951408;
+        1: tvp_k_shi = 2.035200401;
+        2: tvp_k_shi = 2.212078674;
         default: tvp_k_shi = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_k_slo(input integer corner);
     case (corner)
-        0: tvp_k_slo = 0.5010155673;
-        1: tvp_k_slo = 0.4995505292;
-        2: tvp_k_slo = 0.4961437719;
+        0: tvp_k_slo = 0.5029877569;
+        1: tvp_k_slo = 0.5087989746;
+        2: tvp_k_slo = 0.5530186924;
         default: tvp_k_slo = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_kd0(input integer corner);
     case (corner)
-        0: tvp_kd0 = 0.006792413332;
-        1: tvp_kd0 = 0.0068056525;
-        2: tvp_kd0 = 0.006821636127;
+        0: tvp_kd0 = 0.009565904537;
+        1: tvp_kd0 = 0.009511224551;
+        2: tvp_kd0 = 0.009123705971;
         default: tvp_kd0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_kd1(input integer corner);
     case (corner)
-        0: tvp_kd1 = 6.823009888e-05;
-        1: tvp_kd1 = 0.000118654648;
-        2: tvp_kd1 = 0.0001781295882;
+        0: tvp_kd1 = 8.121306542e-05;
+        1: tvp_kd1 = 0.000156390025;
+        2: tvp_kd1 = 0.0005089263105;
         default: tvp_kd1 = 0.0 / 0.0;
     endcase
 endfunction
@@ -107,7 +107,7 @@ function automatic real tvp_kdiv(input integer corner);
 endfunction
 function automatic real tvp_kv_a(input integer corner);
     case (corner)
-        0: tvp_kv_a = 1.849484512e-05;
+        0: tvp_kv_a = 0;
         1: tvp_kv_a = 0;
         2: tvp_kv_a = 0;
         default: tvp_kv_a = 0.0 / 0.0;
@@ -116,8 +116,8 @@ endfunction
 function automatic real tvp_kv_l(input integer corner);
     case (corner)
         0: tvp_kv_l = 0;
-        1: tvp_kv_l = 1.666883362e-05;
-        2: tvp_kv_l = 0.0001329529815;
+        1: tvp_kv_l = 1.192843132e-05;
+        2: tvp_kv_l = 0.0001392210305;
         default: tvp_kv_l = 0.0 / 0.0;
     endcase
 endfunction
@@ -131,73 +131,73 @@ function automatic real tvp_lncl0(input integer corner);
 endfunction
 function automatic real tvp_lnich0(input integer corner);
     case (corner)
-        0: tvp_lnich0 = -23.65802214;
-        1: tvp_lnich0 = -20.14400617;
-        2: tvp_lnich0 = -17.38812067;
+        0: tvp_lnich0 = -23.1127124;
+        1: tvp_lnich0 = -19.79514439;
+        2: tvp_lnich0 = -17.35121192;
         default: tvp_lnich0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_lnig0(input integer corner);
     case (corner)
-        0: tvp_lnig0 = -24.02290485;
-        1: tvp_lnig0 = -22.69613756;
-        2: tvp_lnig0 = -21.36765074;
+        0: tvp_lnig0 = -23.50242936;
+        1: tvp_lnig0 = -22.12742131;
+        2: tvp_lnig0 = -20.7712453;
         default: tvp_lnig0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_lnis0(input integer corner);
     case (corner)
-        0: tvp_lnis0 = -39.13521775;
-        1: tvp_lnis0 = -38.82848639;
-        2: tvp_lnis0 = -38.59658478;
+        0: tvp_lnis0 = -39.1353529;
+        1: tvp_lnis0 = -38.82845404;
+        2: tvp_lnis0 = -38.59664255;
         default: tvp_lnis0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_n_sg(input integer corner);
     case (corner)
-        0: tvp_n_sg = 1.242078246;
-        1: tvp_n_sg = 1.236833864;
-        2: tvp_n_sg = 1.212513888;
+        0: tvp_n_sg = 1.242140528;
+        1: tvp_n_sg = 1.236897683;
+        2: tvp_n_sg = 1.21251629;
         default: tvp_n_sg = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_nf(input integer corner);
     case (corner)
-        0: tvp_nf = 1.028418337;
-        1: tvp_nf = 1.028654891;
-        2: tvp_nf = 1.028681592;
+        0: tvp_nf = 1.028414748;
+        1: tvp_nf = 1.028658377;
+        2: tvp_nf = 1.028681262;
         default: tvp_nf = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_rth0(input integer corner);
     case (corner)
-        0: tvp_rth0 = 123462.1819;
-        1: tvp_rth0 = 99454.43977;
-        2: tvp_rth0 = 73674.33305;
+        0: tvp_rth0 = 123457.2206;
+        1: tvp_rth0 = 99446.04706;
+        2: tvp_rth0 = 73664.12592;
         default: tvp_rth0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_tc_g(input integer corner);
     case (corner)
-        0: tvp_tc_g = 0.007281793748;
-        1: tvp_tc_g = 0.007572842866;
-        2: tvp_tc_g = 0.007809949419;
+        0: tvp_tc_g = 0.006791130233;
+        1: tvp_tc_g = 0.007116319682;
+        2: tvp_tc_g = 0.007455170219;
         default: tvp_tc_g = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_tc_r(input integer corner);
     case (corner)
-        0: tvp_tc_r = -0.002249358019;
-        1: tvp_tc_r = -0.002456310499;
-        2: tvp_tc_r = -0.002048167573;
+        0: tvp_tc_r = -0.002248565553;
+        1: tvp_tc_r = -0.002454762387;
+        2: tvp_tc_r = -0.00204617291;
         default: tvp_tc_r = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_tc_sg(input integer corner);
     case (corner)
-        0: tvp_tc_sg = -0.001286400889;
-        1: tvp_tc_sg = -0.001286691839;
-        2: tvp_tc_sg = -0.001266400996;
+        0: tvp_tc_sg = -0.001286425997;
+        1: tvp_tc_sg = -0.001286574032;
+        2: tvp_tc_sg = -0.001266429862;
         default: tvp_tc_sg = 0.0 / 0.0;
     endcase
 endfunction
@@ -235,25 +235,25 @@ function automatic real tvp_vdd0(input integer corner);
 endfunction
 function automatic real tvp_vsg0(input integer corner);
     case (corner)
-        0: tvp_vsg0 = 0.2264977652;
-        1: tvp_vsg0 = 0.178966679;
-        2: tvp_vsg0 = 0.1302386767;
+        0: tvp_vsg0 = 0.2264941389;
+        1: tvp_vsg0 = 0.1789585364;
+        2: tvp_vsg0 = 0.1302389492;
         default: tvp_vsg0 = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_xt_b(input integer corner);
     case (corner)
-        0: tvp_xt_b = -1.04973817;
-        1: tvp_xt_b = -1.001647814;
-        2: tvp_xt_b = -0.9125187278;
+        0: tvp_xt_b = -1.049536247;
+        1: tvp_xt_b = -1.001168268;
+        2: tvp_xt_b = -0.9110412721;
         default: tvp_xt_b = 0.0 / 0.0;
     endcase
 endfunction
 function automatic real tvp_xt_ch(input integer corner);
     case (corner)
-        0: tvp_xt_ch = 14.29449599;
-        1: tvp_xt_ch = 10.80922341;
-        2: tvp_xt_ch = 10.1813105;
+        0: tvp_xt_ch = 12.80985403;
+        1: tvp_xt_ch = 10.75941483;
+        2: tvp_xt_ch = 9.995118396;
         default: tvp_xt_ch = 0.0 / 0.0;
     endcase
 endfunction
@@ -267,9 +267,9 @@ function automatic real tvp_xt_cl(input integer corner);
 endfunction
 function automatic real tvp_xt_q(input integer corner);
     case (corner)
-        0: tvp_xt_q = 2.095947553;
-        1: tvp_xt_q = 2.048710998;
-        2: tvp_xt_q = 2.036826788;
+        0: tvp_xt_q = 2.095432083;
+        1: tvp_xt_q = 2.047802053;
+        2: tvp_xt_q = 2.037409642;
         default: tvp_xt_q = 0.0 / 0.0;
     endcase
 endfunction
