@@ -12,8 +12,9 @@
 * logic levels; every analog node is driven by transistors.
 * Figures (tools/timing.py, from calib.raw): code_ok (1 only if DONE = 1, ERR = 0 and CODE = corner_code at the end),
 * pattern_ok (every replica cell holds its written checkerboard value at the first strobe), t_done_ms (RST_N to DONE),
-* and beside them ln_r = ln(I_A / I_L) and settle_excess of I_A 1 us before the first strobe (the ammeters also carry
-* the displacement current that the strobe's edge couples into the array's supply, so they are read ahead of it).
+* and beside them ln_r = ln(I_A / I_L), 1 us before the first strobe (the ammeters also carry the displacement current
+* that the strobe's edge couples into the array's supply, so they are read ahead of it). The copies' settling at the
+* strobe is the settle bench's (benches/settle.sp), against a simulated settled value.
 * Corner parameters: vdd, vref, corner_code (defaults below are tt's; the sign-off command sets its own).
 .param vdd=1.2 vref=1.0 corner_code=1
 .include calib_circuit.inc
@@ -47,8 +48,8 @@
 * step never spans a strobe and its sampling edge 5 us later. Against the 2 us step before, at the 63 calib points of
 * CI (51 with the extracted core, 30 mismatch samples among them; 12 with every block schematic): code_ok and
 * pattern_ok the same everywhere, ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519; the 30 samples within
-* 1e-6), t_done_ms within 1 us (ss, 0 C, 1.08 V: 1.80052 both), settle_excess within 0.0021 (schematic, ss, 0 C,
-* 1.32 V: 0.0329 -> 0.0349), in 0.78 of the analysis time, 900 time points against 1,430 (README, Simulation budget).
+* 1e-6), t_done_ms within 1 us (ss, 0 C, 1.08 V: 1.80052 both), and calib's three-point settle_excess, printed then,
+* within 0.0021 (schematic, ss, 0 C, 1.32 V: 0.0329 -> 0.0349), in 0.78 of the analysis time, 900 time points against 1,430 (README, Simulation budget).
 set xtrtol=7
 option reltol=1e-3
 tran 0.5u 1.84m 0 5u

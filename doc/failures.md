@@ -215,6 +215,53 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   These rows stay unmet and listed; attempts 2 and 3 (parallel npn instances with the divider re-tapped, and a second
   LO sink unit) are not made, since by this analysis neither can close the 0.43 of span.
 
+- Attempt 2 (2026-12-21, with the bank's cell, F30; margin bench with the extracted mirror and load, tt, 6 fixed-seed
+  samples at 0 and 85 C, and the 30-sample block runs of `make model-yield`):
+  - Several npn13G2 in parallel at the same total collector current: four at the divider's 15/25 tap (one unit below
+    16/25, V_BE 40 mV lower for 4 x the saturation current). The nominal typical curve of ln r went +0.725 / +0.227 /
+    +0.055 / -0.054 / -0.097 at 0 / 27 / 45 / 65 / 85 C against +0.449 / +0.106 / +0.023 / +0.003 / +0.036 with one
+    npn at 16/25 (down-mirror 148:1 in both): at a lower V_BE the collector current's temperature slope steepens,
+    and the fall of ln r from 0 to 85 C doubled (0.41 -> 0.82), where the bank's cell already needs a flatter one. The
+    npn's share of ln I_L's spread (about 0.07 of the blocks' 0.086) would fall by 1/sqrt(4); the tilt costs more than
+    that gains, so one npn stays. The other way round, one npn at a higher tap (17/25), flattens the slope but
+    raises the collector and base currents about 4.7 times: the calibration current (3.0 of 4.0 uA at tt, 27 C) and
+    D3's sag (0.047 of 0.05 in ln at ss, 85 C) leave no room, and a lower Thevenin resistance to hold the sag would
+    take the divider's current past the calibration limit.
+  - Two LO sink units against four diode units and eight HI units (the tracking load drawn again, pattern
+    X H D H L H D H H D H L H D H X): schematic, 6 samples, sigma of ln r through the LO pair 0.209 -> 0.143 at 0 C,
+    0.156 -> 0.125 at 85 C; extracted, 6 samples, 0.166 -> 0.169 and 0.145 -> 0.143; the 30-sample block runs' LO
+    sink term (ln k_slo) 0.065 -> 0.064, 0.055 -> 0.050 and 0.042 -> 0.033 at 0, 27 and 85 C. Each pair of figures
+    comes from different mismatch draws (the added devices move every draw), and a 6-sample sigma is good to about
+    30 %, a 30-sample one to about 13 %: the runs show a small gain at 27 and 85 C and none at 0 C, against the
+    1/sqrt(2) of the units' own share. Kept (the rows it touches are met: trackload_sink_ratio 0.138 at ff against
+    0.088 before, max 0.15; the load's wiring 105 fF against 56 fF).
+  - The cascodes at 0.3/4 (four times the area, the same W/L) in place of 0.15/2: schematic, 6 samples, 0.143 ->
+    0.144 at 0 C and 0.125 -> 0.126 at 85 C: no gain; kept at 0.15/2.
+  - The down-mirror set on the yield over the npn's window and mismatch (the model's 1000 draws, `make model-yield`):
+    105:1 gives 0.871 of dies at 1.25 or more at every 1 C step with the window (0.970 with mismatch alone); the level
+    moved by -0.05 and +0.05 in ln gave 0.853 and 0.849 (0.954 and 0.954), so 105 is at the yield's top.
+  - Before and after (before: the landed circuit, the first cut's cell and 148:1; after: the bank's cell, 105:1 and the
+    two-unit LO sink), margin bench, extracted mirror and load unless named:
+
+    | figure | before | after |
+    |---|---|---|
+    | sigma of ln r through the LO pair, tt, 6 samples, 0 / 85 C | 0.156 / 0.144 | 0.169 / 0.143 |
+    | typical_die_mismatch_margin (mean less 3 sigma, worst) | 0.651 (slow HBT, 0 C) | 0.538 (slow HBT, 0 C) |
+    | model yield over 0-85 C, mismatch alone: margin >= 1.25 at every step | 0.983 | 0.970 |
+    | model yield over 0-85 C, mismatch and the npn's window: margin >= 1.25 / misread | 0.922 / 0.001 | 0.871 / 0.003 |
+    | nominal margin at tt, 0 / 27 / 45 / 65 / 85 C | 1.985 / 1.560 / 1.523 / 1.577 / 1.711 | 1.824 / 1.560 / 1.438 / 1.409 / 1.457 |
+    | typical_die_npn_window_margin (new row; nominal die, npn at each edge, 0 / 85 C) | - | min edge 1.301 / 1.968, max edge 1.564 / 1.051 |
+
+  - Analysis: with the bank's cell the typical curve falls by 0.41 in ln from 0 to 85 C (it bowed by 0.26 with the
+    first cut's cell), so the mean die spans 0.47 of ln r over temperature before any spread; the window for 1.25 either
+    way is 0.94 wide. The kit's HBT cards (+0.30 / -0.23) and the window's edges (+0.35 / -0.35) then take the nominal
+    die past 1.25 at one end or the other, and the mean less three sigma of R7 falls further. What flattens the slope
+    (a higher V_BE) costs calibration current and sag that the specification's 4.0 uA and D3 do not leave; what cuts
+    the npn's spread (parallel devices) steepens it. Attempt 3 is left: a V_B with a small negative temperature
+    coefficient (a divider of two resistor kinds, whose corners then move the ratio) or a trim; neither is made here.
+    Rows unmet and listed in signoff/pending: typical_die_mismatch_margin, typical_die_any_hbt_margin and its mid
+    row, typical_die_npn_window_margin (attempt 2 of 3 each; the window's row is new with this attempt).
+
 ## F17. Top switch of the reference divider leaked at fast, hot, low supply (iref crossing; fixed)
 
 - Seen in: the iref bench at the crossing ff, 85 C, 1.08 V (bcs passives): i_vref_gated_na = 2.09 against 1.0 (row
@@ -296,6 +343,11 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Also from the first runs: a fit of ln I_A(T) alone (a + b/T + c ln T) misses by 0.28 at ss, 0 C, where gate
   tunnelling is 0.7 of the array's leakage; the bench fits channel and gate leakage apart (the gate part from a copy of
   the kit's lv MOS cards with swigate = 0), which brings ln I_A within 0.01 at every corner and end.
+- Since design review R16 every deck reads I_L where it reaches the load, after the gated clamp, from a 0 V ammeter
+  (the sensor's vam_il in the core, the block deck's own vil), as calib reads it since its ammeters came in: the model
+  bench and its fit then agree again, at the load, with no device probed by name. Before the parameter sets were
+  fitted again this moved the core's ln r at ff, 0 C by +0.102 (the clamp's tenth of I_L) and lnratio_err there to
+  0.010 (model bench, ff, 0 C, first cut's cell).
 
 ## F23. The routed sequencer draws more in standby, and stopped the power bench at a clock edge (power; fixed)
 
@@ -426,3 +478,26 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   `make power-whole-gated`, outside CI; tt, 27 C; VREF held at 0 V past the cycle-2 check, so DONE at 65 us, then
   VREF up): the sequencer's share read 9.28 nA in the whole circuit (default tolerances, 570 CPU-s; 9.25 nA with reltol
   1e-5) against 9.00 nA in part (b): within 3 %.
+
+## F30. The replica was not the bank's cell (replica array; fixed, the reference centred again)
+
+- Seen in: a comparison of the replica's sram6t (all six devices 0.15/0.13) with the bitcell that the SRAM macros of the
+  kit's sg13g2_sram library share (pull-downs and pass gates 0.3/0.13, pull-ups 0.15/0.13), in design review R21. One
+  cell each with the kit's cards (the review's runs, not repeated here; Q = 1, both bit lines at the cell supply of
+  0.8 V, word line low; supply plus bit-line current): the bank's cell leaked 1.62 / 1.45 / 1.23 times the replica's
+  at tt, 0 / 27 / 85 C, 1.77 / 1.73 / 1.45 at ss and 1.13 / 1.05 / 0.97 at ff. The monitor read the banks through a
+  factor that moved with corner and temperature (+0.57 to -0.04 in ln, against the typical window of +/-0.47).
+- Cause: the first cut sized every cell device at the minimum for the widest Vt spread with corner, not as the cell it
+  stands for.
+- Fix: sram6t sized as the bank's cell (xschem/sram6t.sch). With only the cell changed (margin bench, extracted mirror
+  and load, down-mirror 148:1), ln r at tt read +0.449 / +0.106 / +0.023 / +0.003 / +0.036 at 0 / 27 / 45 / 65 / 85 C
+  (margin 1.276 at 0 C), ss -1.60 / -2.25 at 0 / 85 C (margin 2.47 / 4.72), ff +2.58 / +1.88 (6.57 / 3.26). The
+  block mismatch runs (30 samples, `make model-yield`) put the array's mean at 1.13 times its nominal at 0 and 27 C,
+  1.10 at 85 C (the first cut's cell: 1.28 and 1.20). The down-mirror 148:1 -> 105:1 centres that mean die on the
+  yield over the npn's window and mismatch (F16, attempt 2): tt 1.824 / 1.560 / 1.438 / 1.409 / 1.457 at 0 / 27 /
+  45 / 65 / 85 C, ss 3.50 at 0 C, ff 2.22 at 85 C. The write at power-up holds with the pass gates twice the pull-ups'
+  width (replica_holds_pattern: calib, tt, 27 C, pattern_ok = 1). The model's array terms are fitted again from the
+  new cell (make model-params) and its records renewed.
+- Left: the bank's cell leaks with a flatter temperature slope than the npn's current at V_B = 16/25 of VREF (F16,
+  attempt 2): the nominal typical die falls by 0.41 in ln r from 0 to 85 C.
+
