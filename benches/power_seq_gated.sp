@@ -12,14 +12,27 @@
 * clock pin running) but for one always-on flip-flop and its output gate, which hold ERR = 1 here and ERR = 0 after a
 * calibration: at tt, 27 C a kit dfrbpq_1 with two and2_1 on its output draws 0.71 nA holding 1 and 0.57 nA holding 0,
 * so this part reads about 0.14 nA high.
-* Window: four whole clock cycles from 40 us after DONE (VDDT has decayed to where the header's leakage feeds the
-* unpowered timer: at tt, 27 C, with the Yosys-mapped netlist, a window from 50 to 110 us after DONE read 5.613 nA over
-* its first two cycles and 5.619 nA over its last two). The routed netlist read more (13.05 nA at tt, 27 C) while the
-* flow's clock tree of temvis_aon sat on CLK ahead of an OR clock gate and kept switching after DONE (F23); with the
-* kit's latch-based gate at the root (R9) only the gate's CLK pin sees the clock after DONE. Prints i_seq_gated_na
+* Window: four whole clock cycles from 200 us after DONE, where the timer rail VDDT has settled. The routed netlist's
+* timer (about 1 pF on its rail) drains VDDT through its own leakage once the header is off, nearly linearly: run to
+* 600 us after DONE at tt, 27 C (this deck with a longer transient, 1,567 CPU-s), VDDT read 0.502, 0.392, 0.288 V at
+* the start, middle and end of a window from 40 us after DONE (the window this deck had), 0.113 V at 120 us, 7.7 mV at
+* 200 us, 6.9 mV at 240 us and 6.75 mV from 320 us on. Over 40 us windows from 40, 80, 120, 160 and 200 us after DONE
+* the VDD current read 9.004, 9.026, 9.035, 9.040 and 9.040 nA, then 9.034 to 9.038 nA up to 560 us: the halves of the
+* window from 40 us agreed within 0.16 % with the rail still falling 5 mV a microsecond, because the header's and the
+* always-on cells' currents hardly depend on VDDT (that figure was 0.4 % below the settled one), and tools/power_sum.py
+* now fails a window whose rail still moves. From 200 us the window's halves move VDDT by 0.62 and 0.20 mV (bound
+* 0.037 nA). The run to 307 us (t_done + 240 us) in place of 147 us costs about 2.2 CPU-s per simulated microsecond
+* more, about 350 s.
+* Earlier figures: the Yosys-mapped netlist read 5.613 and 5.619 nA over the first and last two cycles of a window from
+* 50 to 110 us after DONE; the routed netlist read 13.05 nA while the flow's clock tree of temvis_aon sat on CLK ahead
+* of an OR clock gate and kept switching after DONE (F23); with the kit's latch-based gate at the root (R9) only the
+* gate's CLK pin sees the clock after DONE (its own share: benches/power_clock_gate.sp). Prints i_seq_gated_na
 * (average VDD current, header included), i_first_na and i_last_na (the window's first and last two cycles:
-* tools/power_sum.py fails the sum when they disagree), vddt_end_v, and seq_ok = 1 when DONE, ERR and CODE 01 hold at
-* the end and EN, RLS, WR, STB stay low after DONE.
+* tools/power_sum.py fails the sum when they disagree), the timer rail at the window's start, middle and end
+* (vddt_start_v, vddt_mid_v, vddt_end_v) and its length t_win_us (tools/power_sum.py fails the sum when the rail's
+* capacitance times its slope, the most by which its movement shifts the gated current, exceeds the current's settling
+* tolerance: a rail decaying at a steady slope shifts both halves of the window alike, which the current check alone
+* passes), and seq_ok = 1 when DONE, ERR and CODE 01 hold at the end and EN, RLS, WR, STB stay low after DONE.
 * Convergence and accuracy aids as benches/power_seq_cal.sp: PWL clock with its edge points as breakpoints, largest
 * step 20 ns (doc/failures.md F11, F13, F29).
 * Run by make power-sum (mk/power.mk), which adds the sign-off header and the cells.
@@ -79,18 +92,20 @@ cwdn done 0 20f
 * either way, they leave i_count and q_start as they were to 2e-5 (doc/failures.md F29).
 .control
 option abstol=1e-14 vntol=1e-7
-tran 0.5u 147u 0 20n
+tran 0.5u 307u 0 20n
 rusage time
 let vhalf = 0.5 * v(vdd)[0]
 let ivdd = -i(vvdd)
 meas tran t_done when v(done)=$&vhalf rise=1
-let t_w0 = t_done + 40u
+let t_w0 = t_done + 200u
 let t_w1 = t_w0 + 40u
 let t_w2 = t_w0 + 20u
 let t_w3 = t_w1 - 20u
 meas tran i_sleep avg ivdd from=$&t_w0 to=$&t_w1
 meas tran i_first avg ivdd from=$&t_w0 to=$&t_w2
 meas tran i_last avg ivdd from=$&t_w3 to=$&t_w1
+meas tran vddt_start find v(vddt) at=$&t_w0
+meas tran vddt_mid find v(vddt) at=$&t_w2
 meas tran vddt_end find v(vddt) at=$&t_w1
 meas tran v_en max v(en) from=$&t_done to=$&t_w1
 meas tran v_rls max v(rls) from=$&t_done to=$&t_w1
@@ -108,8 +123,11 @@ let t_done_us = t_done * 1e6
 let i_seq_gated_na = i_sleep * 1e9
 let i_first_na = i_first * 1e9
 let i_last_na = i_last * 1e9
+let vddt_start_v = vddt_start
+let vddt_mid_v = vddt_mid
 let vddt_end_v = vddt_end
-print t_done_us i_seq_gated_na i_first_na i_last_na vddt_end_v seq_ok
+let t_win_us = (t_w1 - t_w0) * 1e6
+print t_done_us i_seq_gated_na i_first_na i_last_na vddt_start_v vddt_mid_v vddt_end_v t_win_us seq_ok
 write power_seq_gated.raw
 .endc
 .end

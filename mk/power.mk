@@ -10,7 +10,8 @@
 #     benches/power_seq_cal.sp (reset, write, enable, VREF check and four counting cycles, scaled to the
 #     calibration's length with part (a)'s RST_N and DONE times) and benches/power_seq_gated.sp (gated, clock running).
 # Why two parts: the whole circuit in one run (benches/power.sp) needs the sequencer's 20 ns largest step across the
-# whole 2 ms, about 17,000 s of CPU, far beyond the bench's budget (doc/failures.md F11); the parts take about 1,000 s.
+# whole 2 ms, about 17,000 s of CPU, far beyond the bench's budget (doc/failures.md F11); the parts take about 1,400 s
+# (the gated part runs to 240 us after DONE, where the timer rail has settled).
 # Checked against it at tt, 27 C, 1.2 V over the first 120 us of benches/power.sp (reset release, power-up, write,
 # enable, four counting cycles; 969 s): VDD and VREF drew 2102.39 nA there and 2102.44 nA in the parts (a) + (b);
 # 3081.49 and 3081.73 nA over 60-120 us.
@@ -18,8 +19,9 @@
 # front of it, runs the three one after another in SIGNOFF_DIR (one ngspice thread, from signoff's start-up file: the
 # bench holds one sign-off slot, so it runs one simulation at a time), and fails when a run reports an error. The sum
 # is tools/power_sum.py (tests/test_power_sum.py), which fails when a measure is missing or not a number, a run's
-# sequence is not the RTL's, the parts release reset or raise EN at different times, or a standby part has not
-# settled (its window's first and last parts disagree).
+# sequence is not the RTL's, the parts release reset or raise EN at different times, a standby part has not
+# settled (its window's first and last parts disagree), or the gated part's timer rail VDDT still moves (its capacitance
+# times its slope, the most by which it can shift the gated current, exceeds the same tolerance).
 
 POWER_DECKS := benches/power_macro.sp benches/power_seq_cal.sp benches/power_seq_gated.sp
 POWER_LEVELS := spice/temvis_core.spice spice/temvis_sensor.spice spice/replica_array.spice
@@ -79,3 +81,44 @@ power-whole-gated: benches/power_whole_gated.sp $(POWER_LEVELS)
 	grep -E '^(t_done_us|i_[a-z_]*_na|vddt_end_v|vref_end_v|seq_ok) = |^Total analysis time' $$d/power_whole_gated.log; \
 	grep -hE '^(i_standby_macro_na|i_seq_gated_na|i_first_na|i_last_na) = ' $$run/power_macro.log $$run/power_seq_gated.log \
 	  | sed 's/^/power run: /'
+
+# The root clock gate's standby share on transistors (outside CI, not in `all`; about 18 CPU-s):
+#   make power-clock-gate                      tt, 27 C, 1.2 V (POWER_CG_CORNER, POWER_CG_TEMP, POWER_CG_VDD to change)
+# benches/power_clock_gate.sp: the kit's sg13g2_lgcp_1 alone, CLK at 100 kHz as part (b) drives the sequencer's clock
+# pin, GATE low as after DONE, GCLK loaded as routed; its average VDD current over four cycles, its static current in
+# each phase of CLK and its switching energy a cycle. The recipe puts in front of the deck the kit's MOS lv models
+# (gate tunnelling on, as the kit sets it and as part (b) runs), the kit's cell netlists, the sign-off's simulator
+# options, the temperature and VDD; one ngspice thread, run in build/power_clock_gate/. It fails when ngspice fails or
+# reports an error, when a figure is missing, or when GCLK rose (gate_ok). Prints the figures and the CPU time.
+POWER_CG_DIR := build/power_clock_gate
+POWER_CG_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+POWER_CG_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+POWER_CG_INIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+POWER_CG_CORNER ?= tt
+POWER_CG_TEMP ?= 27
+POWER_CG_VDD ?= 1.2
+POWER_CG_KEYS := i_clock_gate_na i_first_na i_last_na i_leak_clk_hi_na i_leak_clk_lo_na e_cycle_fj gclk_max_mv gate_ok
+.PHONY: power-clock-gate
+power-clock-gate: benches/power_clock_gate.sp
+	@set -e; d=$(POWER_CG_DIR); \
+	for f in $(POWER_CG_CELLS) $(POWER_CG_MODELS) $(POWER_CG_INIT); do \
+	  [ -s "$$f" ] || { echo "power-clock-gate: $$f is missing" >&2; exit 1; }; done; \
+	rm -rf $$d; mkdir -p $$d; \
+	{ cat $(POWER_CG_INIT); echo "set num_threads=1"; echo "set numdgt=10"; } >$$d/.spiceinit; \
+	{ sed -n 1p benches/power_clock_gate.sp; \
+	  echo ".lib $(POWER_CG_MODELS) mos_$(POWER_CG_CORNER)"; echo ".include $(POWER_CG_CELLS)"; \
+	  echo ".option seed=1 method=gear reltol=1e-4 klu"; echo ".temp $(POWER_CG_TEMP)"; echo ".param vdd=$(POWER_CG_VDD)"; \
+	  sed -e 1d benches/power_clock_gate.sp; } >$$d/power_clock_gate.sp; \
+	rc=0; ( cd $$d && { TIMEFORMAT='cpu_s = %U'; time ngspice -b power_clock_gate.sp >power_clock_gate.log 2>&1; } \
+	  2>power_clock_gate.cpu ) || rc=$$?; \
+	[ $$rc = 0 ] || { echo "power-clock-gate: ngspice failed (exit $$rc, see $$d/power_clock_gate.log)" >&2; exit 1; }; \
+	if grep -E -m3 $(POWER_ERR) $$d/power_clock_gate.log >&2; then \
+	  echo "power-clock-gate: the run did not go through (see $$d/power_clock_gate.log)" >&2; exit 1; fi; \
+	for k in $(POWER_CG_KEYS); do \
+	  grep -qE "^$$k = [-+0-9.eE]+$$" $$d/power_clock_gate.log \
+	    || { echo "power-clock-gate: $$k not printed as a number (see $$d/power_clock_gate.log)" >&2; exit 1; }; done; \
+	grep -qE '^gate_ok = 1(\.0*(e\+?0+)?)?$$' $$d/power_clock_gate.log \
+	  || { echo "power-clock-gate: GCLK rose above VDD/10 with GATE low (see $$d/power_clock_gate.log)" >&2; exit 1; }; \
+	echo "corner = $(POWER_CG_CORNER), temp_c = $(POWER_CG_TEMP), vdd_v = $(POWER_CG_VDD)"; \
+	grep -E "^($$(echo $(POWER_CG_KEYS) | tr ' ' '|')) = |^Total analysis time" $$d/power_clock_gate.log; \
+	cat $$d/power_clock_gate.cpu
