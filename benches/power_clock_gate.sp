@@ -28,10 +28,11 @@
 * Accuracy: largest step 20 ns and the clock's edge points as breakpoints, abstol 1e-14 A and vntol 1e-7 V, as the
 * gated part (b) (doc/failures.md F11, F29).
 * Read at tt, 27 C, 1.2 V (make power-clock-gate, 18 CPU-s): 3.231 nA, of it 0.30 nA static (0.278 with CLK high,
-* 0.325 low) and 35.2 fJ a cycle of switching; GCLK rose no higher than 3.1 uV. The kit's Liberty (typical, 1.2 V, 25 C) gives
-* 0.38 nW of leakage in this state and 16.1 fJ a cycle at its fastest input slew (18.6 ps), 30.2 fJ at its slowest
-* (2.5 ns): the clock inverters' crowbar current grows with the edge time. The same deck with 2 ns and 0.5 ns edges
-* read 2.071 nA (21.2 fJ) and 1.558 nA (15.1 fJ); with 1 ns edges ngspice stopped at 15 us (timestep too small on clk).
+* 0.325 low) and 35.2 fJ a cycle of switching; GCLK rose no higher than 3.1 uV. The kit's Liberty (typical, 1.2 V,
+* 25 C) gives 0.38 nW of leakage in this state and 16.1 fJ a cycle at its fastest input slew (18.6 ps), 30.2 fJ at its
+* slowest (2.5 ns): the clock inverters' crowbar current grows with the edge time. The same deck with 2 ns and 0.5 ns
+* edges read 2.071 nA (21.2 fJ) and 1.558 nA (15.1 fJ); with 1 ns edges ngspice stopped at 15 us (timestep too small
+* on clk).
 
 * Supplies: the gate's own (measured) and the loads' and GATE driver's
 vvdd vdd 0 {vdd}

@@ -107,7 +107,8 @@ power-clock-gate: benches/power_clock_gate.sp
 	{ cat $(POWER_CG_INIT); echo "set num_threads=1"; echo "set numdgt=10"; } >$$d/.spiceinit; \
 	{ sed -n 1p benches/power_clock_gate.sp; \
 	  echo ".lib $(POWER_CG_MODELS) mos_$(POWER_CG_CORNER)"; echo ".include $(POWER_CG_CELLS)"; \
-	  echo ".option seed=1 method=gear reltol=1e-4 klu"; echo ".temp $(POWER_CG_TEMP)"; echo ".param vdd=$(POWER_CG_VDD)"; \
+	  echo ".option seed=1 method=gear reltol=1e-4 klu"; echo ".temp $(POWER_CG_TEMP)"; \
+	  echo ".param vdd=$(POWER_CG_VDD)"; \
 	  sed -e 1d benches/power_clock_gate.sp; } >$$d/power_clock_gate.sp; \
 	rc=0; ( cd $$d && { TIMEFORMAT='cpu_s = %U'; time ngspice -b power_clock_gate.sp >power_clock_gate.log 2>&1; } \
 	  2>power_clock_gate.cpu ) || rc=$$?; \
