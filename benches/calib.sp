@@ -41,16 +41,23 @@
 .save v(xcore.xsens.xarr.xr14.xc0.q) v(xcore.xsens.xarr.xr14.xc1.q) v(xcore.xsens.xarr.xr14.xc2.q) v(xcore.xsens.xarr.xr14.xc3.q) v(xcore.xsens.xarr.xr14.xc4.q) v(xcore.xsens.xarr.xr14.xc5.q) v(xcore.xsens.xarr.xr14.xc6.q) v(xcore.xsens.xarr.xr14.xc7.q) v(xcore.xsens.xarr.xr14.xc8.q) v(xcore.xsens.xarr.xr14.xc9.q) v(xcore.xsens.xarr.xr14.xc10.q) v(xcore.xsens.xarr.xr14.xc11.q) v(xcore.xsens.xarr.xr14.xc12.q) v(xcore.xsens.xarr.xr14.xc13.q) v(xcore.xsens.xarr.xr14.xc14.q) v(xcore.xsens.xarr.xr14.xc15.q)
 .save v(xcore.xsens.xarr.xr15.xc0.q) v(xcore.xsens.xarr.xr15.xc1.q) v(xcore.xsens.xarr.xr15.xc2.q) v(xcore.xsens.xarr.xr15.xc3.q) v(xcore.xsens.xarr.xr15.xc4.q) v(xcore.xsens.xarr.xr15.xc5.q) v(xcore.xsens.xarr.xr15.xc6.q) v(xcore.xsens.xarr.xr15.xc7.q) v(xcore.xsens.xarr.xr15.xc8.q) v(xcore.xsens.xarr.xr15.xc9.q) v(xcore.xsens.xarr.xr15.xc10.q) v(xcore.xsens.xarr.xr15.xc11.q) v(xcore.xsens.xarr.xr15.xc12.q) v(xcore.xsens.xarr.xr15.xc13.q) v(xcore.xsens.xarr.xr15.xc14.q) v(xcore.xsens.xarr.xr15.xc15.q)
 
+* Solver aid (an isolated node, no part of the circuit): time points just before the clock edge of cycle 1 at 50 us,
+* where EN rises, so that the step into that edge is short (doc/failures.md F32)
+vbp_aid nbp_aid 0 pwl(0 0 46u 0 47u 1m 48u 0 48.5u 1m 49u 0 49.4u 1m 49.7u 0 49.9u 1m 49.97u 0)
+rbp_aid nbp_aid 0 1meg
+
 .control
-* Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol = 7 restores the usual truncation-error
-* tolerance. reltol 1e-3 and a 5 us largest step: the digital clock's edges (every 5 us) are event times, which the
-* mixed-mode solver takes as time points, so the sequencer's outputs reach the analog side at their clock edge, and a
-* step never spans a strobe and its sampling edge 5 us later. Against the 2 us step before, at the 63 calib points of
-* CI (51 with the extracted core, 30 mismatch samples among them; 12 with every block schematic): code_ok and
-* pattern_ok the same everywhere, ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519; the 30 samples within
-* 1e-6), t_done_ms within 1 us (ss, 0 C, 1.08 V: 1.80052 both), and calib's three-point settle_excess, printed then,
-* within 0.0021 (schematic, ss, 0 C, 1.32 V: 0.0329 -> 0.0349), in 0.78 of the analysis time, 900 time points against 1,430 (README, Simulation budget).
-set xtrtol=7
+* Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol sets it for this run. reltol 1e-3 and a
+* 5 us largest step: the digital clock's edges (every 5 us) are event times, which the mixed-mode solver takes as time
+* points, so the sequencer's outputs reach the analog side at their clock edge, and a step never spans a strobe and its
+* sampling edge 5 us later. With the first cut's replica cell xtrtol 7 (the usual trtol) ran every calib point of CI
+* (S4); with the bank's cell 2 of the 63 points stopped (doc/failures.md F32): the step into the clock edge at 50 us,
+* where EN rises, was rejected after the d_cosim image had been advanced to that edge ("time reversal ... in Icarus
+* Shim VPI": the co-simulated RTL cannot step back), and a mismatch sample stopped at a strobe ("timestep too small" at
+* the npn). xtrtol 5 (a truncation-error tolerance of 5 in place of 7) and the time points of vbp_aid before that edge
+* run all 63 (61 distinct points, scratch runs outside CI): code_ok and pattern_ok as with xtrtol 7 wherever that ran,
+* ln_r within 4e-5 (the 30 samples within 1e-6), t_done_ms within 1 us.
+set xtrtol=5
 option reltol=1e-3
 tran 0.5u 1.84m 0 5u
 write calib.raw all

@@ -21,7 +21,8 @@
 * with t_done from part (a) (same clock phase and reset). Left out: the few output edges at cycles 120-177 (RLS, three
 * strobes, vote, DONE, SLEEP; about 20 edges of 10 fF at 1.2 V, 0.3 pJ, under 0.2 nA over the calibration).
 * Prints: t_rst_us, t_en_us, t_w0_us (window start), q_start_pc (VDD charge from RST_N to the window start, pC),
-* i_count_na (average VDD current over the window), i_vddt_count_na (the timer's part through the header), and
+* i_count_na (average VDD current over the window; the timer's part through its header is not read apart: a bench
+* reads no device by its name, and a 0 V ammeter beside the header would change the node that stopped ngspice, F29), and
 * seq_ok = 1 when the sequence in the window is the RTL's: WR from cycle 0, EN one cycle later, WR low after five
 * cycles, RLS, STB, ERR and DONE low throughout.
 *
@@ -85,14 +86,13 @@ cwc0 code0 0 20f
 cwer err 0 20f
 cwdn done 0 20f
 
-.save v(vdd) v(rst_n) v(en) v(wr) v(rls) v(stb) v(err) v(done) v(vddt) i(vvdd) @n.xmpt.nsg13_lv_pmos[ids]
+.save v(vdd) v(rst_n) v(en) v(wr) v(rls) v(stb) v(err) v(done) v(vddt) i(vvdd)
 
 .control
 tran 0.5u 134u 0 10n
 rusage time
 let vhalf = 0.5 * v(vdd)[0]
 let ivdd = -i(vvdd)
-let ivddt = @n.xmpt.nsg13_lv_pmos[ids]
 meas tran t_rst when v(rst_n)=$&vhalf rise=1
 meas tran t_wr when v(wr)=$&vhalf rise=1
 meas tran t_en when v(en)=$&vhalf rise=1
@@ -101,7 +101,6 @@ let t_w0 = t_wrf + 2.5u
 let t_w1 = t_w0 + 40u
 meas tran q_start integ ivdd from=$&t_rst to=$&t_w0
 meas tran i_count avg ivdd from=$&t_w0 to=$&t_w1
-meas tran i_vddt_count avg ivddt from=$&t_w0 to=$&t_w1
 meas tran v_rls max v(rls) from=$&t_rst to=$&t_w1
 meas tran v_stb max v(stb) from=$&t_rst to=$&t_w1
 meas tran v_err max v(err) from=$&t_rst to=$&t_w1
@@ -115,8 +114,7 @@ let t_en_us = t_en * 1e6
 let t_w0_us = t_w0 * 1e6
 let q_start_pc = q_start * 1e12
 let i_count_na = i_count * 1e9
-let i_vddt_count_na = i_vddt_count * 1e9
-print t_rst_us t_en_us t_w0_us q_start_pc i_count_na i_vddt_count_na seq_ok
+print t_rst_us t_en_us t_w0_us q_start_pc i_count_na seq_ok
 write power_seq_cal.raw
 .endc
 .end

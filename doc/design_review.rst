@@ -5,7 +5,7 @@ The plan (architecture, blocks, budgets) was reviewed before any design work by 
 hunting one kind of failure by reading and hand calculation: ordinary operation; limits, errors and mode changes;
 budgets. A second review of the plan added cases R1-R3; a review of the first circuit as built added R4-R7 and the
 simulation findings S1-S3; a review of the built macro (after the model, the logic bench, the flow and the
-datasheet) added R8-R15 and S4. Each row keeps the failing case, its severity, the fix as
+datasheet) added R8-R15 and S4; a review of those repairs added R16-R21. Each row keeps the failing case, its severity, the fix as
 built in this design (or the reason for none), and the test or run that covers it. A run named "pending" is not
 built yet; its row stands in ``signoff/pending``.
 
@@ -63,8 +63,9 @@ built yet; its row stands in ``signoff/pending``.
        sense nodes pumped up at enable would fall back on tens of pA.
      - Write at cycles 0-4 (across the array's power-up, S1); sense nodes held by ``header`` (MNR_LO, MNR_HI) until
        RLS at cycle 120, first at VSS, since R4 at VH (= VCMP); strobes at 170, 172, 174.
-     - calib at ss, 0 C (``function_corners``, ``time_to_code``) prints ``settle_excess`` beside the code;
-       calib at tt and ff, 0 C (``code_matches_corner``).
+     - Own rows ``copies_settled_at_strobe`` and ``copies_settled_at_strobe_free`` (settle bench, ss, 0 C, extracted
+       core; ``_schematic`` rows in the schematic view; R17); calib at ss, 0 C (``function_corners``,
+       ``time_to_code``) and at tt and ff, 0 C (``code_matches_corner``).
    * - D6
      - moderate
      - CI: about 49 calib runs at 4-10 CPU-min each.
@@ -140,7 +141,8 @@ built yet; its row stands in ``signoff/pending``.
        at 0.15/0.13), so 256 cells sum to about 1.2 to 1.35 times the nominal, and a design centred on the nominal die
        reads a typical die 0.2 to 0.3 towards fast; with the slow HBT at 0 C a typical die read fast.
      - The down-mirror went from 172:1 to 148:1, which centres the typical die's mismatch mean over 0-85 C (the
-       nominal die now sits 0.15 below the centre). The spread itself is larger than the plan's budget (sigma of
+       nominal die now sits 0.15 below the centre); with the bank's cell (R21) 105:1, set on the model's yield over
+       the npn's window and mismatch, the nominal die 0.13 below the mean. The spread itself is larger than the plan's budget (sigma of
        ln r about 0.15 to 0.18, mostly in I_L: the kit's npn13G2 carries a 10 % sigma on its emitter area, one draw per
        instance); see doc/failures.md F16.
      - Own row ``typical_die_mismatch_margin`` (``signoff/temvis_hbt.toml``: tt with each HBT, 0 and 85 C, the mean
@@ -257,6 +259,89 @@ built yet; its row stands in ``signoff/pending``.
        sink's mismatch are part of the second attempt on F16 (not in this change).
      - ``trackload_sink_ratio`` (signoff/trackload.toml), ``iref_base_sag``, own row ``decide_free_node_hot`` (tt,
        85 C), two logic-bench cases (VREF lost and VREF sagged to 0.55 V at 1 ms, each followed by a calibration).
+   * - R16
+     - serious
+     - The model bench read I_L by a device's name inside the reference (``@n.xref.xmpo``, ``@n.xsens.xref.xmpo``),
+       and so did the yield's block runs; the iref bench read the npn's base currents by name and built its unloaded
+       divider by altering the copy's npn by name. Drawn, the reference's devices get other names, and the probes
+       void or read another device (R8's fault again); the device probe also read the down-mirror's drain ahead of the
+       gated clamp, where calib reads the ammeter after it.
+     - I_L from 0 V ammeters: the sensor's ``vam_il`` in the model bench's core decks, the deck's own ``vil`` between
+       the reference's NG and the load in its block decks and in ``model/blocks_mm.py``. The iref cell has its
+       npn's emitter as a port (VE; the sensor ties it to VSS): the iref bench's unloaded copy is the same cell with
+       VE lifted to its own VREF (no alter), and 0 V ammeters at both VE pins check that the copy's emitter current is
+       below 2e-5 of the loaded one's (under 1 % of its base current for beta up to 499). The model bench's npn-alone
+       deck copies the netlist's npn13G2 instances (count and parameters) instead of typing one in. Its block deck
+       still puts two ammeters into a copy of the iref netlist, found by the model name npn13G2 and the net VB (not by
+       a device name): a drawn reference must keep the net VB labelled.
+     - ``tests/test_probes.py`` scans every bench deck and the model's decks for a probe or an alter of a device
+       inside a block; ``iref_base_sag`` (0.04729 at ss, 85 C, against 0.04729 with the alter); ``model_agreement``,
+       ``model_params_current`` (parameter sets fitted again with the ammeters, ``make model-params``).
+   * - R17
+     - serious
+     - D5's settling check was void in its binding view: calib at ss, 0 C, 1.08 V with the extracted core printed
+       "settle_excess not estimated" (a three-point extrapolation of I_A; the release pulls VDDC down about 1.1 mV
+       and VDDC still rose about 3.9 mV/ms at the strobe), and no row read the figure.
+     - Settle bench (``benches/settle.sp``, ``tools/settle.py``): the margin bench's held sensor and a second sensor
+       whose sense nodes are released as in the core, run on past the first strobe to 5 ms (the strobe plus about nine
+       of VDDC's time constants at ss, 0 C); each copy's current at the strobe against its value at the run's end
+       (held), and the diode's V_SG at the strobe against its settled value, as a current through the held copies'
+       own slope (free: the sense nodes' kick at release included). Each figure is printed only when its sensor
+       moves by under 5e-4 over the run's last 1 ms; else the row fails. The three-point estimate is gone from
+       calib's post script.
+     - Own rows ``copies_settled_at_strobe`` and ``copies_settled_at_strobe_free`` (ss, 0 C, max 0.05, extracted
+       core) and the same two with ``_schematic`` in ``signoff/temvis_schematic.toml``.
+   * - R18
+     - serious
+     - The main figure over the npn's process window: with the npn's spread drawn at its window (3 sigma at 2.6 and
+       5.2 uA), 7.8 % of the model's typical dies fell below 1.25 somewhere from 0 to 85 C and 0.1 % misread; a typical
+       die with its npn at the window's lower edge read 1.12 at 0 C, and no corner row saw it.
+     - The reference centred on the model's yield over the window and mismatch (F16, attempt 2): the down-mirror at
+       105:1 is the top of that yield (0.871 at 1.25 or more at every 1 C step with the window, 0.970 with mismatch
+       alone; 0.853 and 0.849 with the level moved by -0.05 and +0.05 in ln), with the bank's cell (R21). The window
+       rows are not met: the bank's cell tilts the typical curve (doc/failures.md F16).
+     - Own row ``typical_die_npn_window_margin`` (``signoff/temvis_hbt.toml``: a typical MOS die with the npn's IS
+       and IBEI scaled to each edge of the window, 0 and 85 C); unmet and listed in ``signoff/pending`` with its
+       figure; ``make model-yield`` (doc/model_yield.md) records both yields.
+   * - R19
+     - moderate
+     - The gated part of the power bench read a window 40 to 80 us after DONE judged only by its halves' currents:
+       with the routed netlist at tt the timer rail fell from 0.50 to 0.29 V across it (5.3 mV/us), the halves agreed
+       within 0.16 % and the sum passed, and nothing judged the rail (its figure 9.004 nA was 0.4 % below the settled
+       9.034 to 9.040 nA of a run to 600 us after DONE, outside CI).
+     - ``benches/power_seq_gated.sp`` prints the timer rail at its window's start, middle and end; ``tools/power_sum.py``
+       fails the sum when 1.2 pF (the rail's largest capacitance, from an AC run of the routed netlist, with the
+       bench's 50 fF) times the steeper half's slope exceeds the gated current's settling tolerance (2 % or 0.05 nA),
+       or when a rail figure is missing: a rail moving at a steady slope shifts both halves alike, which the current
+       check alone passed. The window now starts 200 us after DONE, where the rail has settled (6.9 mV; 387 CPU-s
+       more) (doc/failures.md F31).
+     - ``standby_current`` (power bench at tt: i_vddt_move_na 0.037 nA against 0.18 nA; 11.38 nA, 9.04 nA of it the
+       sequencer); ``tests/test_power_sum.py`` (a steadily decaying rail and an output without the rail's figures are
+       refused; settled and moving rails).
+   * - R20
+     - moderate
+     - With the root clock gate the sequencer's standby share rose by 2.65 nA on the Yosys netlist, read as the
+       gate's own switching but not run alone; the Liberty accounts for about 1.7 nA. The always-on domain's 37 routed
+       cells (about 5.9 nA by the Liberty) were not read cell by cell.
+     - ``benches/power_clock_gate.sp`` (``make power-clock-gate``, outside CI, 18 CPU-s): the kit's sg13g2_lgcp_1 on
+       transistors, CLK at 100 kHz with the power bench's 5 ns edges through 1 kOhm, GATE low, GCLK loaded as routed:
+       3.23 nA (35.2 fJ a cycle and 0.30 nA static; 1.56 nA with 0.5 ns edges, 2.07 nA with 2 ns: the Liberty's 16 fJ
+       holds only for fast edges). README names the gate's share and which always-on cells the design needs: the six
+       flip-flops, eight isolation ANDs, the gate, its NOR and inverters, the tie cell, the OR that holds DONE and the
+       gates that hold CODE 01 and ERR 0 until DONE; the eleven output buffers the flow adds (about 1.0 nA) could go.
+     - ``make power-clock-gate`` (a run outside CI; the gate's current is inside ``standby_current`` through the
+       power bench's part (b)).
+   * - R21
+     - serious
+     - The replica was not the bank's cell: the kit's sg13g2_sram macros share a bitcell with pull-downs and pass gates
+       0.3/0.13 and pull-ups 0.15/0.13; the replica's six devices were all 0.15/0.13. The bank's cell leaks 1.62 /
+       1.45 / 1.23 times the replica's at tt, 0 / 27 / 85 C (1.77 to 0.97 over the corners): the monitor misread the
+       bank by a factor that moved with corner and temperature.
+     - ``sram6t`` sized as the bank's cell; the write at power-up holds (pass gates twice the pull-ups' width); the
+       down-mirror 148:1 -> 105:1 (R18) and the tracking load's LO sink in two units (F16, attempt 2); the model's
+       array terms fitted again and its records renewed (doc/failures.md F30).
+     - Every calib and margin row with the new cell; ``replica_holds_pattern``; ``model_agreement``,
+       ``model_params_current``; doc/model_yield.md, doc/model_map.csv.
    * - S4
      - serious
      - CI on a two-core machine: a fresh clone's ``.ci/run`` held to two cores was green in 93 minutes against CI's

@@ -501,3 +501,42 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
 - Left: the bank's cell leaks with a flatter temperature slope than the npn's current at V_B = 16/25 of VREF (F16,
   attempt 2): the nominal typical die falls by 0.41 in ln r from 0 to 85 C.
 
+## F31. The power bench's gated window sat on a timer rail still falling 5 mV/us (power; fixed)
+
+- Seen in: the power bench at tt, 27 C with the routed sequencer (design review R19): the gated part read four clock
+  cycles from 40 us after DONE, where VDDT fell from 0.502 V to 0.392 V and 0.288 V (start, middle, end of the
+  window); the two halves' currents agreed within 0.16 %, so the sum passed. A copy of the gated deck run to 600 us
+  after DONE (outside CI, 1,567 CPU-s) read 9.004, 9.026, 9.035, 9.040, 9.040 nA over 40 us windows from 40, 80, 120,
+  160 and 200 us, then 9.034 to 9.038 nA, with VDDT settled at 6.75 mV.
+- Cause: the routed timer holds about 1 pF on its rail and, with its header off, drains it through its own leakage,
+  nearly linearly; a steady slope shifts both halves of a window alike, which the halves' check cannot see.
+- Fix: the window starts 200 us after DONE (transient 307 us in place of 147 us); the deck prints the rail at the
+  window's start, middle and end, and tools/power_sum.py fails the sum when 1.2 pF times the steeper half's slope
+  exceeds the settling tolerance (2 % or 0.05 nA), or when a rail figure is missing. At tt: 9.040 nA for the
+  sequencer with the rail moving 0.037 nA's worth (bound 0.18 nA), against 6.56 nA's worth in the old window.
+  benches/power_whole_gated.sp (outside CI) keeps its old window from 40 us after DONE; its comparison with part (b)
+  (9.28 against 9.00 nA, F29) was made with both on that window, and is not run again.
+
+
+## F32. With the bank's cell, calib at its 5 us largest step stopped at 2 of CI's 63 points (calib; fixed)
+
+- Seen in: the calib bench at every point of CI's rows with the bank's cell (F30), before CI (scratch runs of
+  `signoff sim signoff/temvis.toml calib` and `signoff/temvis_schematic.toml calib`, reltol 1e-3, xtrtol 7, 5 us):
+  at tt, 85 C, 1.32 V, extracted and schematic, ngspice stopped at 47.5 us with "time reversal (5e-05 -> 4.748e-05)
+  in Icarus Shim VPI"; mismatch sample 11 at tt, 27 C stopped at 1.76001 ms, the second strobe, with "timestep too
+  small" at the npn13G2. The other 61 ran through; with the first cut's cell all 63 had.
+- Cause: a run of the first point to 60 us with its vectors saved shows the step from about 45 us into the clock edge
+  at 50 us, where EN rises, taken at the 5 us largest step while VDDC still decays from the write (0.20 V at 42 us,
+  0.12 V at 47 us, the array unpowered; the bank's wider pass gates couple more of the word line into it). The solver
+  rejected that step after the event at 50 us had advanced the co-simulated RTL, which cannot step back. The stops at
+  strobes are a step history at the npn's Newton iteration (V_B moves by about 0.3 mV at the strobe; a run with 1 pF
+  on V_B and VCMP still stopped there, so the kick is not the cause).
+- Tried, each at all 63 points or until a stop: xtrtol 5 at 5 us ran those two through but stopped tt, 100 C, 1.32 V
+  at 50 us the same way; xtrtol 5 with reltol 5e-4 stopped tt, 85 C, 1.08 V at 50 us; a 2 us largest step (the
+  setting before S4) ran every 50 us edge through but stopped 3 of the 30 samples at strobes; 2 us with xtrtol 5
+  stopped sample 3 at 1.81 ms.
+- Fix: xtrtol 5 at the 5 us step, and an isolated PWL source (vbp_aid, no part of the circuit) whose corners put time
+  points at 46 to 49.97 us, so that the step into the edge at 50 us is short. All 63 points ran through (61
+  distinct; scratch runs outside CI); against xtrtol 7 wherever that ran: code_ok and pattern_ok the same, ln_r within
+  4e-5 (the 30 samples within 1e-6), t_done_ms within 1 us. Its cost is CI's (README, Simulation budget): the scratch
+  runs shared a loaded machine with other runs and their analysis times do not compare.
