@@ -15,7 +15,7 @@
 *   settle_excess_free  |exp(k (V_SG(1.725 ms) - V_SG(5 ms))) - 1| with the free sensor's diode V_SG = v(xsensf.vs) -
 *                       v(xsensf.vddc) (nodes of temvis_sensor, the hand-written level): the excess of a copy at a
 *                       fixed drain under the free sensor's gate voltage; k = d ln I / d V_SG of the held copies over
-*                       the same span (never above q/kT). At ss, 0 C (extracted core), 0 V ammeters between the free
+*                       the same span (never above q/kT). At ss, 0 C (extracted core, first cut's cell), 0 V ammeters between the free
 *                       copies and their nodes (a run outside the bench) read excesses of 0.0372 and 0.0371 where this
 *                       figure reads 0.0379: both nodes then sit within 8 mV of VSS, so the copies' drains hardly move;
 *   settle_drift, settle_drift_free  each sensor's move over the last 1 ms, as a fraction of the current.
@@ -29,7 +29,9 @@
 *   settle_excess_free: the strobes' own kick (their edges come after the reading), and the copy's drain swing, which
 *     is the decision itself rather than settling; k comes from the held sensor. With mismatch samples the two
 *     sensors would be two different dies.
-* Run length and step, from VDDC's approach at ss, 0 C (extracted core; the slowest, with the least array current):
+* Run length and step, from VDDC's approach at ss, 0 C (extracted core; the slowest, with the least array current),
+* measured with the first cut's replica cell (with the bank's cell the excess at the strobe reads 0.0032, so the approach
+* is faster and the same run leaves more margin):
 * after release the held copies' excess falls with a time constant of 0.35 ms (1.1e-2 at 1.725 ms, 5e-3 at 2 ms,
 * 3e-4 at 3 ms); the free sensor's V_SG, kicked by its nodes' swing at release, falls with the same 0.35 ms. 5 ms is
 * the strobe plus 9 time constants, and the last 1 ms is about 3 of them (a single exponential then leaves at most

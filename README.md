@@ -21,13 +21,14 @@ al., ISSCC 11.4), leakage sensing and sample-and-compare against a reference.
  VREF 1.0 V ──┬──────────────────────┬───────────────────────────────────────────┐
               │ header: MPH 4/0.5    │ iref: MPS top switch 8/0.3 (ENB)          │
               │ MNVS pulls VS to VSS │   rhigh 2u/24u units: R1 (9) ─ VB ─ R2 (3) ─ VCMP ─ R3 (13) ─ VSS
-              │ gated; hold string   │   VB = 16/25 VREF ─► npn13G2 base (emitter to VSS)
-              │ (12 + 13 rhigh) ─ VH │   collector ─► PMOS down-mirror 148:1 from VREF ─► vam_il ─► NG
+              │ gated; hold string   │   VB = 16/25 VREF ─► npn13G2 base (emitter VE to VSS)
+              │ (12 + 13 rhigh) ─ VH │   collector ─► PMOS down-mirror 105:1 from VREF ─► vam_il ─► NG
               VS       MNR_LO/HI hold SNS_* at VH (= VCMP) until RLS
    mirror (drawn): MP_IN diode ─ MP_LO ─ MP_HI (1:1:1, 2 units each, D A B C C B A D)
               │ VDDC      │ SNS_LO │ SNS_HI          trackload (drawn): stacked diode (I_L into NG),
-           vam_ia         │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI), 2:1:4 units
+           vam_ia         │        │                 cascoded sinks 0.5 I_L (LO), 2 I_L (HI), 4:2:8 units
    replica array 16x16    │        │                 (vam_ia, vam_il: 0 V ammeters, I_A and I_L in any view)
+   (the banks' own cell)  │        │
    + bit-line conditioning│        │
    (WL, BLN/BLBN, write)  ▼        ▼
             StrongARM LO       StrongARM HI  (VDD; sampled inputs; CLK = STB; SR output latch, CLR = ENB)
@@ -50,45 +51,45 @@ switches, only the gate's own CLK input.
 ## Conditions of use
 
 - VDD 1.08 to 1.32 V (logic, comparators, drivers); VREF 1.000 V within +/- 5 mV, present before RST_N rises. V_B is
-  16/25 of VREF, so ln I_L moves by 19 to 25 per volt of VREF (vreftol bench, tt, extracted core: -25.0 /V at 0 C, -21.9
-  at 45 C, -18.7 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
+  16/25 of VREF, so ln I_L moves by 18 to 24 per volt of VREF (vreftol bench, tt, extracted core: -24.1 /V at 0 C, -21.5
+  at 45 C, -18.4 at 85 C) while the array's current hardly moves: VREF's error reads as a shift of the thresholds. The row
   `vref_tolerance` holds at least 5 mV either way at every corner; the typical die keeps the margin of 1.25 up to
-  9.0 mV off at its least (45 C, the lowest point of its curve). The VREF check catches a missing reference (below about VDD/2), not an
+  6.5 mV off at its least (45 C). The VREF check catches a missing reference (below about VDD/2), not an
   inaccurate one. There is no trim.
 - CLK 100 kHz; 0 to 85 C (the classification also holds at 100 C, a stretch row).
 - No feedback amplifier: the reference is an npn at a fixed V_BE from a resistor divider, the mirror and the load are
   diode-connected, so there is no loop whose stability must be shown. Start-up from the gated state: I_L settles to
-  1 % of its final value within 99 us of EN at ss, 0 C (iref bench, schematic, t_il_settle_us; 12 us at tt, 0.7 us at ff),
+  1 % of its final value within 111 us of EN at ss, 0 C (iref bench, schematic, t_il_settle_us; 13.5 us at tt, 0.7 us at ff),
   far inside the 1.2 ms before the sense nodes are released; calib shows the start-up at every corner and
   temperature.
 
 ## Results
 
 Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from the two-core `.ci/run` on
-a fresh clone of commit 59f8458 (2026-12-21, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
-`signoff run` on each configuration in `signoff/`; calib at a 5 us largest step and margin at 10 us, section
-Simulation budget). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
+a fresh clone of commit a49d02f (2026-12-22, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
+`signoff run` on each configuration in `signoff/`; calib at a 5 us largest step with xtrtol 5 (F32) and margin at
+10 us, section Simulation budget). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
 mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout`), every other block is its
 schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with estimated wire loads
 between blocks): "extracted core" below; signoff labels such a run "schematic" since most cells are.
 `signoff/temvis_schematic.toml` has no layout key: every block from its schematic. Figures of the model bench say so
 (model: the Verilog-A model fitted at the corner; core: the extracted core beside it). I_A and I_L are read from the
-sensor's 0 V ammeters (R8).
+sensor's 0 V ammeters (R8). The replica array's cell is the bank's (R21, F30) and the down-mirror 105:1.
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
 | function_typical | calib.code_ok = 1 | min 1 | met | calib tt; extracted core |
 | function_corners | code_ok = 1 at tt, ss, ff | min 1 | met | calib at each corner; extracted core |
-| code_matches_corner | code_ok = 1 at 0/85 C and 1.08/1.32 V, every corner (12 runs) | min 1 | met | calib; extracted core (schematic: code_matches_corner_schematic below) |
+| code_matches_corner | code_ok = 1 at 0/85 C and 1.08/1.32 V, every corner (12 runs); ln_r +0.118 / -0.310 (tt), -1.930 / -2.594 (ss), +2.362 / +1.536 (ff) at 0 / 85 C | min 1 | met | calib; extracted core (schematic: code_matches_corner_schematic below) |
 | replica_holds_pattern | pattern_ok = 1 at every calib point | min 1 | met | calib; extracted core |
-| mismatch_reads_typical | 30 of 30 fixed-seed samples read typical; ln_r -0.161 to +0.361 (mean +0.027, sigma 0.119) | min 1 each | met | calib tt, 30 samples; extracted core |
-| time_to_code | t_done_ms = 1.801 at ss, 0 C, 1.08 V | max 2.0 | met | calib ss; extracted core |
-| decision_margin | margin_min = 1.711 (worst: tt, 85 C); tt 0 C 1.985, ss 4.11 / 6.75, ff 5.89 / 3.40 (0 / 85 C) | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
-| decision_margin_stretch | 1.711 | min 1.6 (stretch) | met | margin; extracted core |
+| mismatch_reads_typical | 30 of 30 fixed-seed samples read typical; ln_r -0.284 to +0.256 (mean -0.083, sigma 0.117; nominal -0.232) | min 1 each | met | calib tt, 30 samples; extracted core |
+| time_to_code | t_done_ms = 1.800 at ss, 0 C, 1.08 V (1.801 at most over every calib run) | max 2.0 | met | calib ss; extracted core |
+| decision_margin | margin_min = 1.457 (worst: tt, 85 C); tt 0 C 1.824, ss 3.50 / 6.68, ff 4.13 / 2.22 (0 / 85 C), the same at 1.08 and 1.32 V | min 1.25 | met | margin at each corner, 0/85 C, 1.08/1.32 V; extracted core |
+| decision_margin_stretch | 1.457 (tt, 85 C; tt 0 C 1.824, ss and ff above 1.6) | min 1.6 (stretch, gates nothing) | missed (1.711 with the first cut's cell): listed in `signoff/pending` | margin; extracted core |
 | classify_100c_stretch | code_ok = 1 at 100 C, every corner, both supplies | min 1 (stretch) | met | calib; extracted core |
-| calibration_current | i_cal_avg_ua = 3.022 (2.903 macro + 0.120 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs, the sequencer as routed (below); extracted core |
-| standby_current | i_standby_na = 11.34 (2.34 macro + 9.00 sequencer); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
-| model_agreement | lnratio_err 0.0137 at worst (ff, 85 C); every corner and end below | max 0.1 | met | model bench at each corner, 0 and 85 C: model against the extracted core |
+| calibration_current | i_cal_avg_ua = 3.027 (2.907 macro + 0.120 sequencer) | max 4.0 | met | power tt: the sum of two transistor-level runs, the sequencer as routed (below); extracted core |
+| standby_current | i_standby_na = 11.38 (2.34 macro + 9.04 sequencer, its window 200 us after DONE on a settled timer rail, R19); I(VREF) gated 0.008 nA | max 20 | met | power tt, the same two runs; extracted core |
+| model_agreement | lnratio_err 0.0108 at worst (ff, 85 C); every corner and end below | max 0.1 | met | model bench at each corner, 0 and 85 C: model against the extracted core |
 | logic_bench | logic.failures = 0 (sequence bench and the logic bench around the sensor's model, 52 cases) | max 0 | met | logic (Icarus, RTL and Yosys netlist) |
 | logic_reset | logic.unknown_outputs = 0 | max 0 | met | logic (Icarus) |
 | flow_setup_slack | 999.5 ns | min 0 | met | flow (ORFS, slow and fast Liberty, 5 % derate); routed netlists |
@@ -100,137 +101,176 @@ drawn blocks' own configurations), from the same run:
 
 | row | figure | limit | status | run, view |
 |---|---|---|---|---|
-| code_matches_corner_schematic (R8) | code_ok = 1 at all 12 points; ln_r within 1.0e-4 of the extracted core's at each; settle_excess at ss, 0 C 0.036 (1.08 V), 0.035 (1.32 V) | min 1 | met, SIGNOFF PASS | temvis_schematic calib, 12 runs; schematic (every block) |
-| iref_gated_current (D1, R14) | 0.0037 (ss), 0.0077 (tt), 0.22 (ff) nA: the reference and the header on one VREF pin | max 1 nA | met | iref; schematic |
+| code_matches_corner_schematic (R8) | code_ok = 1 at all 12 points; ln_r within 2e-4 of the extracted core's at each | min 1 | met, SIGNOFF PASS | temvis_schematic calib, 12 runs; schematic |
+| copies_settled_at_strobe, copies_settled_at_strobe_free (D5, R17) | settle_excess 0.0032, settle_excess_free 0.0175 at ss, 0 C, 1.08 V (each copy's current at the first strobe against its settled value; the free sensor's with the sense nodes' kick at release) | max 0.05 | met | settle ss; extracted core |
+| copies_settled_at_strobe_schematic, copies_settled_at_strobe_free_schematic (D5, R17) | 0.0031, 0.0174 | max 0.05 | met, SIGNOFF PASS | temvis_schematic settle ss; schematic |
+| iref_gated_current (D1, R14) | 0.0038 (ss), 0.0077 (tt), 0.22 (ff) nA: the reference and the header on one VREF pin | max 1 nA | met | iref; schematic |
 | iref_gated_current_low_supply (D1, R14) | 0.81 nA at ff, 85 C, 1.08 V (reference 0.60 + header 0.21; 2.10 with the first header, F25) | max 1 nA | met | iref --at vdd=1.08; schematic |
-| iref_base_sag (D3, R15) | sag_ln = 0.0473 at ss, 85 C (1.49 mV on V_B against an unloaded copy of the divider as simulated) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
+| iref_base_sag (D3, R15, R16) | sag_ln = 0.0473 at ss, 85 C (1.49 mV on V_B against an unloaded copy of the same cell with its npn's emitter lifted to VREF, as simulated) | max 0.05 | met at attempt 2 (doc/failures.md F4) | iref ss --at temp=85; schematic |
 | strongarm_decides | decide_ok = 1 at tt, ss, ff | min 1 | met | strongarm; schematic |
 | strongarm_kickback | 0.46 (ss), 1.19 (tt), 5.0 (ff) mV | max 20 mV | met | strongarm; schematic |
 | vref_missing_err, vref_missing_code (D7) | ERR = 1, CODE = 01, DONE at 50 us | 1, 01 | met | vrefmiss tt (VREF = 0); extracted core |
-| decision_margin_mid (R6) | 1.523 (tt, 45 C); tt 1.560 / 1.523 / 1.577 at 27 / 45 / 65 C | min 1.25 | met | margin, every corner; extracted core |
-| decide_free_node (R4) | decide_ok = 1 at ss, 0 C; nodes at least 237 mV from VCMP on the right side | min 1 | met | decide ss; extracted core |
-| decide_free_node_hot (R15) | decide_ok = 1 at tt, 85 C; nodes at least 420 mV from VCMP; VH 8.8 mV below and 14.1 mV above VCMP at release (the two runs) | min 1 | met | decide tt --at temp=85; extracted core |
-| vref_tolerance (R5) | 9.0 mV (tt, 45 C); 18.5 at 0 C, 16.9 at 85 C | min 5 mV | met | vreftol tt; extracted core |
-| vref_tolerance_corners (R5) | 51 (ss), 53 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
-| decision_margin_model_map | model.margin_map_min: 1.506 (tt, 44 C); ss 4.14, ff 3.33 | min 1.25 | met | model bench at 85 C: the model's 1 C map, 0-85 C |
-| model_params_current (R10) | model.params_drift = 0 at each corner (ln r, m_lo and m_hi) | max 0.01 | met | model bench at 85 C: committed parameter sets against its own fit |
-| model_vref_slope (R11) | vref_slope_err 0.013 (0 C: core -25.22, model -24.89 /V), 0.003 (45 C: -21.93, -21.86), 0.012 (85 C: -18.83, -19.05) | max 0.1 | met | model bench tt: model against the held core at VREF -/+ 10 mV |
-| model_agreement_supply (R11) | lnratio_err_vdd 0.0137 at worst (ff, 85 C, 1.08 V) | max 0.1 | met | model bench at each corner, 0 and 85 C, the other end of the supply range; extracted core |
+| decision_margin_mid (R6) | 1.409 (tt, 65 C); tt 1.560 / 1.438 / 1.409 at 27 / 45 / 65 C | min 1.25 | met | margin, every corner; extracted core |
+| decide_free_node (R4) | decide_ok = 1 at ss, 0 C; nodes at least 303 mV from VCMP on the right side | min 1 | met | decide ss; extracted core |
+| decide_free_node_hot (R15) | decide_ok = 1 at tt, 85 C; nodes at least 424 mV from VCMP; VH 12.7 mV below and 19.8 mV above VCMP at release (the two runs) | min 1 | met | decide tt --at temp=85; extracted core |
+| vref_tolerance (R5) | 6.5 mV (tt, 45 C); 15.7 at 0 C, 8.4 at 85 C | min 5 mV | met | vreftol tt; extracted core |
+| vref_tolerance_corners (R5) | 46 (ss), 32 (ff) mV | min 5 mV | met | vreftol ss, ff; extracted core |
+| decision_margin_model_map | model.margin_map_min: 1.386 (tt, 64 C); ss 3.52, ff 2.10 | min 1.25 | met | model bench at 85 C: the model's 1 C map, 0-85 C |
+| model_params_current (R10) | model.params_drift = 0 at each corner (ln r, m_lo and m_hi; the sets fitted again with the bank's cell) | max 0.01 | met | model bench at 85 C: committed parameter sets against its own fit |
+| model_vref_slope (R11) | vref_slope_err 0.022 (0 C: core -25.02, model -24.47 /V), 0.012 (45 C: -21.96, -21.68), 0.004 (85 C: -18.86, -18.93) | max 0.1 | met | model bench tt: model against the held core at VREF -/+ 10 mV |
+| model_agreement_supply (R11) | lnratio_err_vdd 0.0108 at worst (ff, 85 C, 1.08 V) | max 0.1 | met | model bench at each corner, 0 and 85 C, the other end of the supply range; extracted core |
 | flow_joint_hold_slack (R3) | 0.133 ns | min 0 | met | flow: both routed modules joined |
 | flow_reset_removal (R3) | 5,000 ns | min 0 | met | flow: rst_sync_n into the timer, joined |
 | flow_electrical | 0 | max 0 | met | flow: slew, capacitance, fanout 8 |
 | flow_clock_gate_setup (R9) | 9,998.9 ns | min 0 | met | flow: GATE of sg13g2_lgcp_1 against CLK, slow corner |
 | flow_clock_gate_hold (R9) | 0.248 ns | min 0 | met | flow: the same, fast corner |
-| typical_die_any_hbt_margin (R1) | 1.349 (fast HBT, 85 C); 1.578 (fast, 0 C), 1.496 / 1.718 (slow, 0 / 85 C) | min 1.25 | met | temvis_hbt margin; extracted core |
-| typical_die_any_hbt_margin_mid (R6) | 1.207 (fast HBT, 45 C); 1.238 / 1.247 at 27 / 65 C; slow HBT 1.87-1.94 | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin; extracted core |
-| decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 410 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
-| typical_die_mismatch_margin (R7) | mean less 3 sigma 0.651 (slow HBT, 0 C); 0.855 (typical HBT, 0 C), 1.018 (fast HBT, 85 C) | min 1.25 | unmet, attempt 1 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
-| mirror_copy_ratio | 0.0265 (ss, 0 C); tt 0.008, ff 0.010 | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
-| trackload_sink_ratio (R15) | 0.088 (ff, x0.5 of the reference's 46.9 nA); tt 0.030, ss 0.012 (0.144 / 0.034 / 0.010 with the typed-in I_L(T) before, F26) | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 56.1 fF, 694 um2) |
+| typical_die_any_hbt_margin (R1) | 1.150 (fast HBT, 85 C); 1.749 (fast, 0 C), 1.361 / 1.976 (slow, 0 / 85 C) | min 1.25 | unmet, attempt 2 (F16): pending | temvis_hbt margin; extracted core |
+| typical_die_any_hbt_margin_mid (R6) | 1.116 (fast HBT, 65 C); 1.241 / 1.141 at 27 / 45 C; slow HBT 1.91-1.94 | min 1.25 | unmet, attempt 2 (F16): pending | temvis_hbt margin; extracted core |
+| typical_die_npn_window_margin (R18) | 1.051 (npn at the window's upper edge, 85 C; 1.564 at 0 C); lower edge 1.301 / 1.968 (0 / 85 C) | min 1.25 | unmet, attempt 2 (F16): pending | temvis_hbt margin, the typical card's IS and IBEI scaled to each edge; extracted core |
+| decide_free_node_fast_hbt (R4) | decide_ok = 1 at tt with the fast HBT, 0 C; nodes at least 434 mV from VCMP | min 1 | met | temvis_hbt decide; extracted core |
+| typical_die_mismatch_margin (R7) | mean less 3 sigma 0.538 (slow HBT, 0 C); 0.759 (typical HBT, 0 C), 0.831 (fast HBT, 85 C) | min 1.25 | unmet, attempt 2 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
+| mirror_copy_ratio | 0.0265 (ss, 0 C); 0.0062 at least | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
+| trackload_sink_ratio (R15) | 0.138 (ff, x0.5 of the reference's I_L; 0.088 with the one-unit LO sink); tt 0.044, ss 0.017 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 105 fF, 1,189 um2) |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
-two in circuits, two in layouts, one in the logic. All five were caught in the run above.
+two in circuits, two in layouts, one in the logic. In the CI of a49d02f four were caught and the divider's patch did
+not apply (F33); made again, it applies, and the iref bench on a patched copy misses iref_gated_current (9,240 nA at ff; signoff's
+fault check itself was not run again).
 
 | fault | slip | fails | where |
 |---|---|---|---|
-| `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9.2 uA at ff) | signoff/temvis.toml |
-| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.343 at tt: the typical die reads slow) | signoff/temvis.toml |
+| `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9,240 nA at ff: the iref bench on a patched copy, outside CI) | signoff/temvis.toml |
+| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.341 at tt: the typical die reads slow; CI of a49d02f) | signoff/temvis.toml |
 | `tests/faults/mirror_lo_unit_on_hi.patch` | one LO unit of the common centroid wired to SNS_HI | `mirror_copy_ratio` (0.69, ln 2) | signoff/mirror.toml |
-| `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink unit drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.124 at ss, 0.086 at least: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
+| `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink units (both L columns) drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.122 at ss, 0.081 at least, CI of a49d02f: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
 | `tests/faults/vref_ok_sampled_before_en.patch` | VREF_OK sampled one cycle early, before EN has risen | `logic_bench` (134 failures: every calibration ends with ERR) | signoff/temvis.toml |
 
-Supply current (F11, F23, F29): each figure is the sum of two transistor-level runs at the same corner, `make
+Supply current (F11, F23, F29, F31): each figure is the sum of two transistor-level runs at the same corner, `make
 power-sum` (mk/power.mk, summed and checked by `tools/power_sum.py`): (a) the macro with its RTL in d_cosim, run past
 DONE; (b) the sequencer as routed by the stock flow (`build/rtl/temvis_seq_routed.spice`, which `make all` writes from
 flow/run.sh's two netlists) as kit cells on transistors behind its 4/0.13 header (gate tunnelling on, PWL clock with
 5 ns edges, the timer rail's 50 fF on the cells' rail, 10 ns largest step while counting, 20 ns and tighter absolute
 tolerances gated, F29), over four counting cycles scaled to the calibration and in its gated state. The three runs go
 one after another in the bench's one sign-off slot. No convergence aid adds capacitance. The sum fails when a figure
-is missing or unparsed, when the parts release reset or raise EN at different times, or when a standby part has not
-settled (its window's first and last cycles more than 2 % or 0.05 nA apart). With the root clock gate (R9) the
-sequencer's standby share on the routed netlist is 9.00 nA (13.05 with the OR gate behind the flow's clock tree); on
-the Yosys netlist it rose from 5.61 to 8.26 nA with the gate, which is read as the gate's own clock inverters, which
-still switch with CLK after DONE (not isolated by a run of its own). Checks against the whole circuit in one run: over
-its first 120 us with the Yosys netlist (benches/power.sp, about 17,000 CPU-s for the whole calibration) it gave
-2102.39 nA against 2102.44 nA for the parts; in the gated state with the routed netlist (benches/power_whole_gated.sp,
-`make power-whole-gated`, outside CI, 850 CPU-s; VREF held at 0 V past the cycle-2 check) the sequencer's share read
-9.28 nA against part (b)'s 9.00 nA, the rest of the macro 1.43 nA (part (a) reads 2.34 nA after a calibration, with
-the sensor's holds and comparators in their state after a decision). Printed once outside CI with the Yosys netlist
-and the OR gate at ss, 0 C, 1.08 V: 2.02 uA and 0.58 nA; at ff, 85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the
-gated timer's header leaking; no row is set there).
+is missing or unparsed, when the parts release reset or raise EN at different times, when a standby part has not
+settled (its window's first and last cycles more than 2 % or 0.05 nA apart), or when the gated timer rail still
+moves (R19: 1.2 pF, the rail's largest capacitance, times the steeper half's slope against the same tolerance). The
+gated window starts 200 us after DONE, where VDDT has settled (6.9 mV; the window from 40 us that it read before sat
+on a rail falling 5 mV/us and read the sequencer 0.4 % low, F31). At tt, 27 C, 1.2 V (power bench, extracted core;
+the sequencer's share from the routed netlist, kit cells on transistors, no wire parasitics): standby 11.38 nA, 2.34 nA
+of it the macro below its sequencer and 9.04 nA the sequencer. Of the sequencer's 9.04 nA, the root clock gate
+sg13g2_lgcp_1 alone draws 3.23 nA with the bench's 5 ns clock edges (`make power-clock-gate`, benches/power_clock_gate.sp,
+outside CI: the kit's transistor netlist of the cell, GATE low from a kit inverter, GCLK loaded with the routed cells
+and the flow's wire capacitance; 2.93 nA of switching, 35.2 fJ a cycle, and 0.30 nA static; 18 CPU-s). The kit's
+Liberty gives 16 fJ at its fastest input slew: on transistors the same gate draws 2.07 nA with 2 ns edges and 1.56 nA
+with 0.5 ns edges, so its share depends on the clock's edge time at the pin. The other 36 always-on cells leak about
+5.5 nA by the Liberty (typical, 25 C) in their gated state (not a transistor-level figure); the header and the
+unpowered timer behind it take about 0.3 nA (by difference). Of the always-on cells the design needs the six
+flip-flops (the two-stage reset synchroniser, and CODE, ERR, DONE, which hold the result while the timer sleeps), the
+eight isolation ANDs (the timer's outputs float with VDDT cut: they hold EN, RLS, WR and STB low and give the result
+flops' D pins, the OR that holds DONE and the inverter of CODE[0] only defined inputs, also while VDDT returns under
+reset), the clock gate, the NOR of awake, the inverters of run and of the two falling-edge clocks, the tie cell, the OR
+that holds DONE against a spurious clock edge, and the two ANDs and the NAND that keep CODE at 01 and ERR at 0 until
+DONE. The eleven output buffers that the flow's port buffering (flow/aon.mk) puts on temvis_aon's outputs drive loads
+that the ANDs and flip-flops could drive themselves at 100 kHz: 1.02 nA by the Liberty in the gated state (0.98 nA by
+an operating point of the kit's buf_1 on transistors, a scratch run); they are kept, as the flow places them. The
+delay cell between the synchroniser's two flip-flops (0.33 nA by the Liberty) meets the flow's hold margin across
+their two separate clock inverters; whether one shared inverter would let it go was not run. Checks against the whole
+circuit in one run: over its first 120 us with the Yosys netlist (benches/power.sp, about 17,000 CPU-s for the whole
+calibration) it gave 2102.39 nA against 2102.44 nA for the parts; in the gated state with the routed netlist
+(benches/power_whole_gated.sp, `make power-whole-gated`, outside CI, with the first cut's replica cell) the
+sequencer's share read 9.28 nA against part (b)'s 9.00 nA, both on the window from 40 us after DONE (not run again
+with the later window). Printed once outside CI with the Yosys netlist, the OR gate and the first cut's replica cell
+at ss, 0 C, 1.08 V: 2.02 uA and 0.58 nA; at ff, 85 C, 1.32 V: 15.5 uA and 398 nA (268 nA of it the gated timer's
+header leaking; no row is set there).
 
-Settling (D5) and start-up: with I_A read from the ammeter (R8), calib at ss, 0 C no longer prints settle_excess with
-the extracted core: the ammeter's current read 43.69, 43.85 and 43.39 pA at 200, 100 and 1 us before the first
-strobe, which timing.py does not take as a geometric approach (it also carries the array supply's displacement
-current); with every block schematic (`signoff/temvis_schematic.toml`, the two-core CI) it printed 0.036 at 1.08 V and 0.035
-at 1.32 V (0.035 and 0.033 with calib's 2 us step before, section Simulation budget), where an earlier CI, reading the
-extracted mirror's device currents, printed 0.0496 (the plan's bound 0.05). 0 at tt and ff to the
-bench's reltol (timing.py's --settled, 1e-3). I_L settles to 1 % within 99 us of EN at ss, 0 C, 12 us at tt, 0.7 us
-at ff (iref bench, schematic, t_il_settle_us).
+Settling (D5, R17) and start-up: the settle bench (`benches/settle.sp`, `tools/settle.py`) runs the margin bench's
+held sensor and a second sensor whose sense nodes are released as in the core (comparators on them, strobe low) on
+past the first strobe to 5 ms, about nine of VDDC's time constants at ss, 0 C, and compares each copy's current at the
+strobe with its settled value: the held copies directly (`settle_excess`), the free sensor through its diode's V_SG,
+turned into current by the held copies' own slope (`settle_excess_free`, which carries the sense nodes' kick at
+release). Each figure is printed only when its sensor moves by under 5e-4 over the run's last 1 ms; else the row
+fails. At ss, 0 C, 1.08 V: settle_excess 0.0032 and settle_excess_free 0.0175 with the
+extracted core, 0.0031 and 0.0174 with every block schematic (max 0.05; two-core CI). The three-point extrapolation that calib printed before is gone
+(with the extracted core it printed "not estimated" there). I_L settles to 1 % of its final value within 111 us of EN
+at ss, 0 C, 13.5 us at tt and 0.7 us at ff (iref bench, schematic, t_il_settle_us; 99, 12 and 0.7 us with the first
+cut's down-mirror and tracking load).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` above ended green
-(exit 0): mirror SIGNOFF PASS (its layout fault caught), temvis SIGNOFF PASS (36 spec items, four planted faults
-caught), temvis_schematic SIGNOFF PASS, trackload SIGNOFF PASS, and temvis_hbt SIGNOFF OPEN (2 of 4 met; the R6
-fast-HBT and R7 rows stand unmet in `signoff/pending`, with the analysis of F16).
+with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` of a49d02f ended
+red (exit 2): temvis SIGNOFF FAIL on its fault check alone, all 38 spec items met, three of its four planted faults
+caught, and `tests/faults/divider_switch_at_foot.patch` no longer applying to the reference's schematic (F33); mirror,
+temvis_schematic and trackload SIGNOFF PASS; temvis_hbt SIGNOFF OPEN (1 of 5 met; the R6, R7 and R18 rows and the
+fast-HBT row stand unmet in `signoff/pending`, with the analysis of F16). The patch was made again (commit after
+a49d02f). signoff's fault check was not run again on it (run on its own it first reruns the whole clean
+specification, longer than was left); the smallest own check stands in: the patch applied to a copy of the project
+with `patch -p1`, then `signoff sim signoff/temvis.toml iref`: iref_gated_current missed, 9,240 nA at ff (4,729 nA at
+least), as the row must. A whole two-core `.ci/run` on that commit was not run in this session.
 
 ## Measurements at the first strobe (extracted core)
 
 Array leakage I_A (the mirror's copy, sense node held at VCMP) and reference I_L (2 x the LO sink), margin bench
 (`signoff sim signoff/temvis.toml margin --corner C`, the nominal netlist; the ss corner carries the wcs HBT, ff the
-bcs HBT, as locked), from the two-core `.ci/run` above (the margin deck at its 10 us largest step; each figure as in
-the CI before it, at 5 us, to the digits shown):
+bcs HBT, as locked), from `make margin-points` (each corner at its own supply, 0 to 85 C; the same runs as CI's margin
+rows at those points):
 
 | corner | T (C) | I_A | I_L | ln(I_A/I_L) | margin |
 |---|---|---|---|---|---|
-| ss | 0 | 42.8 pA | 351 pA | -2.11 | 4.11 |
-| ss | 27 | 101 pA | 1.85 nA | -2.90 | 9.13 |
-| ss | 85 | 2.09 nA | 28.2 nA | -2.60 | 6.75 |
-| tt | 0 | 470 pA | 473 pA | -0.01 | 1.99 |
-| tt | 27 | 1.94 nA | 2.48 nA | -0.25 | 1.56 |
-| tt | 45 | 4.93 nA | 6.47 nA | -0.27 | 1.52 |
-| tt | 65 | 13.1 nA | 16.7 nA | -0.24 | 1.58 |
-| tt | 85 | 32.8 nA | 38.4 nA | -0.16 | 1.71 |
-| ff | 0 | 7.41 nA | 629 pA | +2.47 | 5.89 |
-| ff | 27 | 28.1 nA | 3.12 nA | +2.20 | 4.50 |
-| ff | 85 | 322 nA | 47.3 nA | +1.92 | 3.40 |
+| ss | 0 | 70.9 pA | 496 pA | -1.95 | 3.50 |
+| ss | 27 | 169 pA | 2.61 nA | -2.74 | 7.74 |
+| ss | 85 | 2.99 nA | 39.9 nA | -2.59 | 6.68 |
+| tt | 0 | 741 pA | 676 pA | +0.09 | 1.82 |
+| tt | 27 | 2.76 nA | 3.54 nA | -0.25 | 1.56 |
+| tt | 45 | 6.63 nA | 9.22 nA | -0.33 | 1.44 |
+| tt | 65 | 16.7 nA | 23.7 nA | -0.35 | 1.41 |
+| tt | 85 | 39.8 nA | 54.6 nA | -0.32 | 1.46 |
+| ff | 0 | 8.27 nA | 1.00 nA | +2.11 | 4.13 |
+| ff | 27 | 29.4 nA | 4.76 nA | +1.82 | 3.08 |
+| ff | 85 | 309 nA | 69.5 nA | +1.49 | 2.22 |
 
-- The nominal typical die sits 0.15 below the centre of the window (ln r -0.01 to -0.27 over 0-85 C), because the
-  down-mirror (148:1) centres the typical die's mismatch mean, which lies about 0.25 above the nominal (next
-  section). Array leakage ratios at 85 C: ff/tt 9.8, tt/ss 15.7 (the plan needs 4.9 and 5.3).
-- V_B = 16/25 VREF from 25 equal rhigh units of 2u/24u (R_th about 0.1 MOhm: the base-current sag at ss, 85 C is 0.048,
+- The nominal typical die sits 0.13 below the mean die (ln r +0.09 to -0.35 over 0-85 C), because the down-mirror
+  (105:1) centres the typical die with its mismatch mean, about 0.13 above the nominal, on the model's yield (next
+  section). The bank's cell makes the curve fall by 0.41 from 0 to 85 C (doc/failures.md F16, F30). Array leakage
+  ratios at 85 C: ff/tt 7.8, tt/ss 13.3 (the plan needs 4.9 and 5.3).
+- V_B = 16/25 VREF from 25 equal rhigh units of 2u/24u (R_th about 0.1 MOhm: the base-current sag at ss, 85 C is 0.047,
   F4); I_C(tt, 27 C) is about 0.37 uA; VREF draws 2.7 uA at tt while enabled (divider 2.35, npn 0.37).
-- The nodes start at VH (= VCMP) at release (R4): decide at ss, 0 C and at tt, 0 C with the fast HBT moved each free
-  node at least 237 mV to its right side by the strobe with the copy 1.25x from its threshold.
+- The nodes start at VH (= VCMP) at release (R4): the decide bench moves each free node at least 303 mV (ss, 0 C),
+  424 mV (tt, 85 C) and 434 mV (tt with the fast HBT, 0 C) to its right side by the strobe with the copy 1.25x from its
+  threshold (extracted core, two-core CI).
 
-## Mismatch and the centring of the reference (design review R7)
+## Mismatch and the centring of the reference (design review R7, R18, R21)
 
-The kit's mismatch moves the typical die. Each cell device's leakage is lognormal in its Vt (28 mV sigma at
-0.15/0.13), so the array's sum sits near exp(sigma^2/2) times the nominal; and the reference current carries a wide
+The kit's mismatch moves the typical die. Each cell device's leakage is lognormal in its Vt, so the array's sum sits
+near exp(sigma^2/2) times the nominal: with the bank's cell (pull-downs and pass gates 0.3/0.13, R21) 1.13 times at 0
+and 27 C, 1.10 at 85 C (the first cut's all-minimum cell: 1.28 and 1.20); and the reference current carries a wide
 spread, mostly from the npn13G2, whose card gives its emitter area a 10 % sigma per instance (doc/failures.md F16).
-The down-mirror ratio went from 172:1 to 148:1 so that the typical die's mismatch mean, not the nominal netlist, sits
-near the middle of the window over 0-85 C. Runs (extracted mirror and load):
+The down-mirror ratio is set so that the typical die's mismatch mean, not the nominal netlist, sits where the
+model's yield over mismatch and the npn's process window is highest: 105:1 with the bank's cell (148:1 before it).
+With the level moved by -0.05 and +0.05 in ln, the share of 1000 model dies that keep 1.25 at every 1 C step with the
+window falls from 0.871 to 0.853 and 0.849 (`make model-yield` on scratch parameter sets). Runs (extracted mirror and
+load):
 
 | run | figure |
 |---|---|
-| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`, the two-core CI; I_A and I_L from the ammeters, read 1 us before the strobe) | 30 of 30 read typical; ln_r -0.161 to +0.361, mean +0.027, sigma 0.119 (nominal -0.238), the same to 1e-4 as at calib's 2 us step before. An earlier CI, reading I_A from the mirror diode's device currents and I_L at the down-mirror's drain (ahead of the gated clamp at NG), gave -0.177 to +0.342, mean +0.012 (nominal -0.257) |
-| calib, tt, 0 C, the same 30 seeds (`--at temp=0`, outside CI) | 27 of 30 ran through and read typical (ln_r mean +0.257, sigma 0.123); samples 11 and 21 read typical with reltol 1e-4 and a 1 us step; sample 7's operating point fails (F20, open) |
-| margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair) | ln_r mean +0.278 / +0.078, sigma 0.156 / 0.144; margin mean 1.51 / 1.73, less three sigma 0.855 / 1.495 |
-| margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.573 / +0.385; margin mean 1.128 / 1.354, least 0.999 (one sample reads fast); less three sigma 0.651 / 0.793 |
-| margin, tt with the fast HBT, 6 samples, 0 / 85 C | ln_r mean +0.050 / -0.159; margin mean 1.758 / 1.720, less three sigma 1.396 / 1.019 |
-| calib, tt with the slow and the fast HBT, 0 and 85 C (design review R1, outside CI; run while the reference's V_B clamp was briefly 0.15/2, since put back to 0.3/0.5) | code_ok = 1 in all four (ln_r +0.30, +0.14, -0.24, -0.40) |
+| calib, tt, 27 C, 30 fixed-seed samples (`mismatch_reads_typical`, the two-core CI; I_A and I_L from the ammeters, read 1 us before the strobe) | 30 of 30 read typical; ln_r -0.284 to +0.256, mean -0.083, sigma 0.117 (nominal -0.232) |
+| block mismatch runs, tt, 30 samples (`make model-yield`, outside CI) | sigma of ln r 0.097 / 0.093 / 0.082 at 0 / 27 / 85 C (ln I_L 0.090 / 0.086 / 0.077, ln I_A 0.019 / 0.021 / 0.018); array mean +0.123 / +0.126 / +0.098 over the nominal |
+| margin, tt, 6 samples, 0 / 85 C (ln r through the LO pair; temvis_hbt in CI) | ln_r mean +0.278 / -0.153, sigma 0.169 / 0.143; margin mean 1.458 / 1.731, less three sigma 0.759 / 1.048 |
+| margin, tt with the slow HBT, 6 samples, 0 / 85 C | ln_r mean +0.565 / +0.150, sigma 0.174 / 0.145; margin mean 1.092 / 1.615, less three sigma 0.538 / 1.348 |
+| margin, tt with the fast HBT, 6 samples, 0 / 85 C | ln_r mean +0.055 / -0.387, sigma 0.166 / 0.142; margin mean 1.688 / 1.369, less three sigma 1.380 / 0.831 |
+| margin, the nominal typical die with each HBT card, 0 / 27 / 45 / 65 / 85 C | typical HBT 1.824 / 1.560 / 1.438 / 1.409 / 1.457; slow 1.361 / 1.906 / 1.939 / 1.905 / 1.976; fast 1.749 / 1.241 / 1.141 / 1.116 / 1.150 |
+| margin, the nominal typical die with its npn at the window's edges (2.6 and 5.2 uA at V_BE = 0.7 V), 0 / 85 C | lower edge 1.301 / 1.968; upper edge 1.564 / 1.051 |
 
-The spread of ln r (sigma 0.12 in calib's ln I_A - ln I_L, 0.14-0.16 through a copy and its sink) is about four times
-the plan's budget (0.04), and the window that keeps 1.25 either way (ln r within +/-0.47) cannot hold both the
-nominal die with the fast HBT (ln r down to -0.51 at 45 C) and the mismatch mean with the slow HBT (+0.57 at 0 C): a
-wider down-mirror shift favours one at the other's cost. 148:1 keeps every nominal row of the specification and
-centres the typical HBT's mismatch mean to within about 0.15; with the slow HBT at 0 C the typical die's mismatch
-mean sits at a margin of 1.13, and one of six samples reads fast. This is the open finding of R7: the rows that ask
-for three sigma stand unmet in `signoff/pending` (attempt 1 of 3; doc/failures.md F16 names the next attempt:
-several npn13G2 in parallel against the 10 % emitter-area sigma, and a flatter temperature curve). The analysis with
-the model and the block mismatch record (F16, `doc/model_yield.md`) shows why neither would close it: the window
-leaves 0.30 of span between the slow-HBT mean at 0 C and the fast-HBT mean at 85 C at three sigma, against 0.73 now,
-0.52 of which are the kit's HBT corners.
+The bank's cell leaks with a flatter temperature slope than the first cut's cell, so the typical curve of ln r falls
+by 0.41 from 0 to 85 C (it bowed by 0.26 before): the mean die alone spans 0.47 of the 0.94 that keep 1.25 either
+way. The kit's HBT cards (+0.30 / -0.23 in ln r) and the window's edges (+/-0.35) then take the nominal die below 1.25
+at one end (the fast HBT at 27-85 C, the window's upper edge at 85 C), and the mean less three sigma of R7 falls
+further (0.538 at the slow HBT, 0 C). These rows stand unmet in `signoff/pending` after the second attempt of F16:
+parallel npns at the same current steepen the slope (four at the 15/25 tap doubled the fall, 0.41 -> 0.82), a higher
+V_B tap flattens it at about 4.7 times the collector and base current, which the calibration current (4.0 uA) and D3's
+sag (0.05 at ss, 85 C) do not leave room for, and the two-unit LO sink gave a gain within its estimate's noise. The
+model's yield (`doc/model_yield.md`): with mismatch alone every die reads typical and 97.0 % keep 1.25 at every 1 C
+step from 0 to 85 C (98.3 % with the first cut's cell); with the npn's window beside it 99.7 % read typical at every
+step (0.3 % misread somewhere) and 87.1 % keep 1.25 (92.2 % and 0.1 % before).
 
 ## The model of ln r
 
@@ -261,29 +301,29 @@ From the two-core `.ci/run` (model bench at each corner; "core" is the extracted
 
 | corner | lnratio_err at 0 / 85 C | ln r core / model at 0 C | at 85 C | at the other supply, 0 / 85 C | model's worst margin, 0-85 C |
 |---|---|---|---|---|---|
-| ss | 0.0042 / 0.0056 | -2.109 / -2.113 | -2.610 / -2.616 | 0.0042 / 0.0056 (1.32 V) | 4.14 (0 C) |
-| tt | 0.0020 / 0.0021 | -0.006 / -0.004 | -0.166 / -0.168 | 0.0020 / 0.0021 (1.08 V) | 1.506 (44 C) |
-| ff | 0.0015 / 0.0137 | +2.530 / +2.529 | +1.885 / +1.898 | 0.0015 / 0.0137 (1.08 V) | 3.33 (85 C) |
+| ss | 0.0034 / 0.0074 | -1.942 / -1.946 | -2.594 / -2.601 | 0.0035 / 0.0074 (1.32 V) | 3.52 (0 C) |
+| tt | 0.0028 / 0.0027 | +0.118 / +0.115 | -0.310 / -0.312 | 0.0028 / 0.0027 (1.08 V) | 1.386 (64 C) |
+| ff | 0.0068 / 0.0108 | +2.362 / +2.355 | +1.536 / +1.547 | 0.0068 / 0.0108 (1.08 V) | 2.10 (85 C) |
 
 The supply terms come out at most 1.3e-4 per volt: while enabled, VDD reaches neither the array nor the reference.
-The VREF slope at tt: core -25.22 / -21.93 / -18.83 per volt at 0 / 45 / 85 C, model -24.89 / -21.86 / -19.05.
+The VREF slope at tt: core -25.02 / -21.96 / -18.86 per volt at 0 / 45 / 85 C, model -24.47 / -21.68 / -18.93.
 
 Records made from the model (make targets outside CI, generators committed beside their outputs):
 `make model-map` (`model/map.py`): the 1 C map of every corner, `doc/model_map.csv` and `doc/model_map.png`;
 `make model-yield` (`model/blocks_mm.py`, `model/mismatch.toml`, `model/yield.py`): block mismatch runs at tt (30
-fixed seeds, 499 CPU-s) and a 1000-draw classification yield, alone and with the npn's process spread (R12),
+fixed seeds, 610 CPU-s) and a 1000-draw classification yield, alone and with the npn's process spread (R12, R18),
 `doc/model_yield.md` and `.csv`; `make plots` (`model/plots.py`): `doc/margin_vs_temp.png`, the model's margin with
-the margin bench's points. Figures: the blocks' sigma of ln r is 0.096 at 27 C against the whole circuit's 0.119 (the 30
-calib samples of the two-core CI of commit 7b4811d, at calib's 2 us step, whose post logs were copied into
-build/records/calib_mm, where the two-core CI above, at 5 us, gives the same range, mean and sigma to 1e-4; `make calib-mm`
-writes its own; the ratio of the variances, 1.52, lies inside the 95 % range of two 30-sample estimates); the array's mismatch mean is +0.24 in ln I_A and does not grow below 27 C (gate
-tunnelling, which carries none, grows in share); all 1000 model dies read typical at every 1 C from 0 to 85 C, and
-98.3 % keep a margin of 1.25 at every temperature (the rest fall below it at 0 C, least 1.06). The npn's process
-window (SG13G2 Process Specification, section 3.1: 2.6 / 3.8 / 5.2 uA at V_BE = 0.7 V, V_CB = 0, against the kit's
-cards' 2.73 / 3.68 / 4.64 uA at wcs / typ / bcs) reaches -0.35 and +0.35 in ln I_C from the typical card, wider than
-the kit's HBT corners (-0.30, +0.23): a typical die with its npn at the window's lower edge reads typical with a
-margin of 1.12 at 0 C, at the upper edge 1.33 at worst (50 C); drawn with its 3 sigma at the window's edges beside the
-block mismatch, 99.9 % of the 1000 dies read typical at every temperature and 92.2 % keep 1.25 (datasheet, section 5).
+the margin bench's points. Figures (the records renewed with the bank's cell, the 105:1 down-mirror and the two-unit
+LO sink): the blocks' sigma of ln r is 0.093 at 27 C against the whole circuit's 0.117 (the 30 calib samples of the
+two-core CI; `make model-yield` was run without CALIB_MM this time, so doc/model_yield.md says that no calib run was
+compared); the array's mismatch mean is +0.126 in ln I_A at 27 C (+0.24 with the first cut's cell); all 1000 model
+dies read typical at every 1 C from 0 to 85 C, and 97.0 % keep a margin of 1.25 at every temperature (1.8 % fall
+below it at 0 C, least 1.07). The npn's process window (SG13G2 Process Specification, section 3.1: 2.6 / 3.8 / 5.2 uA
+at V_BE = 0.7 V, V_CB = 0, against the kit's cards' 2.73 / 3.68 / 4.64 uA at wcs / typ / bcs) reaches -0.35 and +0.35
+in ln I_C from the typical card, wider than the kit's HBT corners (-0.30, +0.23): a typical die with its mismatch mean
+and its npn at the window's lower edge reads typical with a margin of 1.14 at 0 C, at the upper edge 1.10 at worst
+(67 C); drawn with its 3 sigma at the window's edges beside the block mismatch, 99.7 % of the 1000 dies read typical at
+every temperature and 87.1 % keep 1.25 (datasheet, section 5).
 
 ## Logic and the stock flow
 
@@ -308,7 +348,9 @@ block mismatch, 99.9 % of the 1000 dies read typical at every temperature and 92
 ## Crossings (each block's shortest bench, outside CI)
 
 Run once with scratch configurations of the project's own benches at the crossings of the specification's ranges
-(ss at 0 C and 1.08 V is the locked ss corner itself). Mirror and load extracted, the rest schematic.
+(ss at 0 C and 1.08 V is the locked ss corner itself). Mirror and load extracted, the rest schematic. These runs were
+made with the first cut's replica cell, the 148:1 down-mirror and the one-unit LO sink, and are not run again since
+the bank's cell (F30): the temvis_hbt rows in CI now carry the typical die with each HBT card (Results above).
 
 | block, row (limit) | ff, 85 C, 1.08 V, bcs | ss, 0 C, 1.08 V, bcs | ff, 85 C, 1.32 V, wcs | tt, 27 C, wcs | tt, 27 C, bcs |
 |---|---|---|---|---|---|
@@ -353,6 +395,8 @@ The model, its records and the logic (`mk/model.mk`, `mk/model_records.mk`, `mk/
     make power-whole-gated POWER_RUN=<a power run's folder>   # the whole circuit with the routed sequencer, gated
                           # (outside CI, about 600 CPU-s; checks the power bench's part (b))
     make calib-mm         # the calib mismatch samples at tt for make model-yield's comparison (about 30 x 80 CPU-s)
+    make power-clock-gate # the root clock gate sg13g2_lgcp_1 alone on transistors at 100 kHz (outside CI, 18 CPU-s)
+    signoff sim signoff/temvis.toml settle --corner ss   # the copies' settling at the first strobe (about 85 CPU-s)
 
 Run the tests (pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then the
 open items of `signoff/pending`); this is what `.ci/run` calls:
@@ -372,24 +416,30 @@ build/signoff (the fault runs, which signoff makes in build/signoff/temvis/fault
 configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
 another on every core.
 
-Two-core run (fresh clone of commit 59f8458, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
-with nothing else running, 2026-12-21): green, **5,145 s (85.8 min) of wall time**, **8,570 s** of ngspice analysis
-time in 282 runs; inside the 100-minute aim for a two-core machine and CI's 120 minutes. mirror, temvis (36 spec
-items, 4 faults caught), temvis_schematic and trackload SIGNOFF PASS; temvis_hbt SIGNOFF OPEN on its two listed rows.
-The run before (commit 7b4811d, the same machine and cores) took 106.3 minutes and 10,765 s. By bench (analysis time;
-the runs share two cores, so the wall time is about half the sum plus the builds, the flow, DRC and LVS, the logic
-bench, each run's set-up before its analysis and the idle tail of each configuration, about 14 minutes here):
+Two-core run (fresh clone of commit a49d02f, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
+with nothing else running, 2026-12-22): red on temvis's fault check (F33; every spec row met or listed), **5,754 s
+(95.9 min) of wall time** from its start to make's exit, **9,841 s** of ngspice analysis time in 285 runs (summed from
+every log under build/signoff, as `.ci/run` sums it; `.ci/run` itself stopped at make's error before printing its two
+lines): over the 90-minute aim for a quiet two-core machine, inside CI's 120 minutes, also with a fifth more for a busy
+machine (115 minutes). The run before (commit 59f8458, the first cut's cell) took 85.8 minutes and 8,570 s. By
+bench (analysis time; the runs share two cores, so the wall time is about half the sum plus the builds, the flow, DRC
+and LVS, the logic bench, each run's set-up before its analysis and the idle tail of each configuration):
 
-| bench | runs | analysis time | before (7b4811d) | note |
+| bench | runs | analysis time | before (59f8458) | note |
 |---|---|---|---|---|
-| calib (temvis) | 51 | 3,735 s | 4,614 s | 73 s a run: 21 corner and temperature points, 30 mismatch samples; 5 us largest step (was 2 us) |
-| calib (temvis_schematic, R8) | 12 | 759 s | 970 s | every block from its schematic, the 12 points of the code row |
-| power | 3 | 1,050 s | 1,217 s | one after another: macro 78 s, the routed sequencer counting 584 s and gated 388 s (no setting changed: the machine's load) |
-| margin (temvis_hbt) + decide | 51 + 1 | 801 + 97 s | 1,223 + 112 s | 10 us largest step (was 5 us) |
-| model | 7 (110 simulations) | 653 s | 730 s | no setting changed |
-| planted faults | 49 | 541 s | 697 s | the two model faults at 85 C only (3 model runs each), the divider fault (iref), the logic fault |
-| margin | 21 | 353 s | 533 s | 10 us largest step |
-| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 578 s | 667 s | no setting changed |
+| calib (temvis) | 51 | 3,843 s | 3,735 s | 75 s a run; xtrtol 5 and the time points before the EN edge (F32) |
+| calib (temvis_schematic, R8) | 12 | 868 s | 759 s | every block from its schematic |
+| power | 3 | 1,501 s | 1,050 s | one after another in one slot; the gated part's window 200 us after DONE (R19, F31): its run 307 us in place of 147 us |
+| margin (temvis_hbt) + decide | 55 + 1 | 1,063 + 110 s | 801 + 97 s | four more runs: the npn's window at each edge, 0 and 85 C (R18) |
+| model | 7 (110 simulations) | 715 s | 653 s | no setting changed |
+| planted faults | 46 | 604 s | 541 s | the divider's patch did not apply (F33), so its iref runs are not in it |
+| margin | 21 | 364 s | 353 s | |
+| settle (temvis, temvis_schematic; R17) | 1 + 1 | 79 + 78 s | - | new |
+| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 615 s | 578 s | no setting changed |
+
+At two cores the power bench runs its 1,501 s of analysis one after another in one slot, which started after calib's
+runs (its gated part still ran 62 minutes into the CI, while the other core went through the remaining rows). What would bring the quiet two-core run back under 90 minutes without
+dropping a row, sample or fault was not found in this session; it stands in `signoff/pending` (ci_cpu_budget).
 
 What changed (S4), and what each change moved. Each step was run against the one before it at every point of CI's
 rows that use its deck, with scratch configurations outside CI (the same benches, corners, temperatures, supplies and
@@ -424,9 +474,11 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
 - `benches/`: ngspice decks: calib and vrefmiss (with `calib_circuit.inc`), margin and vreftol (with
   `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, run by
   `mk/power.mk` and summed by `tools/power_sum.py`; `power_whole_gated.sp` and `power.sp`, the whole circuit, outside
-  CI), iref, strongarm_tb, mirror_tb, trackload_tb.
-- `tools/`: raw-file reader and the benches' post scripts (margin, timing) and the power sum, with tests in `tests/`
-  (hand-written inputs in `tests/cases/`).
+  CI; `power_clock_gate.sp`, the root clock gate alone, outside CI), settle (the copies' settling at the first
+  strobe, post script `tools/settle.py`), iref, strongarm_tb, mirror_tb, trackload_tb.
+- `tools/`: raw-file reader and the benches' post scripts (margin, timing, settle) and the power sum, with tests in
+  `tests/` (hand-written inputs in `tests/cases/`; `tests/test_probes.py` fails a bench or model deck that probes or
+  alters a device inside a block by its name).
 - `model/`: the Verilog-A model `temvis_lnr.va`, its bench `bench.py` (block simulations, fit, comparison with the
   extracted core), `params.py` and the committed parameter sets it writes (`params.json`, `temvis_params.svh`), and
   the records' generators (`map.py`, `blocks_mm.py` with `mismatch.toml`, `yield.py`, `plots.py`); tests in
@@ -435,7 +487,7 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
   `temvis.sdc`, `sta.tcl`, `pdn.tcl`, `tracks.tcl`, `fastroute.tcl`).
 - `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_schematic.toml` (the code row with every
   block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `pending`.
-- `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R15, S1-S4, their fixes and runs), `failures.md`
+- `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R21, S1-S4, their fixes and runs), `failures.md`
   (each design failure), the model's records (`model_map.*`, `model_yield.*`, `margin_vs_temp.png`) and the layout
   pictures.
 - `mk/`: make fragments (sequencer, d_cosim image, Python, comparator bench, layouts, power, model, model records,

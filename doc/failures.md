@@ -540,3 +540,15 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   distinct; scratch runs outside CI); against xtrtol 7 wherever that ran: code_ok and pattern_ok the same, ln_r within
   4e-5 (the 30 samples within 1e-6), t_done_ms within 1 us. Its cost is CI's (README, Simulation budget): the scratch
   runs shared a loaded machine with other runs and their analysis times do not compare.
+
+## F33. A planted fault's patch no longer applied after the reference's schematic changed (faults; fixed)
+
+- Seen in: the two-core CI of a49d02f: temvis's fault check failed on `tests/faults/divider_switch_at_foot.patch`
+  ("1 out of 2 hunks FAILED"), so temvis ended SIGNOFF FAIL although every spec row it ran was met or listed.
+- Cause: the patch's second hunk carried, as context, the text line beside the npn in xschem/iref.sch, which this
+  change rewrote (one npn, not several, F16). The other iref patch had been made again after that edit; this one was
+  checked with `git apply --check` before it, and not after.
+- Fix: the patch made again from the schematic as committed (the same slip: the divider's switch at its foot); every
+  patch in tests/faults/ then applies with `patch --dry-run -p1`. signoff's fault check was not run again on it (on
+  its own it first reruns the whole clean specification); the iref bench on a copy with the patch applied misses
+  iref_gated_current with 9,240 nA at ff (`signoff sim signoff/temvis.toml iref`), as the row must.
