@@ -270,6 +270,11 @@ class Transient:
             raise RawFileError(f"{what} {t:.6g} s lies outside the run, {self.t_start:.6g} to"
                                f" {self.t_end:.6g} s (the run does not cover it)")
 
+    def require_end(self, tstop: float, why: str = "aborted?") -> None:
+        """Fails unless the run reaches the bench's stop time (to 1e-9): an aborted run leaves a short raw file."""
+        if self.t_end < tstop * (1 - 1e-9):
+            raise RawFileError(f"the run ends at {self.t_end:.6g} s, before --tstop {tstop:.6g} s ({why})")
+
     def _values(self, y: str | np.ndarray) -> np.ndarray:
         return self.signed(y) if isinstance(y, str) else y
 

@@ -181,8 +181,7 @@ def main(argv: list[str] | None = None) -> int:
         if not 0 < tol < 0.01:
             raise RawFileError(f"--tol must lie between 0 and 0.01, not {tol:g}")
         tran = rawfile.read_transient(rawfile.resolve_raw_path(args.raw))
-        if tran.t_end < tstop * (1 - 1e-9):
-            raise RawFileError(f"the run ends at {tran.t_end:.6g} s, before --tstop {tstop:.6g} s (aborted?)")
+        tran.require_end(tstop)
         figures = measure(tran, args, at, stretch, tol)
         rawfile.print_figures(figures)
     except RawFileError as err:

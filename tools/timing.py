@@ -204,9 +204,7 @@ def main(argv: list[str] | None = None) -> int:
         tran = rawfile.read_transient(rawfile.resolve_raw_path(args.raw))
         if args.tstop is not None:
             tstop = rawfile.parse_number(args.tstop, "--tstop")
-            if tran.t_end < tstop * (1 - 1e-9):
-                raise RawFileError(f"the run ends at {tran.t_end:.6g} s, before --tstop {tstop:.6g} s"
-                                   " (aborted? the run does not cover the calibration)")
+            tran.require_end(tstop, "aborted? the run does not cover the calibration")
         figures = measure(tran, args, vdd, vcell, code_bits)
         rawfile.print_figures(figures)
     except RawFileError as err:
