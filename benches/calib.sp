@@ -47,16 +47,18 @@ vbp_aid nbp_aid 0 pwl(0 0 46u 0 47u 1m 48u 0 48.5u 1m 49u 0 49.4u 1m 49.7u 0 49.
 rbp_aid nbp_aid 0 1meg
 
 .control
-* Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol sets it for this run. reltol 1e-3 and a
-* 5 us largest step: the digital clock's edges (every 5 us) are event times, which the mixed-mode solver takes as time
-* points, so the sequencer's outputs reach the analog side at their clock edge, and a step never spans a strobe and its
-* sampling edge 5 us later. With the first cut's replica cell xtrtol 7 (the usual trtol) ran every calib point of CI
-* (S4); with the bank's cell 2 of the 63 points stopped (doc/failures.md F32): the step into the clock edge at 50 us,
-* where EN rises, was rejected after the d_cosim image had been advanced to that edge ("time reversal ... in Icarus
-* Shim VPI": the co-simulated RTL cannot step back), and a mismatch sample stopped at a strobe ("timestep too small" at
-* the npn). xtrtol 5 (a truncation-error tolerance of 5 in place of 7) and the time points of vbp_aid before that edge
-* run all 63 (61 distinct points, scratch runs outside CI): code_ok and pattern_ok as with xtrtol 7 wherever that ran,
-* ln_r within 4e-5 (the 30 samples within 1e-6), t_done_ms within 1 us.
+* Solver settings: with any XSPICE device ngspice forces trtol = 1; xtrtol sets it for this run. reltol 1e-3 and a 5 us
+* largest step. The sequencer's outputs reach the analog side through the bridges' 1 ns edges, which are breakpoints,
+* each followed by a cluster of short steps (about 40 points each, some 650 of a run's 1,034 at tt); the digital clock's
+* own edges are not analog time points (between clusters the raw file's points lie 3.1 and 8.1 us past them), so the
+* step caps the quiet stretches. Larger steps stopped a mismatch sample (doc/failures.md F34). With the first cut's
+* replica cell xtrtol 7 (the usual trtol) ran every calib point of CI (S4); with the bank's cell 2 of the 63 points
+* stopped (doc/failures.md F32): the step into the clock edge at 50 us, where EN rises, was rejected after the d_cosim
+* image had been advanced to that edge ("time reversal ... in Icarus Shim VPI": the co-simulated RTL cannot step back),
+* and a mismatch sample stopped at a strobe ("timestep too small" at the npn). xtrtol 5 (a truncation-error tolerance of
+* 5 in place of 7) and the time points of vbp_aid before that edge run all 63 (61 distinct points, scratch runs outside
+* CI): code_ok and pattern_ok as with xtrtol 7 wherever that ran, ln_r within 4e-5 (the 30 samples within 1e-6),
+* t_done_ms within 1 us.
 set xtrtol=5
 option reltol=1e-3
 tran 0.5u 1.84m 0 5u

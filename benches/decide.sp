@@ -73,13 +73,13 @@ ilo 0 sns_lo dc 0
 ihi 0 sns_hi dc 0
 
 .control
-* Solver: reltol 1e-3 and a 5 us largest step (the control edges are breakpoints); against reltol 1e-4 and 2 us they
-* moved margin_min by under 1e-5 at tt, 0 C and took 0.57 of the CPU.
-option reltol=1e-3
+* Solver: reltol 1e-3, a 20 us largest step (the control edges are breakpoints) and noopiter, as benches/margin.sp
+* (its notes give the figures against smaller steps).
+option reltol=1e-3 noopiter
 set num_threads=1
 * Each transient makes a plot of its own: the readings are kept as variables ($name) across the three runs.
 * run 1: held nodes, currents at the strobe's rising edge
-tran 1u 1.74m 0 5u
+tran 1u 1.74m 0 20u
 meas tran icl find i(vcl) at=1.725m
 meas tran isl find i(vsl) at=1.725m
 meas tran ich find i(vch) at=1.725m
@@ -102,7 +102,7 @@ let ia_lo = 1.25 * $isl_v - $icl_v
 let ia_hi = $ish_v / 1.25 - $ich_v
 alter ilo dc = $&ia_lo
 alter ihi dc = $&ia_hi
-tran 1u 1.74m 0 5u
+tran 1u 1.74m 0 20u
 let dvlo = v(sns_lo) - v(vcmp)
 let dvhi = v(sns_hi) - v(vcmp)
 meas tran dlo_a find dvlo at=1.7249m
@@ -122,7 +122,7 @@ let ib_lo = $isl_v / 1.25 - $icl_v
 let ib_hi = 1.25 * $ish_v - $ich_v
 alter ilo dc = $&ib_lo
 alter ihi dc = $&ib_hi
-tran 1u 1.74m 0 5u
+tran 1u 1.74m 0 20u
 let dvlo = v(sns_lo) - v(vcmp)
 let dvhi = v(sns_hi) - v(vcmp)
 meas tran dlo_b find dvlo at=1.7249m

@@ -12,15 +12,15 @@
 .include held_sensor.inc
 
 .control
-* Solver: reltol 1e-3 and a 10 us largest step (the control edges are breakpoints). Against reltol 1e-4 and 2 us, the
-* 5 us step moved margin_min by under 1e-5 at tt, 0 C and took 0.57 of the CPU. Against 5 us, 10 us took 0.79 of the
-* analysis time over the 69 points of CI's margin rows (signoff/temvis.toml and signoff/temvis_hbt.toml: each corner,
-* 0 to 85 C, both supplies, the HBT corners, 6 samples at each) and moved ln r by at most 3e-5 (1.1e-5 on the typical
-* die with each HBT corner and sample), but at ss, 0 C, where VDDC still settles at the strobe: ln r -2.10543 ->
-* -2.10576, margin_min 4.1053 -> 4.1067 (README, Simulation budget). The vreftol and decide decks and the model
-* bench's core deck keep 5 us.
-option reltol=1e-3
-tran 1u 1.73m 0 10u
+* Solver: reltol 1e-3 and a 20 us largest step (the control edges are breakpoints, each followed by its own cluster
+* of short steps); no plain Newton attempt at the operating point (noopiter: it failed at every point, singular at a
+* PSP noise node, before ngspice stepped gmin). Earlier steps: against reltol 1e-4 and 2 us, a 5 us step moved
+* margin_min by under 1e-5 at tt, 0 C; against 5 us, 10 us moved ln r by at most 3e-5 over CI's margin points but at
+* ss, 0 C, where VDDC still settles at the strobe (ln r -2.10543 -> -2.10576). Against 10 us with the plain attempt,
+* 20 us and noopiter took 974 iterations in place of 1,237 at tt, 0 C (typical die, HBT typical) and moved the LO
+* copy by 7e-6 of itself; over CI's points see doc/failures.md F34. The decide, vreftol and model core decks use the same.
+option reltol=1e-3 noopiter
+tran 1u 1.73m 0 20u
 * Copies source current into their holder (positive into its + node); sinks draw it out (negated in the post script).
 meas tran i_copy_lo find i(ecl) at=1.725m
 meas tran i_sink_lo find i(esl) at=1.725m

@@ -19,9 +19,9 @@ vcode ncode 0 {corner_code}
 rcode ncode 0 1meg
 
 .control
-* Solver: reltol 1e-3 and a 5 us largest step (the control edges are breakpoints); against reltol 1e-4 and 2 us they
-* moved margin_min by under 1e-5 at tt, 0 C and took 0.57 of the CPU.
-option reltol=1e-3
+* Solver: reltol 1e-3, a 20 us largest step (the control edges are breakpoints) and noopiter, as benches/margin.sp
+* (its notes give the figures against smaller steps).
+option reltol=1e-3 noopiter
 set num_threads=1
 * the corner's VREF and code, from the operating point
 op
@@ -37,7 +37,7 @@ let va = vnom - 0.01
 let vb = vnom + 0.01
 set vb_v = $&vb
 alter vvref dc = $&va
-tran 1u 1.73m 0 5u
+tran 1u 1.73m 0 20u
 meas tran cl_a find i(ecl) at=1.725m
 meas tran sl_a find i(esl) at=1.725m
 meas tran ch_a find i(ech) at=1.725m
@@ -49,7 +49,7 @@ set ch_a_v = $&ch_a
 set sh_a_v = $&sh_a
 * run "b": VREF + 10 mV
 alter vvref dc = $vb_v
-tran 1u 1.73m 0 5u
+tran 1u 1.73m 0 20u
 meas tran cl_b find i(ecl) at=1.725m
 meas tran sl_b find i(esl) at=1.725m
 meas tran ch_b find i(ech) at=1.725m

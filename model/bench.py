@@ -408,12 +408,13 @@ def core_deck(header: str, netlist: str, vdd: float, vref: float, temp: float) -
         "* model bench: the core of the margin bench at the corner's temperature and supply",
         f".include {header}", f".include {netlist}", f".temp {temp}",
         *body,
-        ".control", "set num_threads=1", "option reltol=1e-3",
+        # solver as benches/margin.sp: reltol 1e-3, noopiter (straight to gmin stepping) and a 20 us largest step
+        ".control", "set num_threads=1", "option reltol=1e-3 noopiter",
         # I_A and I_L from the sensor's 0 V ammeters (spice/temvis_sensor.spice), the same in every view of its blocks:
         # vam_ia in series with the array's supply, vam_il between the reference's output NGR and the load's NG (I_L
         # as it reaches the load, after the gated clamp at NG; it was read inside iref, from its output device)
         "save i(ecl) i(ech) i(esl) i(esh) v(xsens.vddc) v(vref) i(v.xsens.vam_ia) i(v.xsens.vam_il)",
-        "tran 1u 1.73m 0 5u", "rusage time",
+        "tran 1u 1.73m 0 20u", "rusage time",
         "let ia = i(v.xsens.vam_ia)",
         "let il = i(v.xsens.vam_il)",
         f"meas tran ia_s find ia at={T_STROBE}", f"meas tran il_s find il at={T_STROBE}",

@@ -552,3 +552,27 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   patch in tests/faults/ then applies with `patch --dry-run -p1`. signoff's fault check was not run again on it (on
   its own it first reruns the whole clean specification); the iref bench on a copy with the patch applied misses
   iref_gated_current with 9,240 nA at ff (`signoff sim signoff/temvis.toml iref`), as the row must.
+
+## F34. Larger steps in calib stopped a mismatch sample; the held-sensor decks took 20 us (CI budget)
+
+- Seen in: scratch runs for CI's budget (`signoff sim signoff/temvis.toml calib --corner tt`, outside CI, 4 to 8 runs
+  at once). calib at a 20 us largest step with noopiter (no plain Newton attempt at the operating point): mismatch
+  sample 3 at tt stopped at 1.81 ms, the clock edge after DONE where the reference is switched off ("timestep too
+  small", trouble at the npn13G2); four mismatch samples at ss (not CI points) stopped at 90 us, 1.76 ms and 1.81 ms
+  the same way. At 10 us with noopiter, sample 3 stopped again at 1.81 ms. Nominal tt ran either way, with the same
+  code, pattern, DONE time and ln r to 1e-6 (4,474 iterations at 20 us against 5,017 at 5 us).
+- Cause, as far as the runs show: the step history into a bridge's edge while the npn turns on or off (F32's kind);
+  a calib run's time is mostly in the ~650 points that follow the bridges' 16 edges, so a larger cap saves about a
+  tenth and moves the history at every edge.
+- Kept: calib at 5 us without noopiter, as validated at all 63 points (F32). Its deck's note said the digital clock's
+  edges are analog time points; the raw file shows they are not (points 3.1 and 8.1 us past them); corrected.
+- Changed instead: the decks of the held sensor (benches/margin.sp, decide.sp, vreftol.sp and the model bench's core
+  deck), which have no XSPICE device: a 20 us largest step (from 10 us in margin, 5 us in the others) and noopiter
+  (their plain Newton attempt failed at every point, singular at a PSP noise node, before ngspice stepped gmin: 153
+  operating-point iterations became 52, the same solution). Run both ways at every point of CI's rows that use them
+  (scratch runs: margin 21 + 55, decide 3 + 1, vreftol 5, model at its 7 points): every row's status the same, the
+  listed misses the same (1.150, 1.116, 0.538, 1.051); ln r within 7.5e-6 on the typical die (every HBT corner,
+  sample and npn edge), but at ss, 0 C, where VDDC still settles at the strobe: -1.94561 -> -1.94581 (margin_min
+  3.49895 -> 3.49966); vref_tol at ss 45.97 -> 46.00 mV, at tt within 2e-4 mV; model figures within 4e-6 at tt.
+  One run alone on a quiet machine: margin at tt, 0 C 18.9 -> 13.6 s, the model's core deck 22.2 -> 13.8 s.
+  benches/settle.sp keeps 10 us (its note: the power-up is where its figure's error is made).
