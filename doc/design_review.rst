@@ -357,5 +357,8 @@ built yet; its row stands in ``signoff/pending``.
      - The two-core ``.ci/run`` on a fresh clone, recorded in README: 85.8 minutes and 8,570 s of analysis time
        (commit 59f8458; 106.3 minutes and 10,765 s before the steps changed), inside the 100-minute aim. With the
        bank's cell (R21), the settle bench (R17), the settled gated window (R19) and the npn-window rows (R18): 95.9
-       minutes and 9,841 s (commit a49d02f, red on a stale fault patch, F33), over the next aim of 90; open in
-       ``signoff/pending`` (ci_cpu_budget, with the 8-core aim of 30 minutes; 40.6 minutes when last run).
+       minutes and 9,841 s (commit a49d02f, red on a stale fault patch, F33), over the next aim of 90. Then the
+       held-sensor decks (margin, decide, vreftol, the model's core) at 20 us with noopiter, run both ways at every CI
+       point of their rows (F34; calib at larger steps stopped a mismatch sample and keeps 5 us): green in 89.7
+       minutes and 8,997 s (commit 0f37fe0), within 90. The 8-core aim of 30 minutes stays open in
+       ``signoff/pending`` (ci_cpu_budget; 40.6 minutes when last run).

@@ -66,9 +66,9 @@ switches, only the gate's own CLK input.
 ## Results
 
 Every locked row of `signoff/temvis.limits.toml`, with the project's own rows below it, from the two-core `.ci/run` on
-a fresh clone of commit a49d02f (2026-12-22, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
-`signoff run` on each configuration in `signoff/`; calib at a 5 us largest step with xtrtol 5 (F32) and margin at
-10 us, section Simulation budget). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
+a fresh clone of commit 0f37fe0 (2026-12-22, this machine held to cores 0 and 1 by `taskset -c 0,1`, empty HOME;
+`signoff run` on each configuration in `signoff/`; calib at a 5 us largest step with xtrtol 5 (F32); margin, decide,
+vreftol and the model bench's core deck at 20 us with noopiter (F34); section Simulation budget). View: in `signoff/temvis.toml` and `signoff/temvis_hbt.toml` the
 mirror and the tracking load are their extracted layouts (capacitance; `[[cell]] layout`), every other block is its
 schematic (xschem leaf cells with the kit's junction areas, hand-written levels above them with estimated wire loads
 between blocks): "extracted core" below; signoff labels such a run "schematic" since most cells are.
@@ -133,16 +133,15 @@ drawn blocks' own configurations), from the same run:
 | trackload_sink_ratio (R15) | 0.138 (ff, x0.5 of the reference's I_L; 0.088 with the one-unit LO sink); tt 0.044, ss 0.017 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 105 fF, 1,189 um2) |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
-two in circuits, two in layouts, one in the logic. In the CI of a49d02f four were caught and the divider's patch did
-not apply (F33); made again, it applies, and the iref bench on a patched copy misses iref_gated_current (9,240 nA at ff; signoff's
-fault check itself was not run again).
+two in circuits, two in layouts, one in the logic. In the CI of 0f37fe0 each was caught by its row (the divider's
+patch made again after F33).
 
 | fault | slip | fails | where |
 |---|---|---|---|
-| `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9,240 nA at ff: the iref bench on a patched copy, outside CI) | signoff/temvis.toml |
-| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.341 at tt: the typical die reads slow; CI of a49d02f) | signoff/temvis.toml |
+| `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9,240 nA at ff; CI of 0f37fe0) | signoff/temvis.toml |
+| `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.341 at tt: the typical die reads slow; CI of 0f37fe0) | signoff/temvis.toml |
 | `tests/faults/mirror_lo_unit_on_hi.patch` | one LO unit of the common centroid wired to SNS_HI | `mirror_copy_ratio` (0.69, ln 2) | signoff/mirror.toml |
-| `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink units (both L columns) drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.122 at ss, 0.081 at least, CI of a49d02f: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
+| `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink units (both L columns) drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.122 at ss, 0.081 at least, CI of 0f37fe0: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
 | `tests/faults/vref_ok_sampled_before_en.patch` | VREF_OK sampled one cycle early, before EN has risen | `logic_bench` (134 failures: every calibration ends with ERR) | signoff/temvis.toml |
 
 Supply current (F11, F23, F29, F31): each figure is the sum of two transistor-level runs at the same corner, `make
@@ -197,15 +196,10 @@ at ss, 0 C, 13.5 us at tt and 0.7 us at ff (iref bench, schematic, t_il_settle_u
 cut's down-mirror and tracking load).
 
 Only SIGNOFF PASS is signed off. While a row, layout, model or fault stands in `signoff/pending`, `signoff run` ends
-with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` of a49d02f ended
-red (exit 2): temvis SIGNOFF FAIL on its fault check alone, all 38 spec items met, three of its four planted faults
-caught, and `tests/faults/divider_switch_at_foot.patch` no longer applying to the reference's schematic (F33); mirror,
-temvis_schematic and trackload SIGNOFF PASS; temvis_hbt SIGNOFF OPEN (1 of 5 met; the R6, R7 and R18 rows and the
-fast-HBT row stand unmet in `signoff/pending`, with the analysis of F16). The patch was made again (commit after
-a49d02f). signoff's fault check was not run again on it (run on its own it first reruns the whole clean
-specification, longer than was left); the smallest own check stands in: the patch applied to a copy of the project
-with `patch -p1`, then `signoff sim signoff/temvis.toml iref`: iref_gated_current missed, 9,240 nA at ff (4,729 nA at
-least), as the row must. A whole two-core `.ci/run` on that commit was not run in this session.
+with SIGNOFF OPEN at best; that list says plainly what is not met, and why. The two-core `.ci/run` of 0f37fe0 was
+green (exit 0): temvis SIGNOFF PASS (38 of 38 spec items, its four planted faults each caught by its row), mirror,
+temvis_schematic and trackload SIGNOFF PASS, temvis_hbt SIGNOFF OPEN (1 of 5 met; the R6, R7 and R18 rows and the
+fast-HBT row stand unmet in `signoff/pending`, with the analysis of F16).
 
 ## Measurements at the first strobe (extracted core)
 
@@ -416,30 +410,31 @@ build/signoff (the fault runs, which signoff makes in build/signoff/temvis/fault
 configurations one after another on the rest, so that no core carries two runs; on fewer it runs them one after
 another on every core.
 
-Two-core run (fresh clone of commit a49d02f, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
-with nothing else running, 2026-12-22): red on temvis's fault check (F33; every spec row met or listed), **5,754 s
-(95.9 min) of wall time** from its start to make's exit, **9,841 s** of ngspice analysis time in 285 runs (summed from
-every log under build/signoff, as `.ci/run` sums it; `.ci/run` itself stopped at make's error before printing its two
-lines): over the 90-minute aim for a quiet two-core machine, inside CI's 120 minutes, also with a fifth more for a busy
-machine (115 minutes). The run before (commit 59f8458, the first cut's cell) took 85.8 minutes and 8,570 s. By
-bench (analysis time; the runs share two cores, so the wall time is about half the sum plus the builds, the flow, DRC
-and LVS, the logic bench, each run's set-up before its analysis and the idle tail of each configuration):
+Two-core run (fresh clone of commit 0f37fe0, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
+with no other simulation or layout run on it (load average 2.0 to 2.2 whenever read), 2026-12-22): green, **5,384 s
+(89.7 min) of wall time** as `.ci/run` prints it, **8,997 s** of ngspice analysis time in 288 runs: within the
+90-minute aim for a quiet two-core machine, and within CI's 120 minutes with a fifth more for a busy machine (108
+minutes). The run before (commit a49d02f: the same rows, red on a stale fault patch, F33) took 95.9 minutes and 9,841
+s. By bench (analysis time; the runs share two cores, so the wall time is about half the sum plus the builds, the
+flow, DRC and LVS, the logic bench, each run's set-up before its analysis, about 4.5 s a run for the kit's cards and
+the netlist, and the idle tail of each configuration):
 
-| bench | runs | analysis time | before (59f8458) | note |
+| bench | runs | analysis time | before (a49d02f) | note |
 |---|---|---|---|---|
-| calib (temvis) | 51 | 3,843 s | 3,735 s | 75 s a run; xtrtol 5 and the time points before the EN edge (F32) |
-| calib (temvis_schematic, R8) | 12 | 868 s | 759 s | every block from its schematic |
-| power | 3 | 1,501 s | 1,050 s | one after another in one slot; the gated part's window 200 us after DONE (R19, F31): its run 307 us in place of 147 us |
-| margin (temvis_hbt) + decide | 55 + 1 | 1,063 + 110 s | 801 + 97 s | four more runs: the npn's window at each edge, 0 and 85 C (R18) |
-| model | 7 (110 simulations) | 715 s | 653 s | no setting changed |
-| planted faults | 46 | 604 s | 541 s | the divider's patch did not apply (F33), so its iref runs are not in it |
-| margin | 21 | 364 s | 353 s | |
-| settle (temvis, temvis_schematic; R17) | 1 + 1 | 79 + 78 s | - | new |
-| vreftol, decide (ss; tt, 85 C), strongarm, vrefmiss, iref | 5, 2, 3, 1, 7 | 615 s | 578 s | no setting changed |
+| calib (temvis) | 51 | 3,704 s | 3,843 s | 73 s a run; no setting changed (5 us, xtrtol 5, F32; larger steps stopped a sample, F34) |
+| calib (temvis_schematic, R8) | 12 | 836 s | 868 s | every block from its schematic; no setting changed |
+| power | 3 | 1,557 s | 1,501 s | one after another in one slot; no setting changed |
+| margin (temvis_hbt) + decide | 55 + 1 | 817 + 78 s | 1,063 + 110 s | 20 us and noopiter (F34) |
+| model | 7 (55 simulations) | 567 s | 715 s | the core deck at 20 us and noopiter (F34) |
+| planted faults | 49 | 511 s | 604 s | the model's core deck as above; the divider's patch applies again (3 iref runs) |
+| margin | 21 | 306 s | 364 s | 20 us and noopiter (F34) |
+| settle (temvis, temvis_schematic; R17) | 1 + 1 | 77 + 74 s | 79 + 78 s | no setting changed |
+| vreftol, decide (ss; tt, 85 C) | 5, 2 | 148 + 179 s | 252 + 220 s | 20 us and noopiter (F34) |
+| strongarm, vrefmiss, iref | 3, 1, 7 | 142 s | 143 s | no setting changed |
 
-At two cores the power bench runs its 1,501 s of analysis one after another in one slot, which started after calib's
-runs (its gated part still ran 62 minutes into the CI, while the other core went through the remaining rows). What would bring the quiet two-core run back under 90 minutes without
-dropping a row, sample or fault was not found in this session; it stands in `signoff/pending` (ci_cpu_budget).
+Where the rest goes: calib is mostly the ~650 time points that follow the bridges' 16 edges of each run (F34); the
+power bench's sequencer parts need their 10 and 20 ns largest steps (F11, F13, F29), and its gated part runs 240 us past
+DONE for the timer rail to settle (R19, F31).
 
 What changed (S4), and what each change moved. Each step was run against the one before it at every point of CI's
 rows that use its deck, with scratch configurations outside CI (the same benches, corners, temperatures, supplies and
@@ -447,13 +442,16 @@ samples), on this machine with 7 to 11 runs at once, so their analysis times are
 
 | change | points run both ways | judged figures | other figures | analysis time |
 |---|---|---|---|---|
-| calib (benches/calib.sp): largest step 2 us -> 5 us; the digital clock's edges, every 5 us, are time points of the mixed-mode solver | 63: 51 with the extracted core (21 points, 30 samples at tt), 12 with every block schematic | code_ok and pattern_ok the same at all 63; t_done_ms within 1 us (time_to_code, ss, 0 C, 1.08 V: 1.80052 both) | ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519); the 30 samples within 1e-6 (-0.161 to +0.361, mean +0.027, sigma 0.119 either way); settle_excess (schematic, ss, 0 C) 0.0351 -> 0.0359 at 1.08 V, 0.0329 -> 0.0349 at 1.32 V, not estimated with the extracted core either way | 0.78 (extracted: 6,819 -> 5,320 s), 0.80 (schematic: 1,656 -> 1,330 s); 1,436 -> 906 time points a run on average |
+| calib (benches/calib.sp): largest step 2 us -> 5 us (its note then said that the digital clock's edges are time points of the mixed-mode solver: they are not, F34) | 63: 51 with the extracted core (21 points, 30 samples at tt), 12 with every block schematic | code_ok and pattern_ok the same at all 63; t_done_ms within 1 us (time_to_code, ss, 0 C, 1.08 V: 1.80052 both) | ln_r within 2.1e-4 (ss, 0 C, 1.32 V: -2.08498 -> -2.08519); the 30 samples within 1e-6 (-0.161 to +0.361, mean +0.027, sigma 0.119 either way); settle_excess (schematic, ss, 0 C) 0.0351 -> 0.0359 at 1.08 V, 0.0329 -> 0.0349 at 1.32 V, not estimated with the extracted core either way | 0.78 (extracted: 6,819 -> 5,320 s), 0.80 (schematic: 1,656 -> 1,330 s); 1,436 -> 906 time points a run on average |
 | margin (benches/margin.sp): largest step 5 us -> 10 us | 69, with the extracted core (mirror and load drawn, as in CI): every corner at 0 / 85 C and both supplies, 27 / 45 / 65 C at every corner and HBT corner, the HBT corners at 0 / 85 C, 6 samples at each HBT corner at 0 / 85 C | margin_min within 1.1e-5 on the typical die (every HBT corner and sample) and within 2.3e-4 at ss, 27 C (9.1285 -> 9.1287), but at ss, 0 C (VDDC still settling at the strobe): 4.1053 -> 4.1067 (1.08 V), 4.1053 -> 4.1066 (1.32 V); the two listed misses the same (1.2066, 0.6514) | ln r within 3e-5 (1.1e-5 on the typical die), but at ss, 0 C: -2.10543 -> -2.10576 | 0.79 (2,658 -> 2,105 s); 513 -> 347 time points |
 | flow bench: `make -s flow-time` times the routing that `make all` made, in place of a second routing from scratch | the bench's figures | the same to every printed digit (setup 999.522, hold 0.133, gate setup 9,998.864, gate hold 0.248 ns, 0 violations) | the routed netlist that the power bench reads is the same file | about 150 CPU-s of routing less |
 
-The vreftol and decide decks, the model bench's core deck, the power bench's macro part and vrefmiss keep their
-steps (5 us, 5 us, 5 us, 2 us and 2 us). In the two-core CI above, calib took 0.81 of its analysis time in the run
-before (0.78 in the scratch runs) and margin 0.66 (0.79).
+Then (F34): margin, decide, vreftol and the model bench's core deck 10 or 5 us -> 20 us with noopiter, run both ways at
+every CI point of their rows (margin 21 + 55, decide 2 + 1, vreftol 5, model 7), on this machine with 4 to 8 runs at
+once: every row's status and the listed misses the same; ln r within 7.5e-6 on the typical die, -1.94561 -> -1.94581
+at ss, 0 C (margin_min 3.49895 -> 3.49966); vref_tol at ss 45.97 -> 46.00 mV; one run alone: margin 18.9 -> 13.6 s,
+the model's core deck 22.2 -> 13.8 s. calib at 20 us, and at 10 us, with noopiter stopped mismatch sample 3 at 1.81 ms
+(F34): calib keeps 5 us. The power bench's macro part and vrefmiss keep 2 us, settle 10 us.
 
 The 8-core run was last measured before these changes (fresh clone of commit 3e95f1f, empty HOME, all 8 cores): green,
 2,438 s (40.6 min) of wall time, 10,293 s of analysis time, over the 30-minute aim for 8 cores; it has not been run

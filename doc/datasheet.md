@@ -8,7 +8,7 @@ Every figure below names its run and its view. "Extracted core": the mirror and 
 layouts (capacitance), every other block its schematic (xschem leaf cells with the kit's junction areas, estimated
 wire loads between blocks); "schematic": all blocks schematic; "model": the Verilog-A model of ln r
 (`model/temvis_lnr.va`) with parameters fitted by the model bench. "CI" is the sign-off run of `.ci/run` (the command
-`signoff`; only its SIGNOFF PASS is a sign-off; here the two-core run of 2026-12-22 on commit a49d02f that README's results name),
+`signoff`; only its SIGNOFF PASS is a sign-off; here the two-core run of 2026-12-22 on commit 0f37fe0 that README's results name),
 "outside CI" a run of the same benches made once and recorded.
 
 ## 1. What it does and how

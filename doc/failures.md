@@ -570,7 +570,7 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   deck), which have no XSPICE device: a 20 us largest step (from 10 us in margin, 5 us in the others) and noopiter
   (their plain Newton attempt failed at every point, singular at a PSP noise node, before ngspice stepped gmin: 153
   operating-point iterations became 52, the same solution). Run both ways at every point of CI's rows that use them
-  (scratch runs: margin 21 + 55, decide 3 + 1, vreftol 5, model at its 7 points): every row's status the same, the
+  (scratch runs: margin 21 + 55, decide 2 + 1, vreftol 5, model at its 7 points): every row's status the same, the
   listed misses the same (1.150, 1.116, 0.538, 1.051); ln r within 7.5e-6 on the typical die (every HBT corner,
   sample and npn edge), but at ss, 0 C, where VDDC still settles at the strobe: -1.94561 -> -1.94581 (margin_min
   3.49895 -> 3.49966); vref_tol at ss 45.97 -> 46.00 mV, at tt within 2e-4 mV; model figures within 4e-6 at tt.
