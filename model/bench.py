@@ -17,6 +17,9 @@ and tracking load as extracted, the other blocks as schematics). Every simulatio
      emitter count and any parallel copies), at the loaded V_B and collector voltage (I_C, I_B) and 10 mV above it
      (NF); the mirror with its diode forced at 0.01 to 100 nA from VREF (V_SG and both copies held at VCMP); at 27 C,
      iref with its controls (EN) at VDD = 1.08 and 1.32 V (the supply term kv_l, from vil).
+     The decks of steps 1 and 2 do not depend on the run's temperature: a second run at the same corner (the same
+     decks, header, cells and included files, compared by their contents) reads their output from the first run's,
+     kept in build/model/blocks_seen/ (its log says so, without the analysis time, which the first run's log counts).
   3. The fit of model/temvis_lnr.va's parameters (its header has the equations); no point at 0 or 85 C is used.
   4. The core: the margin bench's circuit (benches/held_sensor.inc: drivers, header, extracted mirror, array, iref,
      extracted load, every copy and sink held at VCMP) at $SIGNOFF_TEMP and $SIGNOFF_VDD; I_A and I_L from the
@@ -42,6 +45,7 @@ fit that cannot be made exits non-zero.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import os
@@ -193,6 +197,51 @@ def npn_alone(netlist_text: str) -> str:
     if not lines:
         raise BenchError("iref: no npn13G2 instance")
     return "\n".join(lines)
+
+
+SEEN = ROOT / "build" / "model" / "blocks_seen"   # outputs of the temperature-free decks, by the digest of their inputs
+TEMPERATURE_FREE = ("arr_full", "arr_chan", "arr_vdd_lo", "arr_vdd_hi", "blocks")
+
+
+def inputs_digest(text: str, work: Path, base: Path, seen: set[Path] | None = None) -> str:
+    """sha256 of a deck and of every file it includes (.include, .lib; relative to the including file's folder),
+    followed down, with the run's folder named alike in every run (the gate-off cards carry it in their paths) and
+    comment lines left out. A name that resolves to no file counts by its text."""
+    seen = set() if seen is None else seen
+    h = hashlib.sha256()
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue  # a comment line (the header's first names the run's temperature)
+        h.update(line.replace(str(work), "<run>").encode() + b"\n")
+        m = re.match(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", line, re.I)
+        if m:
+            path = Path(m.group(1))
+            path = path if path.is_absolute() else base / path
+            if path.is_file() and path.resolve() not in seen:
+                seen.add(path.resolve())
+                h.update(inputs_digest(path.read_text(errors="replace"), work, path.parent, seen).encode())
+    return h.hexdigest()
+
+
+def run_or_reuse(name: str, deck: Path, work: Path) -> str:
+    """A temperature-free deck's output: from an earlier run of the same inputs at this corner, or ngspice's."""
+    init = work / ".spiceinit"
+    key = inputs_digest(init.read_text() + deck.read_text(), work, work)
+    kept = SEEN / f"{name}_{key}.out"
+    if kept.is_file():
+        text = kept.read_text()
+        print(f"model: {deck.name}: the same inputs ran before at this corner; output reused", file=sys.stderr)
+        # its analysis time was counted in the run that made it
+        deck.with_suffix(".log").write_text(
+            f"* reused: {deck.name} with the same inputs ran before (build/model/blocks_seen/{kept.name})\n"
+            + re.sub(r"^(Total (analysis|elapsed) time)", r"(reused) \1", text, flags=re.M))
+        return text
+    text = run_ngspice(deck, work)
+    SEEN.mkdir(parents=True, exist_ok=True)
+    tmp = kept.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(kept)
+    return text
 
 
 def run_ngspice(deck: Path, work: Path) -> str:
@@ -583,7 +632,7 @@ def main() -> int:
         for name, text in decks.items():
             deck = work / f"{name}.sp"
             deck.write_text(text)
-            out[name] = run_ngspice(deck, work)
+            out[name] = run_or_reuse(name, deck, work) if name in TEMPERATURE_FREE else run_ngspice(deck, work)
         arr_full, arr_ch = records(out["arr_full"], "A"), records(out["arr_chan"], "A")
         arr_vdd = [{**records(out[n], "A")[0], "v": v} for n, v in (("arr_vdd_lo", VDD_ENDS[0]),
                                                                       ("arr_vdd_hi", VDD_ENDS[1]))
