@@ -576,3 +576,16 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   3.49895 -> 3.49966); vref_tol at ss 45.97 -> 46.00 mV, at tt within 2e-4 mV; model figures within 4e-6 at tt.
   One run alone on a quiet machine: margin at tt, 0 C 18.9 -> 13.6 s, the model's core deck 22.2 -> 13.8 s.
   benches/settle.sp keeps 10 us (its note: the power-up is where its figure's error is made).
+
+## F35. Reference layout: a Metal2 notch, rhigh without its implant layers, the npn generator (layout; fixed)
+
+- Magic's DRC on the first build of layout/iref.tcl: 4 boxes of M2.b at the top switch's gate, where a 0.3 um Metal2
+  stub between the 0.4 um patches of its Via1 and Via2 left notches of 0.175 um. Fix: that stub 0.4 um wide.
+- Magic writes the rhigh units with pSD (14/0) but without nSD (7/0) and EXTBlock (111/0), which the kit's decks need
+  to see an rhigh (Rhi.b: pSD and nSD identical). Fix: mk/layout_iref.mk adds both to each rhigh cell with KLayout,
+  equal to its pSD (the poly grown by 0.18 um).
+- Magic's npn13G2 generator (nx 1), tried in a scratch copy in place of the kit's cell: the kit's deck broke 7 rules
+  on it (NBL.a, NBL.e, NBL.f, nSDB.c, nSDB.e, CntB.g, CntB.h1). Kept: the library cell npn13G2 of sg13g2_pr.gds, read
+  with `gds readonly true`; that cell's p+ ring has no contacts, so the layout contacts it and ties it to the VSS
+  ring. `signoff run signoff/iref.toml`: no DRC violation, LVS match, iref_tap_ratio 0.0018 / 0.0014 / 0.0037 at
+  tt / ss / ff (max 0.02), the planted wrong-unit tap caught at 0.081 to 0.084.
