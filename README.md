@@ -131,6 +131,7 @@ drawn blocks' own configurations), from the same run:
 | typical_die_mismatch_margin (R7) | mean less 3 sigma 0.538 (slow HBT, 0 C); 0.759 (typical HBT, 0 C), 0.831 (fast HBT, 85 C) | min 1.25 | unmet, attempt 2 (F16): pending | temvis_hbt margin, 6 samples at each HBT; extracted core |
 | mirror_copy_ratio | 0.0265 (ss, 0 C); 0.0062 at least | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
 | trackload_sink_ratio (R15) | 0.138 (ff, x0.5 of the reference's I_L; 0.088 with the one-unit LO sink); tt 0.044, ss 0.017 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 105 fF, 1,189 um2) |
+| iref_tap_ratio | 0.0037 (ff); tt 0.0018, ss 0.0014: each divider tap against its design fraction of VREF (16/25, 13/25), enabled | max 0.02 | met, SIGNOFF PASS | signoff/iref.toml: iref_block_tb (operating point); extracted reference (DRC 0, LVS match of 32 devices, 368 fF, 5,898 um2); `signoff run signoff/iref.toml` alone, outside the CI of 0f37fe0 |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
 two in circuits, two in layouts, one in the logic. In the CI of 0f37fe0 each was caught by its row (the divider's
@@ -141,6 +142,7 @@ patch made again after F33).
 | `tests/faults/divider_switch_at_foot.patch` | the divider's switch at its foot (D1) | `iref_gated_current` (9,240 nA at ff; CI of 0f37fe0) | signoff/temvis.toml |
 | `tests/faults/npn_base_on_upper_tap.patch` | the npn's base on the divider's next tap up (17/25 of VREF): a figure of the model moves | `decision_margin_model_map` (0.341 at tt: the typical die reads slow; CI of 0f37fe0) | signoff/temvis.toml |
 | `tests/faults/mirror_lo_unit_on_hi.patch` | one LO unit of the common centroid wired to SNS_HI | `mirror_copy_ratio` (0.69, ln 2) | signoff/mirror.toml |
+| `tests/faults/iref_tap_wrong_unit.patch` | the divider's VCMP tap taken from the bottom of R3's first unit, one unit down the chain (12/25 of the top) | `iref_tap_ratio` (0.081 to 0.084) | signoff/iref.toml |
 | `tests/faults/trackload_lo_unit_wide.patch` | the tracking load's LO sink units (both L columns) drawn at w = 2.2 um, not 2 um (R10) | `model_params_current` (0.122 at ss, 0.081 at least, CI of 0f37fe0: the committed parameter sets are stale in m_lo while ln r hardly moves) | signoff/temvis.toml |
 | `tests/faults/vref_ok_sampled_before_en.patch` | VREF_OK sampled one cycle early, before EN has risen | `logic_bench` (134 failures: every calibration ends with ERR) | signoff/temvis.toml |
 
@@ -461,10 +463,12 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
 
 - `xschem/`: leaf cells (sram6t, blcond, header, mirror, trackload, iref, strongarm), each with the reason for its sizes
   beside the devices; `xschem/xschemrc` sources the kit's.
-- `layout/`: Magic Tcl scripts of the drawn blocks, `mirror.tcl` and `trackload.tcl` (common centroid, dummies at the
-  ends, substrate and well taps, ports labelled on metal); `make layout-mirror layout-trackload` writes their GDS into
-  build/layout, and `make layout-mirror-png layout-trackload-png` the pictures `doc/layout_mirror.png`,
-  `doc/layout_trackload.png`.
+- `layout/`: Magic Tcl scripts of the drawn blocks, `mirror.tcl`, `trackload.tcl` and `iref.tcl` (common centroid,
+  dummies at the ends, substrate and well taps, ports labelled on metal); `make layout-mirror layout-trackload
+  layout-iref` writes their GDS into build/layout (the reference's rhigh units get their nSD and EXTBlock layers from
+  KLayout after Magic, F35), and `make layout-mirror-png layout-trackload-png layout-iref-png` the pictures
+  `doc/layout_mirror.png`, `doc/layout_trackload.png`, `doc/layout_iref.png`. The reference is signed off alone
+  (`signoff/iref.toml`); the whole-circuit benches still take it from its schematic (not put back yet).
 - `spice/`: hand-written levels above them: `replica_array.spice`, `temvis_sensor.spice`, `temvis_core.spice`
   (with `temvis_drivers` and `temvis_compare`).
 - `rtl/`: `temvis_aon.sv`, `temvis_timer.sv`, and the d_cosim wrapper `temvis_seq.sv`; `tb/`: Icarus benches and the
@@ -473,7 +477,8 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
   `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, run by
   `mk/power.mk` and summed by `tools/power_sum.py`; `power_whole_gated.sp` and `power.sp`, the whole circuit, outside
   CI; `power_clock_gate.sp`, the root clock gate alone, outside CI), settle (the copies' settling at the first
-  strobe, post script `tools/settle.py`), iref, strongarm_tb, mirror_tb, trackload_tb.
+  strobe, post script `tools/settle.py`), iref, strongarm_tb, mirror_tb, trackload_tb, iref_block_tb (the drawn
+  reference alone).
 - `tools/`: raw-file reader and the benches' post scripts (margin, timing, settle) and the power sum, with tests in
   `tests/` (hand-written inputs in `tests/cases/`; `tests/test_probes.py` fails a bench or model deck that probes or
   alters a device inside a block by its name).
@@ -484,7 +489,7 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
 - `flow/`: `run.sh` and the stock flow's configuration for the sequencer (`common.mk`, `aon.mk`, `timer.mk`,
   `temvis.sdc`, `sta.tcl`, `pdn.tcl`, `tracks.tcl`, `fastroute.tcl`).
 - `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_schematic.toml` (the code row with every
-  block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `pending`.
+  block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `iref.toml`, `pending`.
 - `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R21, S1-S4, their fixes and runs), `failures.md`
   (each design failure), the model's records (`model_map.*`, `model_yield.*`, `margin_vs_temp.png`) and the layout
   pictures.
