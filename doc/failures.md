@@ -576,3 +576,33 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   3.49895 -> 3.49966); vref_tol at ss 45.97 -> 46.00 mV, at tt within 2e-4 mV; model figures within 4e-6 at tt.
   One run alone on a quiet machine: margin at tt, 0 C 18.9 -> 13.6 s, the model's core deck 22.2 -> 13.8 s.
   benches/settle.sp keeps 10 us (its note: the power-up is where its figure's error is made).
+
+## F35. The drawn comparator kicked its held input by 22 to 29 mV (strongarm layout; fixed)
+
+- Seen in: `signoff run signoff/strongarm.toml`, first layout: strongarm_block_kickback 25.4 (tt), 22.3 (ss), 29.0 (ff)
+  mV against 20 mV, from the extracted cell; 0.5 mV on the schematic. The step was +25 mV at CLK's rise and -25 mV at
+  its fall: coupling, not charge left behind.
+- Cause: TB's track lay low in the channel, so MSPP's gate stub (TB) ran 9 um down beside INP's stub, 0.25 um apart:
+  1.9 fF from TB to INP against 0.6 fF from PT. At the strobe TB rises and PT falls; the two sampling gates' own
+  charges cancel on the schematic, the wiring's did not, and the difference landed on the 75 fF sense node.
+- Fix: TB on the top track, next to the PMOS row that it serves (its stubs about 1 um long), PT on the bottom one,
+  next to the NMOS row; the sampling gates' clock columns one column further from INP/INN. Extracted kickback 3.7 (tt),
+  2.9 (ss), 4.8 (ff) mV with the final layout.
+
+## F36. The drawn comparator's offset came from sub-femtofarad asymmetries of an A B B A core (strongarm layout; fixed)
+
+- Seen in: the block's row (decisions 5 mV either side of VCMP, no mismatch) and a scan of the input step in 1-2 mV
+  steps on the extracted cell (scratch deck, not kept). With the tail MT as one 0.3/2 device on the axis, its TS
+  contact on one side: decisions wrong at tt and ff, offset about -7 mV (the schematic's +1 mV, from the bench's
+  unequal source impedances). MT and MRT split about the axis: +3 (tt), +2 (ss), +5 (ff) mV, so +5 mV at ff just
+  decided. Moving the latch units that flank the tail swung it past -4 mV.
+- Cause: with A B B A (common-centroid) units, each net's two units are mirror images of each other, but GP's units do
+  not see what GN's see (nor XP's what XN's do). The residue, a few tenths of a fF, is large for this comparator: 55 fF
+  on each hold node and a weak tail. Setting each extracted coupling of XP and XN to the mean of it and its twin
+  moved the ff threshold from +5 to +2 mV, and that of XP/XN to TS alone (2.89 against 2.67 fF) to 0 mV. TS jumps
+  when the tail turns on.
+- Fix: the core drawn as its own mirror image with the halves' nets exchanged (M3 opposite M4, M1 opposite M2, M5
+  opposite M6, each reset and sampling gate opposite its twin), units interleaved M1 M2 | M1 M2 (centroids one pitch,
+  1.5 um, apart: 1.5 uV for a Vt gradient of 1 mV/mm, against sigma(dVt) = 2.2 mV); the pairs' tracks nested in
+  mirror order between a VSS and a VDD shield, each pair's stubs reaching both of its tracks. Extracted: GP/GN
+  18.62/18.63 fF, XP/XN 29.31/29.32 fF; threshold +1 (tt), +1 (ss), +2 (ff) mV against the schematic's +1 at each.
