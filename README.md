@@ -132,6 +132,7 @@ drawn blocks' own configurations), from the same run:
 | mirror_copy_ratio | 0.0265 (ss, 0 C); 0.0062 at least | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
 | trackload_sink_ratio (R15) | 0.138 (ff, x0.5 of the reference's I_L; 0.088 with the one-unit LO sink); tt 0.044, ss 0.017 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 105 fF, 1,189 um2) |
 | iref_tap_ratio | 0.0037 (ff); tt 0.0018, ss 0.0014: each divider tap against its design fraction of VREF (16/25, 13/25), enabled | max 0.02 | met, SIGNOFF PASS | signoff/iref.toml: iref_block_tb (operating point); extracted reference (DRC 0, LVS match of 32 devices, 368 fF, 5,898 um2); `signoff run signoff/iref.toml` alone, outside the CI of 0f37fe0 |
+| strongarm_block_decides, strongarm_block_kickback | decide_ok = 1 at tt, ss, ff, 5 mV either side of VCMP, no mismatch; kickback 3.65 (tt), 2.86 (ss), 4.77 (ff) mV (the schematic's 0.50, 0.34, 1.12); decision time 42.6 / 130.5 / 29.3 ns against the schematic's 12.0 / 23.2 / 9.8 (long stubs 0.25 um apart across the channel: 12 fF from XP to XN) | min 1; max 20 mV | met, SIGNOFF PASS | signoff/strongarm.toml: strongarm_block_tb; extracted comparator (DRC 0, LVS match, 212 fF, 1,305 um2); `signoff run signoff/strongarm.toml` alone, outside the CI of 0f37fe0 |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
 two in circuits, two in layouts, one in the logic. In the CI of 0f37fe0 each was caught by its row (the divider's
@@ -463,12 +464,13 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
 
 - `xschem/`: leaf cells (sram6t, blcond, header, mirror, trackload, iref, strongarm), each with the reason for its sizes
   beside the devices; `xschem/xschemrc` sources the kit's.
-- `layout/`: Magic Tcl scripts of the drawn blocks, `mirror.tcl`, `trackload.tcl` and `iref.tcl` (common centroid,
-  dummies at the ends, substrate and well taps, ports labelled on metal); `make layout-mirror layout-trackload
-  layout-iref` writes their GDS into build/layout (the reference's rhigh units get their nSD and EXTBlock layers from
-  KLayout after Magic, F35), and `make layout-mirror-png layout-trackload-png layout-iref-png` the pictures
-  `doc/layout_mirror.png`, `doc/layout_trackload.png`, `doc/layout_iref.png`. The reference is signed off alone
-  (`signoff/iref.toml`); the whole-circuit benches still take it from its schematic (not put back yet).
+- `layout/`: Magic Tcl scripts of the drawn blocks, `mirror.tcl`, `trackload.tcl`, `iref.tcl` and `strongarm.tcl`
+  (common centroid or mirror-symmetric interdigitation, dummies, substrate and well taps, ports labelled on metal);
+  `make layout-mirror layout-trackload layout-iref layout-strongarm` writes their GDS into build/layout (the
+  reference's rhigh units get their nSD and EXTBlock layers from KLayout after Magic, F35), and the `-png` targets the
+  pictures `doc/layout_mirror.png`, `doc/layout_trackload.png`, `doc/layout_iref.png`, `doc/layout_strongarm.png`.
+  The reference and the comparator are signed off alone (`signoff/iref.toml`, `signoff/strongarm.toml`); the
+  whole-circuit benches still take them from their schematics (not put back yet).
 - `spice/`: hand-written levels above them: `replica_array.spice`, `temvis_sensor.spice`, `temvis_core.spice`
   (with `temvis_drivers` and `temvis_compare`).
 - `rtl/`: `temvis_aon.sv`, `temvis_timer.sv`, and the d_cosim wrapper `temvis_seq.sv`; `tb/`: Icarus benches and the
@@ -477,8 +479,8 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
   `held_sensor.inc`), decide, power (`power_macro.sp`, `power_seq_cal.sp`, `power_seq_gated.sp`, run by
   `mk/power.mk` and summed by `tools/power_sum.py`; `power_whole_gated.sp` and `power.sp`, the whole circuit, outside
   CI; `power_clock_gate.sp`, the root clock gate alone, outside CI), settle (the copies' settling at the first
-  strobe, post script `tools/settle.py`), iref, strongarm_tb, mirror_tb, trackload_tb, iref_block_tb (the drawn
-  reference alone).
+  strobe, post script `tools/settle.py`), iref, strongarm_tb, mirror_tb, trackload_tb, iref_block_tb and
+  strongarm_block_tb (the drawn reference and comparator alone).
 - `tools/`: raw-file reader and the benches' post scripts (margin, timing, settle) and the power sum, with tests in
   `tests/` (hand-written inputs in `tests/cases/`; `tests/test_probes.py` fails a bench or model deck that probes or
   alters a device inside a block by its name).
@@ -489,7 +491,7 @@ again since (listed in `signoff/pending`, ci_cpu_budget).
 - `flow/`: `run.sh` and the stock flow's configuration for the sequencer (`common.mk`, `aon.mk`, `timer.mk`,
   `temvis.sdc`, `sta.tcl`, `pdn.tcl`, `tracks.tcl`, `fastroute.tcl`).
 - `signoff/`: `temvis.toml` (with the locked `temvis.limits.toml`), `temvis_schematic.toml` (the code row with every
-  block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `iref.toml`, `pending`.
+  block from its schematic), `temvis_hbt.toml`, `mirror.toml`, `trackload.toml`, `iref.toml`, `strongarm.toml`, `pending`.
 - `doc/`: `datasheet.md`, `design_review.rst` (findings D1-D8, R1-R21, S1-S4, their fixes and runs), `failures.md`
   (each design failure), the model's records (`model_map.*`, `model_yield.*`, `margin_vs_temp.png`) and the layout
   pictures.

@@ -173,6 +173,7 @@ temperature.
 | mirror | drawn (layout/mirror.tcl) | 249 um2 | common centroid D A B C C B A D, 2/2.5 PMOS units; 17.6 fF of wiring (extracted) |
 | tracking load | drawn (layout/trackload.tcl) | 1,189 um2 | X H D H L H D H H D H L H D H X, 2/4 units with 0.15/2 cascodes (two LO units, F16); 105 fF (extracted) |
 | reference | drawn (layout/iref.tcl) | 159.4 x 37.0 um (5,898 um2) | rhigh divider of 25 units in common centroid with a dummy at each end, the kit's npn13G2 cell, 18 x 9 array of 1/2 PMOS units with MPO at its centre (105:1, dummies around); 368 fF (extracted); signed off alone, not yet in the whole-circuit benches |
+| comparator | drawn (layout/strongarm.tcl) | 77.3 x 16.85 um (1,305 um2), one cell used twice | the core its own mirror image with the halves' nets exchanged, pairs interleaved M1 M2 M1 M2 (F37), the two 5 x 5 um MIM capacitors either side; 212 fF (extracted); decides 5 mV either side of VCMP at every corner, 3.5 to 5.6 times slower than the schematic; signed off alone, not yet in the whole-circuit benches |
 | temvis_aon | routed (flow/run.sh, stock OpenROAD flow) | 41.4 x 41.4 um (1,714 um2) | always-on part of the sequencer |
 | temvis_timer | routed (flow/run.sh) | 64.7 x 64.7 um (4,186 um2) | timer, behind its header |
 
@@ -180,7 +181,9 @@ temperature.
 
 ![reference layout](layout_iref.png)
 
-The replica array, the header and the comparators are not drawn: their area is not given.
+![comparator layout](layout_strongarm.png)
+
+The replica array and the header are not drawn: their area is not given.
 
 ## 7. Digital timing (sequencer)
 
