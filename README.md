@@ -230,7 +230,7 @@ rows at those points):
   section). The bank's cell makes the curve fall by 0.41 from 0 to 85 C (doc/failures.md F16, F30). Array leakage
   ratios at 85 C: ff/tt 7.8, tt/ss 13.3 (the plan needs 4.9 and 5.3).
 - V_B = 16/25 VREF from 25 equal rhigh units of 2u/24u (R_th about 0.1 MOhm: the base-current sag at ss, 85 C is 0.047,
-  F4); I_C(tt, 27 C) is about 0.37 uA; VREF draws 2.7 uA at tt while enabled (divider 2.35, npn 0.37).
+  F4); I_C(tt, 27 C) is about 0.37 uA; VREF's source current and the branches it feeds: datasheet section 3.
 - The nodes start at VH (= VCMP) at release (R4): the decide bench moves each free node at least 303 mV (ss, 0 C),
   424 mV (tt, 85 C) and 434 mV (tt with the fast HBT, 0 C) to its right side by the strobe with the copy 1.25x from its
   threshold (extracted core, two-core CI).
