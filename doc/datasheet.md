@@ -53,7 +53,7 @@ ERR and DONE hold until the next reset.
 |---|---|---|---|---|
 | VDD | 1.08 | 1.20 | 1.32 V | |
 | VREF | 0.995 | 1.000 | 1.005 V | condition of use from design review R5: the row `vref_tolerance` holds at least 5 mV either way at every corner (typical die, worst 6.5 mV at 45 C; CI, vreftol, extracted core) |
-| VREF source current | | 2.9 | | while enabled, VREF feeds the divider (2.35 uA at tt, 27 C; more at the fast resistor corner) and the npn's collector (0.37 uA at tt, 27 C, 7.2 uA at ff, 85 C), both from the model bench's block runs (schematic); the replica array and the mirror's two copies (I_A each: 2.76 nA at tt, 27 C, 309 nA at ff, 85 C; margin bench, extracted core); and the hold string (about 0.29 uA by its resistors, xschem/header.sch; at ff, 85 C the held nodes feed its foot and its top carries 0.11 uA, doc/failures.md F27). No run prints the pin alone. The power bench prints VDD and VREF together, averaged from reset release to gating (EN is on for about 1.76 ms of its 1.80): 2.907 uA at tt, 27 C, 1.2 V (CI, extracted core; the typ), and 15.5 uA at ff, 85 C, 1.32 V (once outside CI, with the sequencer's Yosys netlist and the first cut's replica cell; extracted core), a figure to size the reference with. No maximum is stated. 0.01 nA while gated |
+| VREF source current | | 2.9 | | while enabled, VREF feeds the divider (2.35 uA at tt, 27 C, the model bench's block runs, schematic; about 3.5 uA at ff, 85 C from the model's fitted Thevenin resistance of its tap, model/params.json, taken as 16/25 x 9/25 of the string), the npn's collector (0.37 uA at tt, 27 C, 7.2 uA at ff, 85 C; the model bench's block runs, schematic), the replica array and the mirror's two copies (I_A each: 2.76 nA at tt, 27 C, 309 nA at ff, 85 C; margin bench, extracted core); and the hold string (about 0.29 uA by its resistors, xschem/header.sch; at ff, 85 C the held nodes feed its foot and its top carries 0.11 uA, doc/failures.md F27). No run prints the pin alone. The power bench prints VDD and VREF together, averaged from reset release to gating (EN is on for about 1.76 ms of its 1.80): 2.907 uA at tt, 27 C, 1.2 V (CI, extracted core; the typ), and 15.5 uA at ff, 85 C, 1.32 V (once outside CI, with the sequencer's Yosys netlist and the first cut's replica cell; extracted core), a figure to size the reference with. No maximum is stated. 0.01 nA while gated |
 | CLK | | 100 | | kHz; the timing below scales with its period |
 | Temperature | 0 | | 85 C | the classification also holds at 100 C (stretch row, CI) |
 
