@@ -16,10 +16,12 @@
 # enable, four counting cycles; 969 s): VDD and VREF drew 2102.39 nA there and 2102.44 nA in the parts (a) + (b);
 # 3081.49 and 3081.73 nA over 60-120 us.
 # Each part is a plain deck; this recipe puts the sign-off header, the cells and the project's hand-written levels in
-# front of it, runs the three one after another in SIGNOFF_DIR (one ngspice thread, from signoff's start-up file: the
-# bench holds one sign-off slot, so it runs one simulation at a time), and fails when a run reports an error. The sum
-# is tools/power_sum.py (tests/test_power_sum.py), which fails when a measure is missing or not a number, a run's
-# sequence is not the RTL's, the parts release reset or raise EN at different times, a standby part has not
+# front of it, gives d_cosim a copy of the sequencer's image in the run folder by a relative, lower-case name (ngspice
+# lowercases the deck's lines, d_cosim's quoted arguments too, so an absolute path with capitals is not found:
+# doc/failures.md F38), runs the three one after another in SIGNOFF_DIR (one ngspice thread, from signoff's start-up
+# file: the bench holds one sign-off slot, so it runs one simulation at a time), and fails when a run reports an error.
+# The sum is tools/power_sum.py (tests/test_power_sum.py), which fails when a measure is missing or not a number, a
+# run's sequence is not the RTL's, the parts release reset or raise EN at different times, a standby part has not
 # settled (its window's first and last parts disagree), or the gated part's timer rail VDDT still moves (its capacitance
 # times its slope, the most by which it can shift the gated current, exceeds the same tolerance).
 
@@ -40,12 +42,14 @@ power-sum: $(POWER_DECKS) $(POWER_LEVELS) build/rtl/cosim/temvis_seq.vvp tools/p
 	  [ -n "$${!v}" ] || { echo "power-sum: $$v is not set (run it as signoff's command bench)" >&2; exit 1; }; done; \
 	[ -s "$(POWER_SEQ_NETLIST)" ] || { echo "power-sum: $(POWER_SEQ_NETLIST) is missing (make all)" >&2; exit 1; }; \
 	root=$$(pwd); d="$$SIGNOFF_DIR"; \
+	cp build/rtl/cosim/temvis_seq.vvp "$$d/temvis_seq.vvp"; \
 	for p in macro seq_cal seq_gated; do \
 	  { sed -n 1p benches/power_$$p.sp; \
 	    echo ".include $$SIGNOFF_HEADER"; echo ".include $$SIGNOFF_NETLIST"; \
 	    if [ $$p = macro ]; then for f in $(POWER_LEVELS); do echo ".include $$root/$$f"; done; \
 	    else echo ".include $$root/$(POWER_SEQ_NETLIST)"; fi; \
-	    sed -e 1d -e "s|\$$ROOT|$$root|g" benches/power_$$p.sp; } >"$$d/power_$$p.sp"; \
+	    sed -e 1d -e "s|\$$ROOT/build/rtl/cosim/temvis_seq.vvp|./temvis_seq.vvp|g" -e "s|\$$ROOT|$$root|g" \
+	      benches/power_$$p.sp; } >"$$d/power_$$p.sp"; \
 	done; \
 	for p in macro seq_cal seq_gated; do \
 	  rc=0; ( cd "$$d" && stdbuf -oL ngspice -b power_$$p.sp >power_$$p.log 2>&1 ) || rc=$$?; \

@@ -619,3 +619,16 @@ still missed after three recorded attempts stays in signoff/pending as unmet, wi
   1.5 um, apart: 1.5 uV for a Vt gradient of 1 mV/mm, against sigma(dVt) = 2.2 mV); the pairs' tracks nested in
   mirror order between a VSS and a VDD shield, each pair's stubs reaching both of its tracks. Extracted: GP/GN
   18.62/18.63 fF, XP/XN 29.31/29.32 fF; threshold +1 (tt), +1 (ss), +2 (ff) mV against the schematic's +1 at each.
+
+## F38. The power bench lost the sequencer's image in a checkout whose path has capitals (power; fixed at attempt 1)
+
+- Seen in: the two-core CI of de16748 on a fresh clone under `mktemp -d` (/tmp/tmp.eERalnrpex/t): the power bench
+  exited with "temvis_seq.vvp: Unable to open input file" and "measure t_en when(WHEN): out of interval", and the rows
+  calibration_current and standby_current had no value (SIGNOFF FAIL). Every deck run by signoff itself passed.
+- Cause: mk/power.mk wrote the checkout's absolute path into d_cosim's sim_args of part (a); ngspice lowercases the
+  deck's lines, the quoted argument too, and looked for /tmp/tmp.eeralnrpex/t/build/rtl/cosim/temvis_seq.vvp. The
+  decks that signoff runs get a copy of the image in their run folder under a lower-case name, so only this command
+  bench was exposed; a checkout path in lower case hid it.
+- Fix: the recipe copies the image into the run folder and names it ./temvis_seq.vvp in the deck. `signoff sim
+  signoff/temvis.toml power --corner tt` in the same checkout then printed i_cal_avg_ua 3.0267 and i_standby_na 11.376,
+  the figures of the CI of 0f37fe0.
