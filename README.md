@@ -132,7 +132,7 @@ drawn blocks' own configurations), from the same run:
 | mirror_copy_ratio | 0.0265 (ss, 0 C); 0.0062 at least | max 0.03 | met, SIGNOFF PASS | signoff/mirror.toml: mirror_tb; extracted (DRC 0, LVS match, 17.6 fF, 249 um2) |
 | trackload_sink_ratio (R15) | 0.138 (ff, x0.5 of the reference's I_L; 0.088 with the one-unit LO sink); tt 0.044, ss 0.017 | max 0.15 | met, SIGNOFF PASS | signoff/trackload.toml: trackload_tb, I_L from the reference's schematic; extracted load (DRC 0, LVS match, 105 fF, 1,189 um2) |
 | iref_tap_ratio | 0.0037 (ff); tt 0.0018, ss 0.0014: each divider tap against its design fraction of VREF (16/25, 13/25), enabled | max 0.02 | met, SIGNOFF PASS | signoff/iref.toml: iref_block_tb (operating point); extracted reference (DRC 0, LVS match of 32 devices, 368 fF, 5,898 um2); `signoff run signoff/iref.toml` alone, and the two-core CI of c9c45a8 (the same figures) |
-| strongarm_block_decides, strongarm_block_kickback | decide_ok = 1 at tt, ss, ff, 5 mV either side of VCMP, no mismatch; kickback 3.65 (tt), 2.86 (ss), 4.77 (ff) mV (the schematic's 0.50, 0.34, 1.12); decision time 42.6 / 130.5 / 29.3 ns against the schematic's 12.0 / 23.2 / 9.8 (long stubs 0.25 um apart across the channel: 12 fF from XP to XN) | min 1; max 20 mV | met, SIGNOFF PASS | signoff/strongarm.toml: strongarm_block_tb; extracted comparator (DRC 0, LVS match, 212 fF, 1,305 um2); `signoff run signoff/strongarm.toml` alone, and the two-core CI of c9c45a8 (the same figures) |
+| strongarm_block_decides, strongarm_block_kickback | decide_ok = 1 at tt, ss, ff, 5 mV either side of VCMP, no mismatch; kickback 3.65 (tt), 2.86 (ss), 4.77 (ff) mV (the schematic's 0.50, 0.34, 1.12); decision time 42.6 / 130.5 / 29.3 ns against the schematic's 12.0 / 23.2 / 9.8 (long stubs 0.25 um apart across the channel: 12 fF from XP to XN) | min 1; max 20 mV | met, SIGNOFF PASS | signoff/strongarm.toml: strongarm_block_tb; extracted comparator (DRC 0, LVS match, 212 fF, 1,305 um2); `signoff run signoff/strongarm.toml` alone, and the two-core CI of c9c45a8 (the same figures, but 29.2 ns of decision time at ff) |
 
 Planted faults (each a patch applied to a copy by `signoff run`, its first lines saying it is a deliberate test bug):
 two in circuits, two in layouts, one in the logic. In the CI of 0f37fe0 each was caught by its row (the divider's
@@ -417,21 +417,22 @@ Last two-core run (fresh clone of commit c9c45a8 under `mktemp -d`, empty HOME, 
 8-core machine with no other simulation or layout run on it, 2026-12-22): green, **3,337 s (55.6 min) of wall time**,
 **5,508 s** of ngspice analysis time in 274 runs, with every row's figure as in the run of 0f37fe0 below. Its decks
 differ from 0f37fe0's only in the model bench, whose temperature-free block and array decks now run once a corner
-(d20b286), in the power recipe's path to the sequencer's image (F38), and in the drawn reference's and comparator's own configurations (iref: 6 runs, about 1 s; strongarm: 3
-runs whose logs print no analysis time, so they are not in the sum; its spec check took 12 s of wall time); calib,
-unchanged, took 2,481 s for its 51 runs against 3,704 s, so most of the difference is the machine's speed on the day,
-not the decks (not traced further). By configuration and bench: calib 2,481 s (temvis) and 533 s (temvis_schematic),
-power 887 s, margin 461 s (temvis_hbt) and 181 s (temvis), model 248 s in 35 runs, planted faults 294 s, vreftol 96 s,
-decide 95 + 47 s, strongarm 64 s, settle 52 + 51 s, vrefmiss 14 s, iref 3 s, the block configurations under 1 s.
+(d20b286), in the power recipe's path to the sequencer's image (F38), and in the drawn reference's and comparator's
+own configurations (iref: 6 runs, about 1 s; strongarm: 3 runs whose logs print no analysis time, so they are not in
+the sum; its spec check took 12 s of wall time); calib, unchanged, took 2,481 s for its 51 runs against 3,704 s, so
+most of the difference is the machine's speed on the day, not the decks (not traced further). By configuration and
+bench: calib 2,481 s (temvis) and 533 s (temvis_schematic), power 887 s, margin 461 s (temvis_hbt) and 181 s (temvis),
+model 248 s in 35 runs, planted faults 294 s, vreftol 96 s, decide 95 + 47 s, strongarm 64 s, settle 52 + 51 s,
+vrefmiss 14 s, iref 3 s, the block configurations under 1 s.
 
-Two-core run before it (fresh clone of commit 0f37fe0, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this 8-core machine
-with no other simulation or layout run on it (load average 2.0 to 2.2 whenever read), 2026-12-22): green, **5,384 s
-(89.7 min) of wall time** as `.ci/run` prints it, **8,997 s** of ngspice analysis time in 288 runs: within the
-90-minute aim for a quiet two-core machine, and within CI's 120 minutes with a fifth more for a busy machine (108
-minutes). The run before (commit a49d02f: the same rows, red on a stale fault patch, F33) took 95.9 minutes and 9,841
-s. By bench (analysis time; the runs share two cores, so the wall time is about half the sum plus the builds, the
-flow, DRC and LVS, the logic bench, each run's set-up before its analysis, about 4.5 s a run for the kit's cards and
-the netlist, and the idle tail of each configuration):
+Two-core run before it (fresh clone of commit 0f37fe0, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` on this
+8-core machine with no other simulation or layout run on it (load average 2.0 to 2.2 whenever read), 2026-12-22):
+green, **5,384 s (89.7 min) of wall time** as `.ci/run` prints it, **8,997 s** of ngspice analysis time in 288 runs:
+within the 90-minute aim for a quiet two-core machine, and within CI's 120 minutes with a fifth more for a busy
+machine (108 minutes). The run before (commit a49d02f: the same rows, red on a stale fault patch, F33) took 95.9
+minutes and 9,841 s. By bench (analysis time; the runs share two cores, so the wall time is about half the sum plus
+the builds, the flow, DRC and LVS, the logic bench, each run's set-up before its analysis, about 4.5 s a run for the
+kit's cards and the netlist, and the idle tail of each configuration):
 
 | bench | runs | analysis time | before (a49d02f) | note |
 |---|---|---|---|---|
